@@ -1,0 +1,19 @@
+HENMO conversion gain
+.include circuit/henmo.spice
+.include bench/stimulus.inc
+
+.csparam frf={frf}
+.csparam flo={flo}
+.control
+save v(ifp) v(ifn) v(xdut.rfpg) v(xdut.rfng)
+
+* settle 5 ns, then one whole IF period
+tran 2.5p 55n 5n 2.5p
+linearize v(ifp) v(ifn) v(xdut.rfpg) v(xdut.rfng)
+set wr_singlescale
+wrdata gain.dat v(ifp)-v(ifn) v(xdut.rfpg)-v(xdut.rfng)
+echo "frf = $&frf" > gain.txt
+echo "flo = $&flo" >> gain.txt
+echo "start = 5e-9" >> gain.txt
+.endc
+.end

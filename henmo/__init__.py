@@ -1,0 +1,1 @@
+"""HENMO measurement and trim search."""

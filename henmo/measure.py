@@ -1,0 +1,184 @@
+"""Transient record measurements."""
+
+import math
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+UNIFORM_TOLERANCE = 1e-6
+PERIOD_TOLERANCE = 1e-3
+MIN_SAMPLES = 8
+DAC_CODES = 64
+
+
+class DacLinearity(NamedTuple):
+    lsb: float
+    dnl: float
+    step_min: float
+    range: float
+
+
+def read_wrdata(path, columns):
+    if isinstance(columns, bool) or not isinstance(columns, int) or columns < 1:
+        raise ValueError(f"columns must be a positive integer, got {columns!r}")
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError as error:
+        raise ValueError(f"{path}: file not found") from error
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from error
+
+    # Parse rows and fix the layout on the first one
+    paired = 2 * columns
+    single = columns + 1
+    rows = []
+    width = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if width is None and len(fields) in (paired, single):
+            width = len(fields)
+        if len(fields) != width:
+            raise ValueError(
+                f"{path}:{number}: {len(fields)} columns, expected "
+                f"{width or f'{paired} or {single}'}"
+            )
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise ValueError(f"{path}:{number}: not a number: {line.strip()!r}") from error
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path}:{number}: non-finite value: {line.strip()!r}")
+        rows.append(row)
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    data = np.array(rows)
+
+    # Split time and vectors
+    time = data[:, 0]
+    if width == paired:
+        for k in range(1, columns):
+            if not np.array_equal(data[:, 2 * k], time):
+                raise ValueError(f"{path}: time column of vector {k + 1} differs")
+        values = [data[:, 2 * k + 1].copy() for k in range(columns)]
+    else:
+        values = [data[:, k + 1].copy() for k in range(columns)]
+
+    # Check time order
+    steps = np.diff(time)
+    if np.any(steps <= 0.0):
+        row = int(np.flatnonzero(steps <= 0.0)[0]) + 2
+        raise ValueError(f"{path}: time not strictly increasing at data row {row}")
+    return time.copy(), values
+
+
+def _record(time, values, least):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise ValueError("time and values must be 1-D arrays of equal length")
+    if time.size < least:
+        raise ValueError(f"{time.size} samples, at least {least} needed")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("record holds NaN or inf")
+    if np.any(np.diff(time) <= 0.0):
+        raise ValueError("time not strictly increasing")
+    return time, values
+
+
+def _positive(name, value):
+    value = float(value)
+    if not math.isfinite(value) or value <= 0.0:
+        raise ValueError(f"{name} must be positive and finite, got {value!r}")
+    return value
+
+
+def window(time, values_list, start):
+    time = np.asarray(time, dtype=float)
+    keep = time >= start
+    if np.count_nonzero(keep) < MIN_SAMPLES:
+        raise ValueError(f"fewer than {MIN_SAMPLES} samples after t = {start:g} s")
+    return time[keep], [np.asarray(values, dtype=float)[keep] for values in values_list]
+
+
+def tone_amplitude(time, values, frequency):
+    frequency = _positive("frequency", frequency)
+    time, values = _record(time, values, MIN_SAMPLES)
+
+    # Check uniform sampling and Nyquist
+    step = (time[-1] - time[0]) / (time.size - 1)
+    spread = np.ptp(np.diff(time)) / step
+    if spread > UNIFORM_TOLERANCE:
+        raise ValueError(f"samples not uniform (step spread {spread:.3g})")
+    if frequency * step >= 0.5:
+        raise ValueError(f"{frequency:g} Hz not below Nyquist {0.5 / step:g} Hz")
+
+    # Pick the span nearer a whole number of periods
+    # A record can end on the period boundary (both end samples present) or
+    # one step before it, so both spans are tried.
+    closed = (time[-1] - time[0]) * frequency
+    open_ = closed + step * frequency
+    closed_error = abs(closed - round(closed))
+    open_error = abs(open_ - round(open_))
+    use_closed = closed_error <= open_error
+    cycles = closed if use_closed else open_
+    if round(cycles) < 1 or min(closed_error, open_error) > PERIOD_TOLERANCE:
+        raise ValueError(f"record covers {cycles:.6g} periods, not a whole number")
+
+    # Correlate with the tone
+    product = values * np.exp(-2j * np.pi * frequency * time)
+    if use_closed:
+        mean = (np.sum(product) - 0.5 * (product[0] + product[-1])) / (time.size - 1)
+    else:
+        mean = np.mean(product)
+    return float(2.0 * abs(mean))
+
+
+def conversion_gain_db(time, if_diff, rf_diff, f_if, f_rf):
+    if_amplitude = tone_amplitude(time, if_diff, f_if)
+    rf_amplitude = tone_amplitude(time, rf_diff, f_rf)
+    if if_amplitude == 0.0 or rf_amplitude == 0.0:
+        raise ValueError("IF or RF tone amplitude is zero")
+    return float(20.0 * math.log10(if_amplitude / rf_amplitude))
+
+
+def period_average(time, values, period):
+    period = _positive("period", period)
+    time, values = _record(time, values, 2)
+
+    # Find the whole periods ending the record
+    whole = math.floor((time[-1] - time[0]) / period + 1e-9)
+    if whole < 1:
+        raise ValueError(f"record shorter than one period of {period:g} s")
+    start = max(time[-1] - whole * period, time[0])
+
+    # Integrate from an interpolated start sample
+    first = int(np.searchsorted(time, start, side="right"))
+    span = np.concatenate(([start], time[first:]))
+    level = np.concatenate(([np.interp(start, time, values)], values[first:]))
+    area = np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(span))
+    return float(area / (span[-1] - span[0]))
+
+
+def dac_linearity(levels):
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size != DAC_CODES:
+        raise ValueError(f"{levels.size} levels, expected {DAC_CODES}")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("levels hold NaN or inf")
+
+    # Keep the sign of the LSB so that a reversed DAC fails its limits
+    lsb = (levels[-1] - levels[0]) / (DAC_CODES - 1)
+    if lsb == 0.0:
+        raise ValueError("levels span zero volts")
+    steps = np.diff(levels) / lsb
+    middle = levels[DAC_CODES // 2]
+    return DacLinearity(
+        lsb=float(lsb),
+        dnl=float(np.max(np.abs(steps - 1.0))),
+        step_min=float(np.min(steps)),
+        range=float(min(middle - levels[0], levels[-1] - middle)),
+    )

@@ -1,0 +1,259 @@
+"""Measurement function tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from henmo.measure import (
+    conversion_gain_db,
+    dac_linearity,
+    period_average,
+    read_wrdata,
+    tone_amplitude,
+    window,
+)
+
+FREQUENCY = 1e6
+LSB = 1.6e-3
+
+
+def sine_record(amplitude, periods=10, points=40, frequency=FREQUENCY):
+    time = np.linspace(0.0, periods / frequency, periods * points + 1)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
+
+
+def write(tmp_path, text):
+    path = tmp_path / "record.txt"
+    path.write_text(text)
+    return path
+
+
+# read_wrdata
+
+def test_wrdata_reads_paired_layout(tmp_path):
+    path = write(tmp_path, " 0 1.0 0 -1.0\n 1e-9 2.0 1e-9 -2.0\n 2e-9 3.0 2e-9 -3.0\n")
+    time, values = read_wrdata(path, 2)
+    assert time.tolist() == [0.0, 1e-9, 2e-9]
+    assert values[0].tolist() == [1.0, 2.0, 3.0]
+    assert values[1].tolist() == [-1.0, -2.0, -3.0]
+
+
+def test_wrdata_reads_single_scale_layout(tmp_path):
+    path = write(tmp_path, "0 1.0 -1.0\n1e-9 2.0 -2.0\n\n2e-9 3.0 -3.0\n")
+    time, values = read_wrdata(path, 2)
+    assert time.tolist() == [0.0, 1e-9, 2e-9]
+    assert values[1].tolist() == [-1.0, -2.0, -3.0]
+
+
+def test_wrdata_rejects_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        read_wrdata(tmp_path / "absent.txt", 1)
+
+
+def test_wrdata_rejects_empty_file(tmp_path):
+    with pytest.raises(ValueError, match="no data"):
+        read_wrdata(write(tmp_path, "\n  \n"), 1)
+
+
+def test_wrdata_rejects_text_line(tmp_path):
+    with pytest.raises(ValueError, match="not a number"):
+        read_wrdata(write(tmp_path, "0 1.0\n1e-9 oops\n"), 1)
+
+
+def test_wrdata_rejects_header_line(tmp_path):
+    with pytest.raises(ValueError, match="not a number"):
+        read_wrdata(write(tmp_path, "time v(ifp)\n0 1.0\n1e-9 2.0\n"), 1)
+
+
+def test_wrdata_rejects_wrong_column_count(tmp_path):
+    with pytest.raises(ValueError, match="columns"):
+        read_wrdata(write(tmp_path, "0 1.0 2.0\n1e-9 2.0\n"), 2)
+    with pytest.raises(ValueError, match="columns"):
+        read_wrdata(write(tmp_path, "0 1.0 0 2.0 7\n"), 2)
+
+
+def test_wrdata_rejects_nan(tmp_path):
+    with pytest.raises(ValueError, match="non-finite"):
+        read_wrdata(write(tmp_path, "0 1.0\n1e-9 nan\n"), 1)
+
+
+def test_wrdata_rejects_time_going_backwards(tmp_path):
+    with pytest.raises(ValueError, match="increasing"):
+        read_wrdata(write(tmp_path, "0 1.0\n2e-9 2.0\n1e-9 3.0\n"), 1)
+
+
+def test_wrdata_rejects_unequal_time_columns(tmp_path):
+    with pytest.raises(ValueError, match="differs"):
+        read_wrdata(write(tmp_path, "0 1.0 0 1.0\n1e-9 2.0 2e-9 2.0\n"), 2)
+
+
+# window
+
+def test_window_drops_settling():
+    time = np.arange(20.0)
+    kept, (values,) = window(time, [time * 2], 10.0)
+    assert kept[0] == 10.0 and values[0] == 20.0 and kept.size == 10
+
+
+def test_window_rejects_short_remainder():
+    with pytest.raises(ValueError):
+        window(np.arange(20.0), [np.zeros(20)], 13.0)
+
+
+# tone_amplitude
+
+def test_tone_amplitude_is_exact():
+    time, values = sine_record(0.37)
+    assert tone_amplitude(time, values, FREQUENCY) == pytest.approx(0.37, rel=1e-6)
+
+
+def test_tone_amplitude_without_closing_sample():
+    time, values = sine_record(0.37)
+    assert tone_amplitude(time[:-1], values[:-1], FREQUENCY) == pytest.approx(0.37, rel=1e-6)
+
+
+def test_tone_amplitude_ignores_other_bin():
+    time, values = sine_record(0.37)
+    values = values + 0.5 * np.cos(2 * np.pi * 3 * FREQUENCY * time)
+    assert tone_amplitude(time, values, FREQUENCY) == pytest.approx(0.37, rel=1e-6)
+    assert tone_amplitude(time, values, 3 * FREQUENCY) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_tone_amplitude_scales_with_signal():
+    time, values = sine_record(0.37)
+    ratio = tone_amplitude(time, 2 * values, FREQUENCY) / tone_amplitude(time, values, FREQUENCY)
+    assert ratio == pytest.approx(2.0, rel=1e-9)
+
+
+def test_tone_amplitude_rejects_partial_period():
+    time, values = sine_record(0.37)
+    with pytest.raises(ValueError, match="whole"):
+        tone_amplitude(time[:-15], values[:-15], FREQUENCY)
+
+
+def test_tone_amplitude_rejects_non_uniform_sampling():
+    time, values = sine_record(0.37)
+    time = time.copy()
+    time[100] += 0.3 * (time[101] - time[100])
+    with pytest.raises(ValueError, match="uniform"):
+        tone_amplitude(time, values, FREQUENCY)
+
+
+def test_tone_amplitude_rejects_above_nyquist():
+    time, values = sine_record(0.37, points=4)
+    with pytest.raises(ValueError, match="Nyquist"):
+        tone_amplitude(time, values, 3 * FREQUENCY)
+
+
+def test_tone_amplitude_rejects_nan():
+    time, values = sine_record(0.37)
+    values[7] = math.nan
+    with pytest.raises(ValueError):
+        tone_amplitude(time, values, FREQUENCY)
+
+
+def test_tone_amplitude_rejects_short_record():
+    with pytest.raises(ValueError):
+        tone_amplitude(np.arange(5.0), np.zeros(5), 0.25)
+
+
+# conversion_gain_db
+
+def test_conversion_gain_sign_follows_arguments():
+    time = np.linspace(0.0, 10e-6, 4001)
+    rf_diff = 0.1 * np.sin(2 * np.pi * 5e6 * time)
+    if_diff = 0.2 * np.sin(2 * np.pi * 1e6 * time)
+    assert conversion_gain_db(time, if_diff, rf_diff, 1e6, 5e6) == pytest.approx(6.0206, abs=1e-3)
+    assert conversion_gain_db(time, rf_diff, if_diff, 5e6, 1e6) == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_conversion_gain_rejects_missing_tone():
+    time = np.linspace(0.0, 10e-6, 4001)
+    rf_diff = 0.1 * np.sin(2 * np.pi * 5e6 * time)
+    with pytest.raises(ValueError, match="zero"):
+        conversion_gain_db(time, np.zeros_like(time), rf_diff, 1e6, 5e6)
+
+
+# period_average
+
+def period_record(offset):
+    period = 1e-6
+    time = np.linspace(0.0, 3.5 * period, 701)
+    return time, offset + 0.2 * np.sin(2 * np.pi * time / period + 0.7), period
+
+
+def test_period_average_uses_whole_periods():
+    time, values, period = period_record(0.01)
+    assert period_average(time, values, period) == pytest.approx(0.01, abs=1e-9)
+
+
+def test_period_average_keeps_negative_sign():
+    time, values, period = period_record(-0.01)
+    assert period_average(time, values, period) == pytest.approx(-0.01, abs=1e-9)
+
+
+def test_period_average_accepts_non_uniform_sampling():
+    time = np.unique(np.concatenate((np.linspace(0.0, 2.0, 51), np.linspace(0.3, 0.9, 37))))
+    assert period_average(time, time, 0.8) == pytest.approx(1.2, abs=1e-12)
+
+
+def test_period_average_rejects_short_record():
+    time = np.linspace(0.0, 0.9e-6, 100)
+    with pytest.raises(ValueError, match="shorter"):
+        period_average(time, np.zeros_like(time), 1e-6)
+
+
+# dac_linearity
+
+def dac_levels(steps):
+    return np.concatenate(([0.2], 0.2 + np.cumsum(steps) * LSB))
+
+
+def test_dac_linearity_of_ideal_dac():
+    result = dac_linearity(dac_levels(np.ones(63)))
+    assert result.lsb == pytest.approx(LSB, rel=1e-12)
+    assert result.dnl == pytest.approx(0.0, abs=1e-9)
+    assert result.step_min == pytest.approx(1.0, rel=1e-9)
+    assert result.range == pytest.approx(31 * LSB, rel=1e-9)
+
+
+@pytest.mark.parametrize("position", [0, 1, 61, 62])
+def test_dac_linearity_finds_wide_step_anywhere(position):
+    steps = np.full(63, 61.4 / 62)
+    steps[position] = 1.6
+    result = dac_linearity(dac_levels(steps))
+    assert result.lsb == pytest.approx(LSB, rel=1e-12)
+    assert result.dnl == pytest.approx(0.6, rel=1e-9)
+
+
+def test_dac_linearity_flags_non_monotonic_step():
+    steps = np.full(63, 63.2 / 62)
+    steps[40] = -0.2
+    result = dac_linearity(dac_levels(steps))
+    assert result.step_min == pytest.approx(-0.2, rel=1e-9)
+    assert result.dnl == pytest.approx(1.2, rel=1e-9)
+
+
+def test_dac_linearity_keeps_reversed_sign():
+    result = dac_linearity(dac_levels(np.ones(63))[::-1])
+    assert result.lsb == pytest.approx(-LSB, rel=1e-12)
+    assert result.range < 0.0
+
+
+@pytest.mark.parametrize("count", [63, 65])
+def test_dac_linearity_rejects_wrong_count(count):
+    with pytest.raises(ValueError, match="levels"):
+        dac_linearity(np.arange(count) * LSB)
+
+
+def test_dac_linearity_rejects_nan():
+    levels = dac_levels(np.ones(63))
+    levels[5] = math.nan
+    with pytest.raises(ValueError):
+        dac_linearity(levels)
+
+
+def test_dac_linearity_rejects_zero_span():
+    with pytest.raises(ValueError, match="zero"):
+        dac_linearity(np.full(64, 0.3))
