@@ -2,6 +2,8 @@ HENMO conversion gain
 .include circuit/henmo.spice
 .include bench/stimulus.inc
 
+XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 henmo
+
 .csparam frf={frf}
 .csparam flo={flo}
 .control

@@ -1,7 +1,8 @@
 * HENMO bench stimulus
 
 * defaults, a row's own value is placed after these
-.param vlo=0.3 frf=2.42e9 flo=2.4e9 prf=-50 code=32
+* vlo 0.4 V is where the LO sweep reaches full gain and 99.9% steering at tt, and no more, to spare the quad headroom
+.param vlo=0.4 frf=2.42e9 flo=2.4e9 prf=-50 code=32
 .param vrf={sqrt(800*1e-3*pwr(10, prf/10))}
 
 * supply, reference and enable
@@ -19,7 +20,7 @@ RLOP lop_s lop 50
 RLON lon_s lon 50
 
 * rf tone, vrf is the open-circuit differential peak
-VRFP rfp_s 0 SIN(0 {vrf/2} {frf})
+VRFP rfp_s 0 SIN(0 {vrf/2} {frf}) AC 1
 VRFN rfn_s 0 SIN(0 {-vrf/2} {frf})
 RRFP rfp_s rfp 50
 RRFN rfn_s rfn 50
@@ -42,4 +43,3 @@ RT0 t0_s t0 1k
 XCLP ifp 0 cap_cmim w=25.8u l=25.8u
 XCLN ifn 0 cap_cmim w=25.8u l=25.8u
 
-XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 henmo

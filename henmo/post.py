@@ -105,8 +105,12 @@ def noise_figure_db(input_noise, temperature_c):
 
 
 def noise(folder):
-    settings = read_values(folder / "noise.txt", ["inoise_high", "inoise_low", "temp"])
-    value = noise_figure_db([settings["inoise_high"], settings["inoise_low"]], settings["temp"])
+    settings = read_values(folder / "noise.txt", ["inoise_high", "inoise_low"])
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise ValueError("SIGNOFF_TEMP is not set to a temperature") from None
+    value = noise_figure_db([settings["inoise_high"], settings["inoise_low"]], temperature)
     return {"nf_dsb_db": value}
 
 

@@ -1,0 +1,59 @@
+HENMO stack headroom at -16 dBm
+.include bench/stimulus.inc
+.include bench/stack.inc
+
+XBIAS vdd 0 iref en rfp rfn lop lon rfpg rfng lopg long vbn vbp vbd henmo_bias
+
+* the 1 dB input of the transconductor
+.param prf=-16
+
+.control
+save @n.xgm.xmt.nsg13_lv_nmos[vds] @n.xgm.xmt.nsg13_lv_nmos[vdss]
+save @n.xgm.xmp.nsg13_lv_nmos[vds] @n.xgm.xmp.nsg13_lv_nmos[vdss]
+save @n.xgm.xmn.nsg13_lv_nmos[vds] @n.xgm.xmn.nsg13_lv_nmos[vdss]
+save @n.xquad.xm1.nsg13_lv_nmos[vds] @n.xquad.xm1.nsg13_lv_nmos[vdss]
+save @n.xquad.xm2.nsg13_lv_nmos[vds] @n.xquad.xm2.nsg13_lv_nmos[vdss]
+save @n.xquad.xm3.nsg13_lv_nmos[vds] @n.xquad.xm3.nsg13_lv_nmos[vdss]
+save @n.xquad.xm4.nsg13_lv_nmos[vds] @n.xquad.xm4.nsg13_lv_nmos[vdss]
+tran 2.5p 55n 0 2.5p
+
+* least Vds - Vdsat of each device over one IF period after settling
+let m_tail = @n.xgm.xmt.nsg13_lv_nmos[vds] - @n.xgm.xmt.nsg13_lv_nmos[vdss]
+let m_pairp = @n.xgm.xmp.nsg13_lv_nmos[vds] - @n.xgm.xmp.nsg13_lv_nmos[vdss]
+let m_pairn = @n.xgm.xmn.nsg13_lv_nmos[vds] - @n.xgm.xmn.nsg13_lv_nmos[vdss]
+let m_quad1 = @n.xquad.xm1.nsg13_lv_nmos[vds] - @n.xquad.xm1.nsg13_lv_nmos[vdss]
+let m_quad2 = @n.xquad.xm2.nsg13_lv_nmos[vds] - @n.xquad.xm2.nsg13_lv_nmos[vdss]
+let m_quad3 = @n.xquad.xm3.nsg13_lv_nmos[vds] - @n.xquad.xm3.nsg13_lv_nmos[vdss]
+let m_quad4 = @n.xquad.xm4.nsg13_lv_nmos[vds] - @n.xquad.xm4.nsg13_lv_nmos[vdss]
+meas tran tail_min min m_tail from=5n to=55n
+meas tran pairp_min min m_pairp from=5n to=55n
+meas tran pairn_min min m_pairn from=5n to=55n
+meas tran quad1_min min m_quad1 from=5n to=55n
+meas tran quad2_min min m_quad2 from=5n to=55n
+meas tran quad3_min min m_quad3 from=5n to=55n
+meas tran quad4_min min m_quad4 from=5n to=55n
+
+* report the least of the seven
+let least = tail_min
+if pairp_min < least
+  let least = pairp_min
+end
+if pairn_min < least
+  let least = pairn_min
+end
+if quad1_min < least
+  let least = quad1_min
+end
+if quad2_min < least
+  let least = quad2_min
+end
+if quad3_min < least
+  let least = quad3_min
+end
+if quad4_min < least
+  let least = quad4_min
+end
+let margin_mv = 1000*least
+print margin_mv
+.endc
+.end
