@@ -15,7 +15,16 @@ save @n.xquad.xm1.nsg13_lv_nmos[vds] @n.xquad.xm1.nsg13_lv_nmos[vdss]
 save @n.xquad.xm2.nsg13_lv_nmos[vds] @n.xquad.xm2.nsg13_lv_nmos[vdss]
 save @n.xquad.xm3.nsg13_lv_nmos[vds] @n.xquad.xm3.nsg13_lv_nmos[vdss]
 save @n.xquad.xm4.nsg13_lv_nmos[vds] @n.xquad.xm4.nsg13_lv_nmos[vdss]
+save @n.xgm.xmp.nsg13_lv_nmos[ids] @n.xgm.xmn.nsg13_lv_nmos[ids]
+save @n.xgm.xbp.nsg13_lv_pmos[ids] @n.xgm.xbn.nsg13_lv_pmos[ids]
 tran 2.5p 55n 0 2.5p
+
+* least pair current and least quad current on each side, against the bleed
+let quad_p = @n.xgm.xmp.nsg13_lv_nmos[ids] - @n.xgm.xbp.nsg13_lv_pmos[ids]
+let quad_n = @n.xgm.xmn.nsg13_lv_nmos[ids] - @n.xgm.xbn.nsg13_lv_pmos[ids]
+meas tran pair_least_a min @n.xgm.xmp.nsg13_lv_nmos[ids] from=5n to=55n
+meas tran quad_least_a min quad_p from=5n to=55n
+meas tran quad_least_b min quad_n from=5n to=55n
 
 * least Vds - Vdsat of each device over one IF period after settling
 let m_tail = @n.xgm.xmt.nsg13_lv_nmos[vds] - @n.xgm.xmt.nsg13_lv_nmos[vdss]

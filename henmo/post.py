@@ -30,8 +30,8 @@ def read_values(path, names):
             number_value = float(value)
         except ValueError:
             number_value = math.nan
-        if not equals or not math.isfinite(number_value):
-            raise ValueError(f"{path}:{number}: not 'name = number': {line.strip()!r}")
+        if not equals or not math.isfinite(number_value) or name.strip() in values:
+            raise ValueError(f"{path}:{number}: not a new 'name = number': {line.strip()!r}")
         values[name.strip()] = number_value
     missing = [name for name in names if name not in values]
     if missing:

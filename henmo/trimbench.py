@@ -1,5 +1,6 @@
 """Trim search bench on the transistor netlist."""
 
+import math
 import os
 import re
 import subprocess
@@ -98,9 +99,13 @@ echo "flo = $&flo" > {name}.txt
 def read_flo(path):
     text = path.read_text().strip()
     match = re.fullmatch(r"flo\s*=\s*(\S+)", text)
-    if not match:
-        raise ValueError(f"{path}: no LO frequency in {text!r}")
-    return float(match.group(1))
+    try:
+        frequency = float(match.group(1)) if match else math.nan
+    except ValueError:
+        frequency = math.nan
+    if not (math.isfinite(frequency) and frequency > 0.0):
+        raise ValueError(f"{path}: no usable LO frequency in {text!r}")
+    return frequency
 
 
 def main():
