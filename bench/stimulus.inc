@@ -1,8 +1,9 @@
 * HENMO bench stimulus
 
 * defaults, a row's own value is placed after these
-* vlo 0.4 V is where the LO sweep reaches full gain and 99.9% steering at tt, and no more, to spare the quad headroom
-.param vlo=0.4 frf=2.42e9 flo=2.4e9 prf=-50 code=32
+* vlo 0.35 V is chosen from the LO sweep, 0.1 dB under the gain plateau with 99.9% steering at tt
+* A larger LO lifts SP and SN and takes the quad headroom at -16 dBm.
+.param vlo=0.35 frf=2.42e9 flo=2.4e9 prf=-50 code=32
 .param vrf={sqrt(800*1e-3*pwr(10, prf/10))}
 
 * supply, reference and enable

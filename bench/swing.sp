@@ -25,6 +25,11 @@ let quad_n = @n.xgm.xmn.nsg13_lv_nmos[ids] - @n.xgm.xbn.nsg13_lv_pmos[ids]
 meas tran pair_least_a min @n.xgm.xmp.nsg13_lv_nmos[ids] from=5n to=55n
 meas tran quad_least_a min quad_p from=5n to=55n
 meas tran quad_least_b min quad_n from=5n to=55n
+let quad_least_ua = 1e6*quad_least_a
+if quad_least_b < quad_least_a
+  let quad_least_ua = 1e6*quad_least_b
+end
+print quad_least_ua
 
 * least Vds - Vdsat of each device over one IF period after settling
 let m_tail = @n.xgm.xmt.nsg13_lv_nmos[vds] - @n.xgm.xmt.nsg13_lv_nmos[vdss]

@@ -21,18 +21,18 @@ XNBD VBD VBD VSS VSS sg13_lv_nmos w=4u l=8u m=5
 XOFFD VBD ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * rf gate replica, 10 uA through a pair device at its own density
-* 14 kohm holds the replica tail node near 0.14 V, 35 mV above the tail Vdsat
+* 12.6 kohm holds the replica tail node near 0.13 V, 25 mV over the tail Vdsat at -16 dBm
 XPRF1 VRF VBP VDD VDD sg13_lv_pmos w=2u l=0.5u
 XPRF2 VRF VBP VDD VDD sg13_lv_pmos w=2u l=0.5u
 XNRF VRF VRF TRF VSS sg13_lv_nmos w=1.6u l=0.13u
-XRRF TRF VSS VSS rppd w=0.5u l=26.6u
+XRRF TRF VSS VSS rppd w=0.5u l=24u
 
 * lo gate replica, 10 uA through a quad device at its rest density
-* 34 kohm holds SP and SN near 0.34 V, the most that leaves VLO under 0.95 V at 1.08 V and -40 C
+* 30 kohm holds SP and SN near 0.30 V, low enough for the quad to keep most of the stack margin
 XPLO1 VLO VBP VDD VDD sg13_lv_pmos w=2u l=0.5u
 XPLO2 VLO VBP VDD VDD sg13_lv_pmos w=2u l=0.5u
 XNLO VLO VLO TLO VSS sg13_lv_nmos w=0.8u l=0.25u
-XRLO TLO VSS VSS rppd w=0.5u l=65u
+XRLO TLO VSS VSS rppd w=0.5u l=57.4u
 
 * gate bias resistors, 4 kohm, far above the 50 ohm source
 XRBRP VRF RFPG VSS rppd w=0.5u l=7.7u

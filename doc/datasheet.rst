@@ -23,7 +23,7 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - LO
-     - 2.4 GHz square wave, 20 ps edges, 0.4 V differential from 100 ohm
+     - 2.4 GHz square wave, 20 ps edges, 0.35 V differential from 100 ohm
    * - RF
      - 2.3 to 2.5 GHz from 100 ohm differential
    * - Reference current
@@ -40,15 +40,15 @@ Operating point at tt
    * - Node or device
      - Value
    * - Tail current
-     - 0.92 mA (50 units of the reference device)
+     - 0.90 mA (50 units of the reference device, short by the mirror's drain voltage)
    * - Pair gm, each device
-     - 7.1 mS at 0.46 mA
+     - 7.0 mS at 0.45 mA
    * - Bleed, each side
      - 0.1 mA
    * - IF common mode at code 32
      - 0.80 V
    * - VRF, VLO
-     - 0.70 V, 0.93 V
+     - 0.68 V, 0.88 V
    * - Supply current
      - 1.21 mA, reference and DAC included
 
@@ -64,24 +64,24 @@ Characteristics
      - ff_hot
      - Limit
    * - Conversion gain at 2.42 GHz (dB)
-     - 9.72
-     - 11.10
-     - 8.41
+     - 9.65
+     - 11.21
+     - 8.06
      - 6 or more
    * - Least gain over 2.30 to 2.50 GHz (dB)
-     - 8.33
+     - 8.23
      -
      -
      - 8 or more at tt
    * - Trim LSB, worst of 10 samples (mV)
-     - 1.73
-     - 1.59
-     - 1.82
+     - 1.76
+     - 1.61
+     - 1.85
      - 2 or less
    * - Trim range, worst of 10 samples (mV)
-     - 48.3
-     - 43.2
-     - 51.4
+     - 48.9
+     - 43.8
+     - 52.1
      - 40 or more
    * - Worst DNL (LSB)
      - 0.13
@@ -89,40 +89,50 @@ Characteristics
      - 0.12
      - 0.5 or less
    * - Residual offset after trim (mV)
-     - 0.88
+     - 0.87
      -
      -
      - 1 or less
    * - Offset with the typical code held (mV)
-     - 0.88
-     - 1.19
-     - 1.63
+     - 0.87
+     - 1.33
+     - 1.53
      - 3 or less
    * - Untrimmed offset, worst of 10 samples (mV)
-     - 5.94
+     - 6.29
      -
      -
      - reported
    * - LO-to-IF feedthrough, worst sample (dB)
-     - -43.4
-     - -43.9
-     - -43.1
+     - -42.4
+     - -42.8
+     - -42.2
      - -35 or less
+   * - Supply current at 1.2 V (mA)
+     - 1.19
+     -
+     -
+     - 1.3 or less
    * - Stack headroom at -16 dBm (mV)
-     - -103
-     - -135
-     - 11
+     - -42
+     - -95
+     - +4
+     - 0 or more, missed
+   * - Least quad current at -16 dBm (uA)
+     - 7.4
+     - -23.8
+     - 32.2
      - 0 or more, missed
    * - DSB noise figure, estimate (dB)
-     - 8.4
+     - 8.5
      - 8.1
-     - 8.6
+     - 8.7
      - 14 or less (stretch)
 
 The stack headroom is missed at tt and at the slow corner. At -16 dBm the IF
 swings far enough to take the quad out of saturation at the IF trough, and
 at the slow corner the pair current dips under the bleed at the RF peaks, so
-the quad cuts off. The row is on the pending list.
+the quad cuts off. Both rows are on the pending list.
 
 The noise figure is an estimate. The bench runs .noise at 20 MHz with the
 quad gates held in each state, divides the input-referred noise by that of
@@ -134,6 +144,9 @@ resistors are shunted by the source as they are at 2.4 GHz.
 .. image:: rf_sweep.png
 
 .. image:: lo_sweep.png
+
+Both plots are drawn by doc/plots.py from the values of that run
+(``make plots``). The dotted line marks the chosen LO amplitude.
 
 Trim procedure
 --------------

@@ -35,7 +35,7 @@ table gives the fix and the test or run that covers it now.
      - The static benches force the labelled gate nets at the bias block's
        own VLO and VRF, read from a first operating point, plus or minus half
        the held voltage.
-     - The steer bench (lo_sweep_steer rises from 64% at 50 mV to 99.99% at
+     - The steer bench (lo_sweep_steer rises from 64% at 50 mV to 99.999% at
        500 mV at tt) and the noise bench.
    * - At -16 dBm and the slow corner the IF swings below the quad's
        saturation, which a headroom row at -50 dBm would not show.
@@ -48,7 +48,7 @@ table gives the fix and the test or run that covers it now.
      - medium
      - Loads of 1 kohm and an IF pole above 130 MHz, with the pair sized for
        gain at 100 MHz.
-     - The gain_typ row over six RF frequencies (8.3 dB at 2.5 GHz, schematic).
+     - The gain_typ row over six RF frequencies (8.2 dB at 2.5 GHz, schematic).
    * - DAC bits made with m= share one W and L draw, so a narrow unit gives
        too much DNL between codes 31 and 32.
      - medium
@@ -69,7 +69,9 @@ table gives the fix and the test or run that covers it now.
        the pair current dips under it at the RF peaks.
      - high
      - None yet. The bleed was cut to 0.1 mA a side, but at ss_cold the pair
-       current still dips to 0.085 mA at -16 dBm and the quad has -135 mV of
-       margin, while the gain at tt has only 0.3 dB to spare at 2.5 GHz.
-     - The swing bench, which prints the least pair and quad currents beside
-       the margins. The headroom row stays pending.
+       current still dips to 0.085 mA at -16 dBm, the quad cuts off and its
+       margin is -95 mV, while the gain at tt has only 0.2 dB to spare at
+       2.5 GHz.
+     - The swing bench and the project's own quad_current row (the least quad
+       current at -16 dBm, pair current less bleed). Both it and the headroom
+       row are pending.

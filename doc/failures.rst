@@ -25,7 +25,8 @@ With a 48 um pair, a 0.9 kohm load and an LO of 0.3 V the gain at 2.5 GHz
 (100 MHz IF) was 7.1 dB at tt, short of the 8 dB row. The pair's gm and the
 LO drive at the quad gates were both too low. The pair was widened to 80 um,
 the load set to 1 kohm and the LO amplitude chosen at 0.4 V from the sweep,
-which gives 8.3 dB at 2.5 GHz.
+which gave 8.3 dB at 2.5 GHz. The LO was later lowered to 0.35 V for the
+headroom (below), which leaves 8.2 dB.
 
 Note that the wider pair runs at a gm/Id near 15 /V, so its own 1 dB input
 is likely under the 0.15 V budgeted at the gates. It has not been measured
@@ -50,3 +51,42 @@ the coupling caps half an LO swing away from the LO average. The gates then
 drifted back with the 4 ns time constant of the 4 kohm bias resistors and the
 1 pF caps, which left a slowly decaying differential LO offset at the IF. Each
 LO period of the stimulus now starts at mid-swing.
+
+Stack headroom at -16 dBm
+-------------------------
+
+The swing bench drives the RF at -16 dBm and takes the least Vds - Vdsat of
+the tail, the pair and the quad over one IF period. The row is still missed.
+The quad always binds, at the trough of its own IF side, because the IF
+swings about 0.23 V a side at the slow corner, where the gain is 11 dB. At
+that corner the pair current also dips to 0.085 mA at the RF peaks, under
+the 0.1 mA bleed, so the quad cuts off there.
+
+Three attempts are recorded, each from the swing bench at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - 1. VLO replica at 0.34 V, tail replica at 0.14 V, LO 0.4 V
+     - -103
+     - -135
+     - +11
+   * - 2. VLO replica lowered to 0.30 V, tail replica to 0.13 V
+     - -67
+     - -114
+     - +11
+   * - 3. As 2, with the LO amplitude lowered to 0.35 V
+     - -42
+     - -95
+     - +4
+
+Moving the levels only shares the deficit out, since the tail and the pair
+keep 35 mV and 1 mV at the slow corner in attempt 3. The stack is short by
+about 60 mV there, and 75 mV more would be needed for 25 mV on each device.
+Less load drop needs a smaller RL or more bleed, and either costs the gain at
+the 2.5 GHz edge of the RF sweep (8.2 dB against 8 dB) or cuts the quad off
+sooner.

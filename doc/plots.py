@@ -49,7 +49,7 @@ def main():
     steer_axis.set_xlabel("LO amplitude, differential (V)")
     steer_axis.set_ylabel("Least on-device share (%)")
     for axis in (gain_axis, steer_axis):
-        axis.axvline(0.4, color="grey", linestyle=":")
+        axis.axvline(0.35, color="grey", linestyle=":")
         axis.grid(True, alpha=0.3)
         axis.legend()
     figure.tight_layout()

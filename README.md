@@ -8,10 +8,10 @@ offset that mismatch leaves. The code is found at production test by the
 Python search in `henmo.trim`.
 
 The quad is driven into full current steering, and the LO amplitude is chosen
-from a sweep of 50 to 500 mV (below). The default of 0.4 V is the least
-amplitude at which the gain has reached its plateau at tt and every quad
-device carries 99.9% of its source current with its gate held high. A larger
-LO only raises SP and SN and takes headroom from the quad.
+from a sweep of 50 to 500 mV (below). The default of 0.35 V is 0.1 dB under
+the gain plateau at tt, and every quad device then carries 99.9% of its
+source current with its gate held high. A larger LO only lifts SP and SN and
+takes headroom from the quad, which is already short at -16 dBm.
 
 ```
             VDD ──────────┬──────────────┬──────────── VDD
@@ -40,19 +40,20 @@ ten samples is the worst of the ten fixed mismatch seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Conversion gain at 2.42 GHz, -50 dBm (dB) | 6 or more | 9.72 | 11.10 | 8.41 | met |
-| Conversion gain at tt, 2.30 to 2.50 GHz (dB) | 8 or more | 8.33 (at 2.50 GHz) | | | met |
-| Residual offset after trim, 10 samples (mV) | 1 or less | 0.876 | | | met |
-| Offset with the typical code held, 10 samples (mV) | 3 or less | 0.876 | 1.193 | 1.631 | met |
-| Untrimmed offset at code 32, 10 samples (mV) | reported | 5.94 | | | |
-| DAC LSB, 10 samples (mV) | 2 or less | 1.731 | 1.593 | 1.823 | met |
-| DAC range, 10 samples (mV) | 40 or more | 48.3 | 43.2 | 51.4 | met |
+| Conversion gain at 2.42 GHz, -50 dBm (dB) | 6 or more | 9.65 | 11.21 | 8.06 | met |
+| Conversion gain at tt, 2.30 to 2.50 GHz (dB) | 8 or more | 8.23 (at 2.50 GHz) | | | met |
+| Residual offset after trim, 10 samples (mV) | 1 or less | 0.873 | | | met |
+| Offset with the typical code held, 10 samples (mV) | 3 or less | 0.873 | 1.329 | 1.526 | met |
+| Untrimmed offset at code 32, 10 samples (mV) | reported | 6.29 | | | |
+| DAC LSB, 10 samples (mV) | 2 or less | 1.759 | 1.614 | 1.847 | met |
+| DAC range, 10 samples (mV) | 40 or more | 48.9 | 43.8 | 52.1 | met |
 | DAC DNL, 10 samples (LSB) | 0.5 or less | 0.132 | 0.156 | 0.115 | met |
 | DAC least step, 10 samples (LSB) | 0 or more | 0.868 | 0.844 | 0.889 | met |
-| LO-to-IF feedthrough, 10 samples (dB) | -35 or less | -43.4 | -43.9 | -43.1 | met |
-| Supply current at 1.2 V (mA) | 1.3 or less | 1.207 | | | met |
-| Stack headroom at -16 dBm (mV) | 0 or more | -103 | -135 | +11 | missed, pending |
-| DSB noise figure, an estimate from .noise (dB) | 14 or less (stretch) | 8.43 | 8.12 | 8.64 | met |
+| LO-to-IF feedthrough, 10 samples (dB) | -35 or less | -42.4 | -42.8 | -42.2 | met |
+| Supply current at 1.2 V (mA) | 1.3 or less | 1.194 | | | met |
+| Stack headroom at -16 dBm (mV) | 0 or more | -42 | -95 | +4 | missed, pending |
+| Least quad current at -16 dBm (uA), own row | 0 or more | 7.4 | -23.8 | 32.2 | missed, pending |
+| DSB noise figure, an estimate from .noise (dB) | 14 or less (stretch) | 8.47 | 8.15 | 8.74 | met |
 | Model gain error, model P1dB, IIP3 | | | | | not built, pending |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
@@ -66,12 +67,12 @@ Conversion gain (dB) at 2.42 GHz and the least on-device share of the quad
 
 | LO (V) | 0.05 | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 | 0.50 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Gain tt | -6.16 | -0.02 | 3.66 | 6.28 | 8.16 | 9.23 | 9.63 | 9.72 | 9.69 | 9.62 |
-| Gain ss_cold | -3.79 | 2.46 | 6.28 | 8.98 | 10.58 | 11.11 | 11.17 | 11.10 | 10.95 | 10.73 |
-| Gain ff_hot | -8.32 | -2.24 | 1.36 | 3.93 | 5.90 | 7.30 | 8.08 | 8.41 | 8.53 | 8.56 |
-| Share tt | 64.2 | 77.1 | 87.5 | 94.6 | 98.3 | 99.56 | 99.90 | 99.98 | 99.995 | 99.999 |
-| Share ss_cold | 66.4 | 80.9 | 91.6 | 97.5 | 99.55 | 99.94 | 99.99 | 99.999 | 99.9998 | 99.99998 |
-| Share ff_hot | 62.6 | 74.2 | 84.1 | 91.6 | 96.4 | 98.75 | 99.63 | 99.89 | 99.97 | 99.99 |
+| Gain tt | -6.05 | 0.08 | 3.74 | 6.35 | 8.22 | 9.26 | 9.65 | 9.75 | 9.76 | 9.73 |
+| Gain ss_cold | -3.70 | 2.55 | 6.36 | 9.04 | 10.62 | 11.13 | 11.21 | 11.19 | 11.11 | 10.98 |
+| Gain ff_hot | -8.28 | -2.20 | 1.39 | 3.96 | 5.92 | 7.30 | 8.06 | 8.38 | 8.50 | 8.54 |
+| Share tt | 64.3 | 77.3 | 87.7 | 94.7 | 98.3 | 99.59 | 99.91 | 99.98 | 99.996 | 99.999 |
+| Share ss_cold | 66.5 | 81.1 | 91.7 | 97.6 | 99.58 | 99.94 | 99.99 | 99.999 | 100.0 | 100.0 |
+| Share ff_hot | 62.6 | 74.3 | 84.2 | 91.8 | 96.5 | 98.81 | 99.65 | 99.90 | 99.97 | 99.99 |
 
 ![LO sweep](doc/lo_sweep.png)
 
