@@ -2,7 +2,7 @@
 .subckt henmo_dac VSS VBD CS5 CS4 CS3 CS2 CS1 CS0 CSR
 
 * binary-weighted 1.6 uA units, W 4u L 8u
-* long L holds the unit near moderate inversion for 1% current match
+* 32 um2 a unit keeps the unit current sigma near 2%, since m= copies share one W and L draw
 XB0 CS0 VBD VSS VSS sg13_lv_nmos w=4u l=8u m=1
 XB1 CS1 VBD VSS VSS sg13_lv_nmos w=4u l=8u m=2
 XB2 CS2 VBD VSS VSS sg13_lv_nmos w=4u l=8u m=4

@@ -13,7 +13,7 @@ XDP2 TAIL VSS TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XMT TAIL VBN VSS VSS sg13_lv_nmos w=12u l=1u m=50
 
 * bleed sources, 20 units of 5 uA from VBP
-* 0.1 mA a side stays under the pair's least current at -16 dBm, so the quad never cuts off
+* 0.1 mA a side lowers the load drop, and stays under the pair's least current at -16 dBm at tt
 XBP SP VBP VDD VDD sg13_lv_pmos w=2u l=0.5u m=20
 XBN SN VBP VDD VDD sg13_lv_pmos w=2u l=0.5u m=20
 .ends henmo_gm

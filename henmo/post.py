@@ -15,12 +15,17 @@ SOURCE_OHMS = 100.0
 SIDEBAND_SHARE = 8.0 / math.pi ** 2
 
 
-def read_values(path, names):
+def read_text(path):
     path = Path(path)
     try:
         text = path.read_text(encoding="ascii")
     except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"{path}: cannot read ({error})") from error
+    return path, text
+
+
+def read_values(path, names):
+    path, text = read_text(path)
     values = {}
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
@@ -40,11 +45,7 @@ def read_values(path, names):
 
 
 def read_levels(path, count=measure.DAC_CODES):
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot read ({error})") from error
+    path, text = read_text(path)
     levels = {}
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
