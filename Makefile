@@ -10,6 +10,8 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # typical-corner benches, one after another, each printing its figures
+# A bench with a missed row stops nothing here, but make still exits non-zero at the end.
+MAKEFLAGS += --keep-going
 typical: $(BENCHES)
 
 $(BENCHES):

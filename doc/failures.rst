@@ -90,3 +90,12 @@ about 60 mV there, and 75 mV more would be needed for 25 mV on each device.
 Less load drop needs a smaller RL or more bleed, and either costs the gain at
 the 2.5 GHz edge of the RF sweep (8.2 dB against 8 dB) or cuts the quad off
 sooner.
+
+Trim average before settling
+----------------------------
+
+The first trim bench averaged the IF from 3 ns to 8 ns. On sample 1 at tt
+that read -0.799 mV at code 30 where a 30 ns run settles at -0.846 mV, an
+error of 47 uV from the 4 ns time constant of the gate bias resistors and
+the coupling caps. The average now runs from 8 ns to 13 ns, which agrees with
+the 30 ns run to within 0.1 uV.

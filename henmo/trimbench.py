@@ -12,8 +12,9 @@ from henmo import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "henmo.limits.toml"
-SETTLE = 3e-9
-STOP = 8e-9
+# The gate bias settles with 4 kohm and 1 pF, and 8 ns leaves under 0.1 uV of drift at the IF.
+SETTLE = 8e-9
+STOP = 13e-9
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 

@@ -103,6 +103,9 @@ figures:
 
     make setup typical
 
+Every bench runs even when one misses a row, and make then exits non-zero.
+While the headroom row is pending, the swing bench does so at tt.
+
 Run the tests:
 
     make test
