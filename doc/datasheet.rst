@@ -89,17 +89,17 @@ Characteristics
      - 0.12
      - 0.5 or less
    * - Residual offset after trim (mV)
-     - 0.87
+     - 0.85
      -
      -
      - 1 or less
    * - Offset with the typical code held (mV)
-     - 0.87
-     - 1.33
-     - 1.53
+     - 0.85
+     - 1.18
+     - 1.54
      - 3 or less
    * - Untrimmed offset, worst of 10 samples (mV)
-     - 6.29
+     - 6.25
      -
      -
      - reported

@@ -42,9 +42,9 @@ ten samples is the worst of the ten fixed mismatch seeds.
 |---|---|---|---|---|---|
 | Conversion gain at 2.42 GHz, -50 dBm (dB) | 6 or more | 9.65 | 11.21 | 8.06 | met |
 | Conversion gain at tt, 2.30 to 2.50 GHz (dB) | 8 or more | 8.23 (at 2.50 GHz) | | | met |
-| Residual offset after trim, 10 samples (mV) | 1 or less | 0.873 | | | met |
-| Offset with the typical code held, 10 samples (mV) | 3 or less | 0.873 | 1.329 | 1.526 | met |
-| Untrimmed offset at code 32, 10 samples (mV) | reported | 6.29 | | | |
+| Residual offset after trim, 10 samples (mV) | 1 or less | 0.846 | | | met |
+| Offset with the typical code held, 10 samples (mV) | 3 or less | 0.846 | 1.184 | 1.536 | met |
+| Untrimmed offset at code 32, 10 samples (mV) | reported | 6.25 | | | |
 | DAC LSB, 10 samples (mV) | 2 or less | 1.759 | 1.614 | 1.847 | met |
 | DAC range, 10 samples (mV) | 40 or more | 48.9 | 43.8 | 52.1 | met |
 | DAC DNL, 10 samples (LSB) | 0.5 or less | 0.132 | 0.156 | 0.115 | met |
