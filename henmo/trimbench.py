@@ -54,7 +54,8 @@ def typical_header(header, corner):
 
 def write_spiceinit(folder):
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+    # Use the settings of the plain benches
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     for name in OSDI:
         if not (models / name).is_file():
             raise ValueError(f"{models / name} is missing")
