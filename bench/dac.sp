@@ -11,29 +11,11 @@ let code = 0
 while code < 64
 
   * set the six pins from the code
-  let rest = code
-  let bit = floor(rest/32)
-  let level = bit*supply
-  alter vt5 dc = $&level
-  let rest = rest - 32*bit
-  let bit = floor(rest/16)
-  let level = bit*supply
-  alter vt4 dc = $&level
-  let rest = rest - 16*bit
-  let bit = floor(rest/8)
-  let level = bit*supply
-  alter vt3 dc = $&level
-  let rest = rest - 8*bit
-  let bit = floor(rest/4)
-  let level = bit*supply
-  alter vt2 dc = $&level
-  let rest = rest - 4*bit
-  let bit = floor(rest/2)
-  let level = bit*supply
-  alter vt1 dc = $&level
-  let rest = rest - 2*bit
-  let level = rest*supply
-  alter vt0 dc = $&level
+  foreach bit 0 1 2 3 4 5
+    let weight = 2^$bit
+    let level = supply*(floor(code/weight) - 2*floor(code/(2*weight)))
+    alter vt$bit dc = $&level
+  end
 
   op
   let offset = v(ifp) - v(ifn)

@@ -31,40 +31,30 @@ set low = "$&low"
 alter vfrp dc = $&vrf_bias
 alter vfrn dc = $&vrf_bias
 
-* hold LOPG high, then LONG high
+* hold LOPG high, then LONG high, and keep each on-device share
 alter vflp dc = $high
 alter vfln dc = $low
 op
-let i1 = @n.xquad.xm1.nsg13_lv_nmos[ids]
-let i2 = @n.xquad.xm2.nsg13_lv_nmos[ids]
-let i3 = @n.xquad.xm3.nsg13_lv_nmos[ids]
-let i4 = @n.xquad.xm4.nsg13_lv_nmos[ids]
-let share_a = i1/(i1 + i2)
-let share_b = i3/(i3 + i4)
+let share = @n.xquad.xm1.nsg13_lv_nmos[ids]/(@n.xquad.xm1.nsg13_lv_nmos[ids] + @n.xquad.xm2.nsg13_lv_nmos[ids])
+set share_a = "$&share"
+let share = @n.xquad.xm3.nsg13_lv_nmos[ids]/(@n.xquad.xm3.nsg13_lv_nmos[ids] + @n.xquad.xm4.nsg13_lv_nmos[ids])
+set share_b = "$&share"
 alter vflp dc = $low
 alter vfln dc = $high
 op
-let i1 = @n.xquad.xm1.nsg13_lv_nmos[ids]
-let i2 = @n.xquad.xm2.nsg13_lv_nmos[ids]
-let i3 = @n.xquad.xm3.nsg13_lv_nmos[ids]
-let i4 = @n.xquad.xm4.nsg13_lv_nmos[ids]
-let share_c = i2/(i1 + i2)
-let share_d = i4/(i3 + i4)
-let share_a = op2.share_a
-let share_b = op2.share_b
+let share = @n.xquad.xm2.nsg13_lv_nmos[ids]/(@n.xquad.xm1.nsg13_lv_nmos[ids] + @n.xquad.xm2.nsg13_lv_nmos[ids])
+set share_c = "$&share"
+let share = @n.xquad.xm4.nsg13_lv_nmos[ids]/(@n.xquad.xm3.nsg13_lv_nmos[ids] + @n.xquad.xm4.nsg13_lv_nmos[ids])
+set share_d = "$&share"
 
 * report the least share of the four
-let least = share_a
-if share_b < least
-  let least = share_b
+let least = 1
+foreach share $share_a $share_b $share_c $share_d
+  if $share < least
+    let least = $share
+  end
 end
-if share_c < least
-  let least = share_c
-end
-if share_d < least
-  let least = share_d
-end
-echo "held gates $high V and $low V, shares $&share_a $&share_b $&share_c $&share_d"
+echo "held gates $high V and $low V, shares $share_a $share_b $share_c $share_d"
 let on_pct = 100*least
 print on_pct
 .endc
