@@ -31,31 +31,32 @@ set low = "$&low"
 alter vfrp dc = $&vrf_bias
 alter vfrn dc = $&vrf_bias
 
-* hold LOPG high, then LONG high, and keep each on-device share
+* hold LOPG high, then LONG high, and keep each off-device share
+* The off share is kept rather than the on share, because a variable holds only six digits.
 alter vflp dc = $high
 alter vfln dc = $low
 op
-let share = @n.xquad.xm1.nsg13_lv_nmos[ids]/(@n.xquad.xm1.nsg13_lv_nmos[ids] + @n.xquad.xm2.nsg13_lv_nmos[ids])
-set share_a = "$&share"
-let share = @n.xquad.xm3.nsg13_lv_nmos[ids]/(@n.xquad.xm3.nsg13_lv_nmos[ids] + @n.xquad.xm4.nsg13_lv_nmos[ids])
-set share_b = "$&share"
+let off = @n.xquad.xm2.nsg13_lv_nmos[ids]/(@n.xquad.xm1.nsg13_lv_nmos[ids] + @n.xquad.xm2.nsg13_lv_nmos[ids])
+set off_a = "$&off"
+let off = @n.xquad.xm4.nsg13_lv_nmos[ids]/(@n.xquad.xm3.nsg13_lv_nmos[ids] + @n.xquad.xm4.nsg13_lv_nmos[ids])
+set off_b = "$&off"
 alter vflp dc = $low
 alter vfln dc = $high
 op
-let share = @n.xquad.xm2.nsg13_lv_nmos[ids]/(@n.xquad.xm1.nsg13_lv_nmos[ids] + @n.xquad.xm2.nsg13_lv_nmos[ids])
-set share_c = "$&share"
-let share = @n.xquad.xm4.nsg13_lv_nmos[ids]/(@n.xquad.xm3.nsg13_lv_nmos[ids] + @n.xquad.xm4.nsg13_lv_nmos[ids])
-set share_d = "$&share"
+let off = @n.xquad.xm1.nsg13_lv_nmos[ids]/(@n.xquad.xm1.nsg13_lv_nmos[ids] + @n.xquad.xm2.nsg13_lv_nmos[ids])
+set off_c = "$&off"
+let off = @n.xquad.xm3.nsg13_lv_nmos[ids]/(@n.xquad.xm3.nsg13_lv_nmos[ids] + @n.xquad.xm4.nsg13_lv_nmos[ids])
+set off_d = "$&off"
 
-* report the least share of the four
-let least = 1
-foreach share $share_a $share_b $share_c $share_d
-  if $share < least
-    let least = $share
+* report the least on share of the four
+let most = 0
+foreach off $off_a $off_b $off_c $off_d
+  if $off > most
+    let most = $off
   end
 end
-echo "held gates $high V and $low V, shares $share_a $share_b $share_c $share_d"
-let on_pct = 100*least
+echo "held gates $high V and $low V, off shares $off_a $off_b $off_c $off_d"
+let on_pct = 100*(1 - most)
 print on_pct
 .endc
 .end
