@@ -1,6 +1,7 @@
 HENMO LO to IF feedthrough
 .include circuit/henmo.spice
 .include bench/stimulus.inc
+.include bench/tone.inc
 
 * terminate the RF, the sources stay as 50 ohm
 .param prf=-300

@@ -1,6 +1,9 @@
 HENMO conversion gain
 .include circuit/henmo.spice
+.include circuit/henmo_bias.spice
+.include circuit/henmo_dac.spice
 .include bench/stimulus.inc
+.include bench/tone.inc
 
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 henmo
 

@@ -1,5 +1,6 @@
 HENMO LO steering
 .include bench/stimulus.inc
+.include bench/tone.inc
 .include bench/stack.inc
 
 * the bias outputs stay unloaded, so their levels can be read

@@ -20,12 +20,6 @@ VLON lon_s 0 PWL(0 0 10p {-vlo/2} {tlo/2-10p} {-vlo/2} {tlo/2+10p} {vlo/2} {tlo-
 RLOP lop_s lop 50
 RLON lon_s lon 50
 
-* rf tone, vrf is the open-circuit differential peak
-VRFP rfp_s 0 SIN(0 {vrf/2} {frf}) AC 1
-VRFN rfn_s 0 SIN(0 {-vrf/2} {frf})
-RRFP rfp_s rfp 50
-RRFN rfn_s rfn 50
-
 * trim code, offset binary, each pin through 1 kohm
 VT5 t5_s 0 {vdd*(floor(code/32)-2*floor(code/64))}
 VT4 t4_s 0 {vdd*(floor(code/16)-2*floor(code/32))}

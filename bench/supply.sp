@@ -1,8 +1,12 @@
 HENMO supply current
 .include circuit/henmo.spice
 .include bench/stimulus.inc
+.include bench/tone.inc
 
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 henmo
+
+* code 63 dumps every DAC unit, which is the largest supply current
+.param code=63
 
 .control
 save i(vdd)

@@ -1,5 +1,6 @@
 HENMO stack headroom at -16 dBm
 .include bench/stimulus.inc
+.include bench/tone.inc
 .include bench/stack.inc
 
 XBIAS vdd 0 iref en rfp rfn lop lon rfpg rfng lopg long vbn vbp vbd henmo_bias
@@ -17,6 +18,13 @@ save @n.xquad.xm3.nsg13_lv_nmos[vds] @n.xquad.xm3.nsg13_lv_nmos[vdss]
 save @n.xquad.xm4.nsg13_lv_nmos[vds] @n.xquad.xm4.nsg13_lv_nmos[vdss]
 save @n.xgm.xmp.nsg13_lv_nmos[ids] @n.xgm.xmn.nsg13_lv_nmos[ids]
 save @n.xgm.xbp.nsg13_lv_pmos[ids] @n.xgm.xbn.nsg13_lv_pmos[ids]
+save @n.xdac.xmr.nsg13_lv_pmos[vds] @n.xdac.xmr.nsg13_lv_pmos[vdss]
+save @n.xdac.xb0.nsg13_lv_pmos[vds] @n.xdac.xb0.nsg13_lv_pmos[vdss]
+save @n.xdac.xb1.nsg13_lv_pmos[vds] @n.xdac.xb1.nsg13_lv_pmos[vdss]
+save @n.xdac.xb2.nsg13_lv_pmos[vds] @n.xdac.xb2.nsg13_lv_pmos[vdss]
+save @n.xdac.xb3.nsg13_lv_pmos[vds] @n.xdac.xb3.nsg13_lv_pmos[vdss]
+save @n.xdac.xb4.nsg13_lv_pmos[vds] @n.xdac.xb4.nsg13_lv_pmos[vdss]
+save @n.xdac.xb5.nsg13_lv_pmos[vds] @n.xdac.xb5.nsg13_lv_pmos[vdss]
 tran 2.5p 55n 0 2.5p
 
 * least pair current and least quad current on each side, against the bleed
@@ -69,5 +77,29 @@ if quad4_min < least
 end
 let margin_mv = 1000*least
 print margin_mv
+
+* least Vds - Vdsat of the DAC sources, the dumped ones included
+let m_dac_r = @n.xdac.xmr.nsg13_lv_pmos[vds] - @n.xdac.xmr.nsg13_lv_pmos[vdss]
+let m_dac_0 = @n.xdac.xb0.nsg13_lv_pmos[vds] - @n.xdac.xb0.nsg13_lv_pmos[vdss]
+let m_dac_1 = @n.xdac.xb1.nsg13_lv_pmos[vds] - @n.xdac.xb1.nsg13_lv_pmos[vdss]
+let m_dac_2 = @n.xdac.xb2.nsg13_lv_pmos[vds] - @n.xdac.xb2.nsg13_lv_pmos[vdss]
+let m_dac_3 = @n.xdac.xb3.nsg13_lv_pmos[vds] - @n.xdac.xb3.nsg13_lv_pmos[vdss]
+let m_dac_4 = @n.xdac.xb4.nsg13_lv_pmos[vds] - @n.xdac.xb4.nsg13_lv_pmos[vdss]
+let m_dac_5 = @n.xdac.xb5.nsg13_lv_pmos[vds] - @n.xdac.xb5.nsg13_lv_pmos[vdss]
+meas tran dac_r min m_dac_r from=5n to=55n
+meas tran dac_0 min m_dac_0 from=5n to=55n
+meas tran dac_1 min m_dac_1 from=5n to=55n
+meas tran dac_2 min m_dac_2 from=5n to=55n
+meas tran dac_3 min m_dac_3 from=5n to=55n
+meas tran dac_4 min m_dac_4 from=5n to=55n
+meas tran dac_5 min m_dac_5 from=5n to=55n
+let dac_least = dac_r
+foreach bit 0 1 2 3 4 5
+  if dac_$bit < dac_least
+    let dac_least = dac_$bit
+  end
+end
+let dac_margin_mv = 1000*dac_least
+print dac_margin_mv
 .endc
 .end

@@ -5,38 +5,59 @@
 XIP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* reference diode, one tail unit at 20 uA
+* reference, one tail unit at 20 uA
+* The cascode gate sits on VRF, so the reference drain is held at the tail's own Vds.
 XSREF IREF EN VBN VSS sg13_lv_nmos w=4u l=0.13u
-XREF VBN VBN VSS VSS sg13_lv_nmos w=12u l=1u
+XREFC VBN VRF DREF VSS sg13_lv_nmos w=3.3u l=0.13u
+XREF DREF VBN VSS VSS sg13_lv_nmos w=12u l=0.5u
 XOFFN VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* pmos bias, 20 uA into four 5 uA bleed units
-XNBP VBP VBN VSS VSS sg13_lv_nmos w=12u l=1u
-XPBP VBP VBP VDD VDD sg13_lv_pmos w=2u l=0.5u m=4
+* bleed bias, 10 uA into one unit
+* It has no cascode, so the VRF branch that it feeds always starts up.
+XNBP VBP VBN VSS VSS sg13_lv_nmos w=6u l=0.5u
+XPBP VBP VBP VDD VDD sg13_lv_pmos w=1u l=0.5u
 XOFFP VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* dac diode, 8 uA into five 1.6 uA units
-XPBD VBD VBP VDD VDD sg13_lv_pmos w=3.2u l=0.5u
-XNBD VBD VBD VSS VSS sg13_lv_nmos w=4u l=8u m=5
-XOFFD VBD ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* dac bias, one tail unit into 13 units of 1.54 uA
+* The mirror cascodes have their gates on VRF at pair density. Each holds its mirror's
+* drain at the reference drain's level, because a 0.5 um unit in weak inversion
+* doubles its current between 0.15 V and 0.7 V of Vds.
+XNBD DBD VBN VSS VSS sg13_lv_nmos w=12u l=0.5u
+XCBD VBD VRF DBD VSS sg13_lv_nmos w=3.3u l=0.13u
+XPBD VBD VBD VDD VDD sg13_lv_pmos w=8u l=2u m=13
+XOFFD VBD EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* rf gate replica, 10 uA through a pair device at its own density
-* 12.6 kohm holds the replica tail node near 0.13 V, 25 mV over the tail Vdsat at -16 dBm
-XPRF1 VRF VBP VDD VDD sg13_lv_pmos w=2u l=0.5u
-XPRF2 VRF VBP VDD VDD sg13_lv_pmos w=2u l=0.5u
-XNRF VRF VRF TRF VSS sg13_lv_nmos w=1.6u l=0.13u
-XRRF TRF VSS VSS rppd w=0.5u l=24u
+* tail level, the Vgs difference of two devices at 1:8 density
+* It rises with temperature like the tail's Vdsat, which a resistor drop would not.
+XPA XA VBP VDD VDD sg13_lv_pmos w=1u l=0.5u
+XNA XA XA VSS VSS sg13_lv_nmos w=4u l=1u
+XNB VDD XA TRF VSS sg13_lv_nmos w=48u l=1u
+XNT TRF VBN VSS VSS sg13_lv_nmos w=12u l=0.5u
 
-* lo gate replica, 10 uA through a quad device at its rest density
-* 30 kohm holds SP and SN near 0.30 V, low enough for the quad to keep most of the stack margin
-XPLO1 VLO VBP VDD VDD sg13_lv_pmos w=2u l=0.5u
-XPLO2 VLO VBP VDD VDD sg13_lv_pmos w=2u l=0.5u
-XNLO VLO VLO TLO VSS sg13_lv_nmos w=0.8u l=0.25u
-XRLO TLO VSS VSS rppd w=0.5u l=57.4u
+* rf gate level, 10 uA through a pair device at its own density
+XPRF VRF VBP VDD VDD sg13_lv_pmos w=1u l=0.5u
+XNRF VRF VRF TRF VSS sg13_lv_nmos w=1.65u l=0.13u
+XCRF VRF VSS cap_cmim w=20u l=20u
 
-* gate bias resistors, 4 kohm, far above the 50 ohm source
-XRBRP VRF RFPG VSS rppd w=0.5u l=7.7u
-XRBRN VRF RFNG VSS rppd w=0.5u l=7.7u
+* rf terminations, 74 ohm a side
+* 150 ohm differential halves the gate swing against open gates, for the 1 dB point
+XRTP RFPG VRF VSS rsil w=1u l=9.5u
+XRTN RFNG VRF VSS rsil w=1u l=9.5u
+
+* lo gate level from a replica of the load
+* The divider takes 0.44 of the replica IF level, so VLO follows the IF common mode
+* with supply and resistor corner while keeping room for the pair.
+XRLR VDD IFR VSS rppd w=0.5u l=21.2u
+XNLR DLR VBN VSS VSS sg13_lv_nmos w=6u l=0.5u
+XCLR IFR VRF DLR VSS sg13_lv_nmos w=1.65u l=0.13u
+XRD1 IFR SR VSS rppd w=0.5u l=126.5u
+XRD2 SR VSS VSS rppd w=0.5u l=62.1u
+XRQ VDD VLO VSS rppd w=0.5u l=173u
+XNQ VLO VLO SR VSS sg13_lv_nmos w=0.4u l=0.13u
+XNS DS VBN VSS VSS sg13_lv_nmos w=1.2u l=0.5u
+XCS SR VRF DS VSS sg13_lv_nmos w=0.4u l=0.13u
+
+* lo gate resistors, 4 kohm
 XRBLP VLO LOPG VSS rppd w=0.5u l=7.7u
 XRBLN VLO LONG VSS rppd w=0.5u l=7.7u
 

@@ -11,14 +11,4 @@ XQUAD VSS LOPG LONG SP SN IFP IFN henmo_quad
 XLOAD VDD VSS IFP IFN henmo_load
 XSW VDD VSS IFP IFN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CS5 CS4 CS3 CS2 CS1 CS0 CSR henmo_dacsw
 
-* wire loads, estimated until the core is drawn
-CWSP SP VSS 15f
-CWSN SN VSS 15f
-CWTAIL TAIL VSS 10f
-CWIFP IFP VSS 20f
-CWIFN IFN VSS 20f
-CWRFP RFPG VSS 5f
-CWRFN RFNG VSS 5f
-CWLOP LOPG VSS 10f
-CWLON LONG VSS 10f
 .ends henmo_core

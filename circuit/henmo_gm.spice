@@ -2,18 +2,18 @@
 .subckt henmo_gm VDD VSS RFPG RFNG SP SN TAIL VBN VBP
 
 * rf pair, common-centroid with one dummy each side
-* W 80u gives gm near 7 mS at 0.5 mA, the least that holds 8 dB at the 100 MHz IF
+* W 80u gives gm near 7 mS at 0.48 mA, gm/Id near 15
 XMP SP RFPG TAIL VSS sg13_lv_nmos w=80u l=0.13u ng=20
 XMN SN RFNG TAIL VSS sg13_lv_nmos w=80u l=0.13u ng=20
 XDP1 TAIL VSS TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XDP2 TAIL VSS TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
-* tail, 50 units of the 20 uA reference device
-* W 12u per unit keeps Vdsat near 0.14 V, L 1u keeps the output resistance high
-XMT TAIL VBN VSS VSS sg13_lv_nmos w=12u l=1u m=50
+* tail, 48 units of the 20 uA reference device
+* W/L of 24 keeps Vdsat near 0.13 V at tt and 0.10 V cold
+XMT TAIL VBN VSS VSS sg13_lv_nmos w=12u l=0.5u m=48
 
-* bleed sources, 20 units of 5 uA from VBP
-* 0.1 mA a side lowers the load drop, and stays under the pair's least current at -16 dBm at tt
-XBP SP VBP VDD VDD sg13_lv_pmos w=2u l=0.5u m=20
-XBN SN VBP VDD VDD sg13_lv_pmos w=2u l=0.5u m=20
+* bleed sources, 19 units from VBP
+* near 0.17 mA a side, 0.7 of the least pair current at -16 dBm at ss_cold
+XBP SP VBP VDD VDD sg13_lv_pmos w=1u l=0.5u m=19
+XBN SN VBP VDD VDD sg13_lv_pmos w=1u l=0.5u m=19
 .ends henmo_gm

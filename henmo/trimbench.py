@@ -73,6 +73,7 @@ def offset_at(folder, header, netlist, label, code):
 .include {netlist}
 .include {ROOT / 'circuit' / 'henmo.spice'}
 .include {ROOT / 'bench' / 'stimulus.inc'}
+.include {ROOT / 'bench' / 'tone.inc'}
 .param prf=-300 code={code}
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 henmo
 .csparam flo={{flo}}
