@@ -182,3 +182,29 @@ def dac_linearity(levels):
         step_min=float(np.min(steps)),
         range=float(min(middle - levels[0], levels[-1] - middle)),
     )
+
+
+def compression_point(levels_dbm, gains_db, compression_db=1.0):
+    levels = np.asarray(levels_dbm, dtype=float)
+    gains = np.asarray(gains_db, dtype=float)
+    if levels.ndim != 1 or levels.shape != gains.shape or levels.size < 3:
+        raise ValueError("need at least three levels, each with a gain")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains))):
+        raise ValueError("levels or gains hold NaN or inf")
+    if np.any(np.diff(levels) <= 0.0):
+        raise ValueError("levels must rise strictly, the small-signal level first")
+    compression_db = _positive("compression", compression_db)
+
+    # Find the first level past the compression, measured from the first gain
+    drop = gains[0] - gains
+    past = np.flatnonzero(drop >= compression_db)
+    if past.size == 0:
+        raise ValueError(f"gain never falls {compression_db:g} dB below the first level's")
+    upper = int(past[0])
+    if upper == 1:
+        raise ValueError("already compressed at the second level, so the first is no reference")
+
+    # Interpolate the input level between the two bracketing points
+    lower = upper - 1
+    share = (compression_db - drop[lower]) / (drop[upper] - drop[lower])
+    return float(levels[lower] + share * (levels[upper] - levels[lower]))

@@ -9,10 +9,11 @@ import numpy as np
 
 from henmo import measure
 
-BOLTZMANN = 1.380649e-23
-SOURCE_OHMS = 100.0
-# Power share of the source noise that lands in the two sidebands of a hard-switched mixer, 2 (2/pi)^2
-SIDEBAND_SHARE = 8.0 / math.pi ** 2
+# fundamental conversion of a hard-switched quad
+CONVERSION = 2.0 / math.pi
+# noise sources of the bench: the RF source resistors, and the blocks that act at the IF
+SOURCE = ("rrfp", "rrfn")
+IF_SIDE = ("n.xload.", "n.xquad.", "n.xsw.", "n.xdac.")
 
 
 def read_text(path):
@@ -83,6 +84,33 @@ def feedthrough(folder):
     return {"lo_if_db": 20.0 * math.log10(leak / drive)}
 
 
+def p1db(folder):
+    # Read the window levels, then take each window's gain
+    settings = read_values(folder / "p1db.txt", ["frf", "flo", "step", "settle", "p0"])
+    count = 0
+    while f"p{count}" in settings:
+        count += 1
+    if count != len(settings) - 4:
+        raise ValueError(f"{folder / 'p1db.txt'}: levels are not p0 to p{count - 1}")
+    levels = [settings[f"p{index}"] for index in range(count)]
+    time, (if_diff, rf_diff) = measure.read_wrdata(folder / "p1db.dat", 2)
+    f_if = abs(settings["frf"] - settings["flo"])
+    if not f_if > 0.0:
+        raise ValueError("RF and LO are at one frequency")
+    gains = []
+    for index in range(count):
+        start = index * settings["step"] + settings["settle"]
+        keep = (time >= start - 1e-15) & (time <= start + 1.0 / f_if + 1e-15)
+        if np.count_nonzero(keep) < measure.MIN_SAMPLES or time[-1] < start + 1.0 / f_if - 1e-15:
+            raise ValueError(f"window {index} at {start:g} s is not in the record")
+        gains.append(measure.conversion_gain_db(time[keep], if_diff[keep], rf_diff[keep],
+                                                f_if, settings["frf"]))
+    for level, gain_db in zip(levels, gains):
+        print(f"{level:+.1f} dBm: gain {gain_db:.3f} dB", file=sys.stderr)
+    return {"p1db_dbm": measure.compression_point(levels, gains),
+            "small_gain_db": gains[0]}
+
+
 def dac(folder):
     linearity = measure.dac_linearity(read_levels(folder / "dac.txt"))
     return {
@@ -93,29 +121,76 @@ def dac(folder):
     }
 
 
-def noise_figure_db(input_noise, temperature_c):
-    # Average the held states, then count only the two sidebands of the source noise
-    density = np.asarray(input_noise, dtype=float)
-    if density.size == 0 or not np.all(np.isfinite(density)) or np.any(density <= 0.0):
-        raise ValueError(f"input noise {input_noise!r} is not a set of positive numbers")
-    kelvin = temperature_c + 273.15
-    if not kelvin > 0.0:
-        raise ValueError(f"temperature {temperature_c} C is below absolute zero")
-    held = np.mean(density ** 2) / (4.0 * BOLTZMANN * kelvin * SOURCE_OHMS)
-    return 10.0 * math.log10(held / SIDEBAND_SHARE)
+def read_noise(path):
+    # Keep each device's total density, not its parts, and check them against the sum
+    path, text = read_text(path)
+    densities = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        if not equals or not name.startswith(("onoise_", "inoise_", "frequency")):
+            continue
+        try:
+            density = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+        if not math.isfinite(density) or density < 0.0:
+            raise ValueError(f"{path}:{number}: bad density: {line.strip()!r}")
+        densities.setdefault(name, density)
+    if "onoise_spectrum" not in densities or "frequency" not in densities:
+        raise ValueError(f"{path}: no onoise_spectrum or frequency")
+    devices = [name for name in densities
+               if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {name[len("onoise_"):]: densities[name] for name in devices
+              if not any(name.startswith(other + "_") for other in devices if other != name)}
+    total = math.sqrt(sum(value ** 2 for value in totals.values()))
+    if not math.isclose(total, densities["onoise_spectrum"], rel_tol=1e-3):
+        raise ValueError(f"{path}: device densities sum to {total:g}, "
+                         f"not the spectrum's {densities['onoise_spectrum']:g}")
+    return densities["frequency"], totals
+
+
+def is_if_side(device):
+    return device.startswith(IF_SIDE)
+
+
+def noise_figure_db(states):
+    # Convert each RF sideband into the IF with (2/pi)^2, then add the IF side as it is
+    converted = CONVERSION ** 2
+    added = source = 0.0
+    for rf, image, at_if, impedance in states:
+        if not (math.isfinite(impedance) and impedance > 0.0):
+            raise ValueError(f"IF impedance {impedance!r} is not positive")
+        for sideband in (rf, image):
+            if not all(name in sideband for name in SOURCE):
+                raise ValueError(f"source resistors {', '.join(SOURCE)} are missing")
+            added += converted * impedance ** 2 * sum(
+                value ** 2 for name, value in sideband.items() if not is_if_side(name))
+            source += converted * impedance ** 2 * sum(sideband[name] ** 2 for name in SOURCE)
+        if not any(is_if_side(name) for name in at_if):
+            raise ValueError("no IF-side device in the IF run")
+        added += sum(value ** 2 for name, value in at_if.items() if is_if_side(name))
+    if not source > 0.0:
+        raise ValueError("source resistors make no noise")
+    return 10.0 * math.log10(added / source)
 
 
 def noise(folder):
-    settings = read_values(folder / "noise.txt", ["inoise_high", "inoise_low"])
-    try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        raise ValueError("SIGNOFF_TEMP is not set to a temperature") from None
-    value = noise_figure_db([settings["inoise_high"], settings["inoise_low"]], temperature)
-    return {"nf_dsb_db": value}
+    settings = read_values(folder / "noise.txt", ["frf", "fimage", "fif", "z_high", "z_low"])
+    states = []
+    for state in ("high", "low"):
+        runs = []
+        for run, key in (("rf", "frf"), ("image", "fimage"), ("if", "fif")):
+            frequency, totals = read_noise(folder / f"noise_{state}_{run}.txt")
+            if not math.isclose(frequency, settings[key], rel_tol=1e-6):
+                raise ValueError(f"noise_{state}_{run}.txt is at {frequency:g} Hz, "
+                                 f"not {settings[key]:g} Hz")
+            runs.append(totals)
+        states.append((*runs, settings[f"z_{state}"]))
+    return {"nf_dsb_db": noise_figure_db(states)}
 
 
-BENCHES = {"gain": gain, "feedthrough": feedthrough, "dac": dac, "noise": noise}
+BENCHES = {"gain": gain, "feedthrough": feedthrough, "dac": dac, "noise": noise, "p1db": p1db}
 
 
 def main(argv):

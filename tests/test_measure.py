@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from henmo import measure
 from henmo.measure import (
     conversion_gain_db,
     dac_linearity,
@@ -257,3 +258,68 @@ def test_dac_linearity_rejects_nan():
 def test_dac_linearity_rejects_zero_span():
     with pytest.raises(ValueError, match="zero"):
         dac_linearity(np.full(64, 0.3))
+
+
+# Compression point
+
+def tanh_gains(levels_dbm, limit_dbm):
+    # Fundamental gain of a tanh stage, by a coherent FFT of one period
+    phase = np.linspace(0.0, 2.0 * np.pi, 4096, endpoint=False)
+    gains = []
+    for level in levels_dbm:
+        amplitude = 10.0 ** ((level - limit_dbm) / 20.0)
+        output = np.tanh(amplitude * np.sin(phase))
+        fundamental = 2.0 * abs(np.mean(output * np.exp(-1j * phase)))
+        gains.append(20.0 * np.log10(fundamental / amplitude))
+    return gains
+
+
+def test_compression_point_of_tanh():
+    # the fundamental of tanh(x sin) falls 1 dB at a peak x of 0.7127
+    levels = np.arange(-40.0, 0.5, 0.5)
+    point = measure.compression_point(levels, tanh_gains(levels, -10.0))
+    assert point == pytest.approx(-10.0 + 20.0 * np.log10(0.7127), abs=0.02)
+
+
+def test_compression_point_moves_with_limit():
+    levels = np.arange(-40.0, 0.5, 0.5)
+    low = measure.compression_point(levels, tanh_gains(levels, -14.0))
+    high = measure.compression_point(levels, tanh_gains(levels, -8.0))
+    assert high - low == pytest.approx(6.0, abs=0.02)
+
+
+def test_compression_point_interpolates_straight_line():
+    levels = [-40.0, -20.0, -10.0, -5.0]
+    gains = [10.0, 10.0, 9.5, 8.5]
+    assert measure.compression_point(levels, gains) == pytest.approx(-7.5)
+
+
+def test_compression_point_is_from_the_first_gain():
+    levels = [-40.0, -20.0, -10.0, -5.0]
+    assert measure.compression_point(levels, [11.0, 10.5, 10.0, 9.0]) == pytest.approx(-10.0)
+
+
+def test_compression_point_rejects_no_compression():
+    with pytest.raises(ValueError, match="never falls"):
+        measure.compression_point([-40.0, -20.0, -10.0], [10.0, 9.8, 9.5])
+
+
+def test_compression_point_rejects_expansion_only():
+    with pytest.raises(ValueError, match="never falls"):
+        measure.compression_point([-40.0, -20.0, -10.0], [10.0, 10.5, 11.0])
+
+
+def test_compression_point_rejects_compressed_reference():
+    with pytest.raises(ValueError, match="no reference"):
+        measure.compression_point([-40.0, -20.0, -10.0], [10.0, 8.0, 6.0])
+
+
+@pytest.mark.parametrize("levels, gains", [
+    ([-40.0, -10.0, -20.0], [10.0, 9.0, 8.0]),
+    ([-40.0, -20.0], [10.0, 8.0]),
+    ([-40.0, -20.0, -10.0], [10.0, float("nan"), 8.0]),
+    ([-40.0, -20.0, -10.0], [10.0, 9.0]),
+])
+def test_compression_point_rejects_garbled_curve(levels, gains):
+    with pytest.raises(ValueError):
+        measure.compression_point(levels, gains)

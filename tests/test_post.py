@@ -13,7 +13,6 @@ FRF = 2.42e9
 FIF = 20e6
 START = 5e-9
 LSB = 1.6e-3
-BOLTZMANN = 1.380649e-23
 
 
 def write_record(path, time, *columns):
@@ -55,10 +54,6 @@ def write_levels(folder, levels, order=None):
     codes = order if order is not None else range(len(levels))
     lines = [f"{code} {levels[code]:.12g}" for code in codes]
     (folder / "dac.txt").write_text("\n".join(lines) + "\n")
-
-
-def thermal_density(temperature_c):
-    return math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * 100.0)
 
 
 # read_values
@@ -195,59 +190,124 @@ def test_dac_wide_step_gives_dnl(tmp_path, code):
     assert figures["lsb_mv"] == pytest.approx(1.6, abs=1e-9)
 
 
-# noise_figure_db
-
-def test_noise_figure_of_source_noise():
-    expected = 10 * math.log10(math.pi ** 2 / 8)
-    assert post.noise_figure_db([thermal_density(27.0)], 27.0) == pytest.approx(expected, abs=1e-9)
-    assert expected == pytest.approx(0.912, abs=1e-3)
-
-
-def test_noise_figure_doubled_voltage_adds_6db():
-    single = post.noise_figure_db([thermal_density(27.0)], 27.0)
-    double = post.noise_figure_db([2 * thermal_density(27.0)], 27.0)
-    assert double - single == pytest.approx(20 * math.log10(2), abs=1e-9)
-
-
-def test_noise_figure_averages_squares():
-    high, low = 3e-9, 1e-9
-    forward = post.noise_figure_db([high, low], 27.0)
-    backward = post.noise_figure_db([low, high], 27.0)
-    mean = math.sqrt((high ** 2 + low ** 2) / 2)
-    assert forward == pytest.approx(backward, abs=1e-12)
-    assert forward == pytest.approx(post.noise_figure_db([mean], 27.0), abs=1e-9)
-
-
-@pytest.mark.parametrize("density", [[0.0], [-1e-9], [math.nan], [], [2e-9, 0.0]])
-def test_noise_figure_rejects_bad_density(density):
-    with pytest.raises(ValueError):
-        post.noise_figure_db(density, 27.0)
-
-
-@pytest.mark.parametrize("temperature", [-273.15, -300.0, math.nan])
-def test_noise_figure_rejects_bad_temperature(temperature):
-    with pytest.raises(ValueError):
-        post.noise_figure_db([2e-9], temperature)
-
-
 # noise
 
-def test_noise_reads_temperature(tmp_path, monkeypatch):
-    (tmp_path / "noise.txt").write_text(
-        f"inoise_high = {thermal_density(85.0):.12g}\ninoise_low = {thermal_density(85.0):.12g}\n")
-    monkeypatch.setenv("SIGNOFF_TEMP", "85")
-    figure = post.noise(tmp_path)["nf_dsb_db"]
-    assert figure == pytest.approx(10 * math.log10(math.pi ** 2 / 8), abs=1e-6)
+SOURCE_DENSITY = 9e-12
+IMPEDANCE = 2000.0
 
 
-@pytest.mark.parametrize("temperature", [None, "", "warm"])
-def test_noise_rejects_missing_temperature(tmp_path, monkeypatch, temperature):
-    (tmp_path / "noise.txt").write_text("inoise_high = 3e-9\ninoise_low = 2e-9\n")
-    if temperature is None:
-        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_TEMP", temperature)
-    with pytest.raises(ValueError, match="SIGNOFF_TEMP"):
+def noise_text(frequency, densities, parts=True):
+    lines = [f"frequency = {frequency:.10e}", "inoise_spectrum = 1e-09"]
+    for name, value in densities.items():
+        lines.append(f"onoise_{name} = {value:.10e}")
+        if parts:
+            lines.append(f"onoise_{name}_thermal = {value:.10e}")
+            lines.append(f"onoise_{name}_flicker = 0.0")
+    total = math.sqrt(sum(value ** 2 for value in densities.values()))
+    lines.append(f"onoise_spectrum = {total:.10e}")
+    return "\n".join(lines) + "\n"
+
+
+def rf_side(extra=0.0):
+    densities = {"rrfp": SOURCE_DENSITY, "rrfn": SOURCE_DENSITY,
+                 "n.xload.xrp.nr1": 5e-12, "n.xdac.xmr.nsg13_lv_pmos": 7e-12}
+    if extra:
+        densities["n.xgm.xmp.nsg13_lv_nmos"] = extra
+    return densities
+
+
+def if_side(density=0.0):
+    densities = {"rrfp": 1e-9, "n.xgm.xmp.nsg13_lv_nmos": 9e-9}
+    if density:
+        densities["n.xload.xrp.nr1"] = density
+    return densities
+
+
+def write_noise(folder, rf=None, image=None, at_if=None, impedance=IMPEDANCE):
+    (folder / "noise.txt").write_text(
+        f"frf = 2.42E+09\nfimage = 2.38E+09\nfif = 2E+07\n"
+        f"z_high = {impedance}\nz_low = {impedance}\n")
+    for state in ("high", "low"):
+        (folder / f"noise_{state}_rf.txt").write_text(noise_text(2.42e9, rf or rf_side()))
+        (folder / f"noise_{state}_image.txt").write_text(noise_text(2.38e9, image or rf_side()))
+        (folder / f"noise_{state}_if.txt").write_text(noise_text(2e7, at_if or if_side(1e-15)))
+
+
+def test_noise_of_source_alone_is_0db(tmp_path):
+    write_noise(tmp_path)
+    assert post.noise(tmp_path)["nf_dsb_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_noise_rf_side_equal_to_source_adds_3db(tmp_path):
+    extra = math.sqrt(2) * SOURCE_DENSITY
+    write_noise(tmp_path, rf=rf_side(extra), image=rf_side(extra))
+    assert post.noise(tmp_path)["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_noise_one_sideband_counts_half(tmp_path):
+    extra = math.sqrt(2) * SOURCE_DENSITY
+    write_noise(tmp_path, rf=rf_side(extra))
+    assert post.noise(tmp_path)["nf_dsb_db"] == pytest.approx(10 * math.log10(1.5), abs=1e-6)
+    write_noise(tmp_path, image=rf_side(extra))
+    assert post.noise(tmp_path)["nf_dsb_db"] == pytest.approx(10 * math.log10(1.5), abs=1e-6)
+
+
+def test_noise_if_side_is_not_converted(tmp_path):
+    # Converted source noise at the IF is 2 (2/pi)^2 Z^2 (2 S^2) over both sidebands
+    converted = 2 * (2 / math.pi) ** 2 * IMPEDANCE ** 2 * 2 * SOURCE_DENSITY ** 2
+    write_noise(tmp_path, at_if=if_side(math.sqrt(converted)))
+    assert post.noise(tmp_path)["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_noise_if_side_scales_with_impedance(tmp_path):
+    converted = 2 * (2 / math.pi) ** 2 * IMPEDANCE ** 2 * 2 * SOURCE_DENSITY ** 2
+    write_noise(tmp_path, at_if=if_side(math.sqrt(converted)), impedance=2 * IMPEDANCE)
+    assert post.noise(tmp_path)["nf_dsb_db"] == pytest.approx(10 * math.log10(1.25), abs=1e-6)
+
+
+def test_noise_rejects_wrong_frequency(tmp_path):
+    write_noise(tmp_path)
+    (tmp_path / "noise_low_image.txt").write_text(noise_text(2.42e9, rf_side()))
+    with pytest.raises(ValueError, match="not 2.38e"):
+        post.noise(tmp_path)
+
+
+def test_noise_rejects_missing_source(tmp_path):
+    densities = rf_side()
+    del densities["rrfn"]
+    write_noise(tmp_path, rf=densities)
+    with pytest.raises(ValueError, match="source resistors"):
+        post.noise(tmp_path)
+
+
+def test_noise_rejects_sum_unlike_spectrum(tmp_path):
+    write_noise(tmp_path)
+    text = (tmp_path / "noise_high_rf.txt").read_text()
+    (tmp_path / "noise_high_rf.txt").write_text(text.replace("onoise_rrfp = ", "onoise_rrfp = 3"))
+    with pytest.raises(ValueError, match="sum to"):
+        post.noise(tmp_path)
+
+
+@pytest.mark.parametrize("line", ["onoise_rrfp = nan", "onoise_rrfp = -1e-12", "onoise_rrfp = lots"])
+def test_noise_rejects_garbled_density(tmp_path, line):
+    write_noise(tmp_path)
+    with open(tmp_path / "noise_low_if.txt", "a") as record:
+        record.write(line + "\n")
+    with pytest.raises(ValueError):
+        post.noise(tmp_path)
+
+
+def test_noise_rejects_missing_run(tmp_path):
+    write_noise(tmp_path)
+    (tmp_path / "noise_low_if.txt").unlink()
+    with pytest.raises(ValueError):
+        post.noise(tmp_path)
+
+
+def test_noise_rejects_missing_impedance(tmp_path):
+    write_noise(tmp_path)
+    (tmp_path / "noise.txt").write_text("frf = 2.42E+09\nfimage = 2.38E+09\nfif = 2E+07\nz_high = 2000\n")
+    with pytest.raises(ValueError, match="z_low"):
         post.noise(tmp_path)
 
 
@@ -291,3 +351,72 @@ def test_read_values_rejects_repeated_name(tmp_path):
     path.write_text("frf = 2.42e9\nfrf = 2.5e9\n")
     with pytest.raises(ValueError):
         post.read_values(path, ["frf"])
+
+
+# 1 dB compression bench
+
+P1DB_STEP = 60e-9
+P1DB_SETTLE = 10e-9
+P1DB_LEVELS = [-40.0, -24.0, -20.0, -17.0, -15.0, -13.0, -11.0, -9.0, -7.0]
+
+
+def write_p1db(folder, gains_db, levels=P1DB_LEVELS, stop=None):
+    lines = [f"frf = {FRF:g}", f"flo = {FLO:g}", f"step = {P1DB_STEP:g}",
+             f"settle = {P1DB_SETTLE:g}"]
+    lines += [f"p{index} = {level:g}" for index, level in enumerate(levels)]
+    (folder / "p1db.txt").write_text("\n".join(lines) + "\n")
+    stop = stop if stop is not None else len(levels) * P1DB_STEP
+    time = np.arange(round(stop / 10e-12) + 1) * 10e-12
+    window = np.minimum((time // P1DB_STEP).astype(int), len(levels) - 1)
+    rf_amplitude = 1e-3 * 10.0 ** ((np.asarray(levels)[window] + 40.0) / 20.0)
+    if_amplitude = rf_amplitude * 10.0 ** (np.asarray(gains_db)[window] / 20.0)
+    rf_diff = rf_amplitude * np.sin(2 * np.pi * FRF * time)
+    if_diff = if_amplitude * np.sin(2 * np.pi * FIF * time + 0.4) + 3e-3
+    write_record(folder / "p1db.dat", time, if_diff, rf_diff)
+
+
+def test_p1db_finds_bracketed_point(tmp_path):
+    write_p1db(tmp_path, [11.0, 11.0, 10.9, 10.8, 10.6, 10.3, 9.8, 9.1, 8.1])
+    figures = post.p1db(tmp_path)
+    assert figures["small_gain_db"] == pytest.approx(11.0, abs=1e-3)
+    assert figures["p1db_dbm"] == pytest.approx(-13.0 + 2.0 * 0.3 / 0.5, abs=0.01)
+
+
+def test_p1db_earlier_compression_gives_lower_point(tmp_path):
+    write_p1db(tmp_path, [11.0, 10.9, 10.5, 10.0, 9.0, 8.0, 7.0, 6.0, 5.0])
+    assert post.p1db(tmp_path)["p1db_dbm"] == pytest.approx(-17.0, abs=0.01)
+
+
+def test_p1db_rejects_no_compression(tmp_path):
+    write_p1db(tmp_path, [11.0] * 9)
+    with pytest.raises(ValueError, match="never falls"):
+        post.p1db(tmp_path)
+
+
+def test_p1db_rejects_short_record(tmp_path):
+    write_p1db(tmp_path, [11.0, 11.0, 10.9, 10.8, 10.6, 10.3, 9.8, 9.1, 8.1], stop=8.5 * P1DB_STEP)
+    with pytest.raises(ValueError, match="window 8"):
+        post.p1db(tmp_path)
+
+
+def test_p1db_rejects_gap_in_levels(tmp_path):
+    write_p1db(tmp_path, [11.0, 11.0, 10.9, 10.8, 10.6, 10.3, 9.8, 9.1, 8.1])
+    text = (tmp_path / "p1db.txt").read_text().replace("p3 = ", "p33 = ")
+    (tmp_path / "p1db.txt").write_text(text)
+    with pytest.raises(ValueError):
+        post.p1db(tmp_path)
+
+
+def test_p1db_rejects_garbled_record(tmp_path):
+    write_p1db(tmp_path, [11.0, 11.0, 10.9, 10.8, 10.6, 10.3, 9.8, 9.1, 8.1])
+    with open(tmp_path / "p1db.dat", "a") as record:
+        record.write("1.0 nan 0.0\n")
+    with pytest.raises(ValueError):
+        post.p1db(tmp_path)
+
+
+def test_p1db_rejects_missing_record(tmp_path):
+    write_p1db(tmp_path, [11.0, 11.0, 10.9, 10.8, 10.6, 10.3, 9.8, 9.1, 8.1])
+    (tmp_path / "p1db.dat").unlink()
+    with pytest.raises(ValueError):
+        post.p1db(tmp_path)
