@@ -1,0 +1,276 @@
+# RF transconductor layout
+
+from pathlib import Path
+
+import klayout.db as db
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL2_LABEL = (10, 25)
+VIA1 = (19, 0)
+
+CELL_NAME = "gm"
+WRAPPER_NAME = "gm_alone"
+
+# Pair row: dummy, twenty two-finger units in A B B A order, dummy
+PAIR_FINGER = 4.0
+PAIR_PITCH = 0.51
+UNIT_PITCH = 2 * PAIR_PITCH
+UNITS = 20
+PATTERN = "ABBA"
+
+# Tail: two rows of 24 fingers, 12 um wide at L 0.5 um
+TAIL_FINGER = 12.0
+TAIL_FINGERS = 24
+TAIL_PITCH = 0.88
+TAIL_LENGTH = 0.5
+
+# Offsets inside a PCell: centre of its first strip, left edge of its first gate
+STRIP = 0.15
+GATE = 0.34
+
+# Floor plan, in um
+PAIR_X = 2.0
+TAIL_X = PAIR_X + 0.15
+ROW1_Y = 1.7
+ROW2_Y = ROW1_Y + TAIL_FINGER + 0.8
+TIE_Y = (ROW2_Y + TAIL_FINGER + 0.6, ROW2_Y + TAIL_FINGER + 1.5)
+PAIR_Y = TIE_Y[1] + 3.7
+TOP = PAIR_Y + 8.1
+TAIL_RISER = (PAIR_X + 22.0, PAIR_X + 23.4)
+VSS_RISER = (PAIR_X + 23.8, PAIR_X + 25.2)
+WIDTH = VSS_RISER[1]
+
+VIA = 0.19
+CONTACT = 0.16
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def dbu(self, value):
+        return int(round(value / self.layout.dbu))
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = db.Box(self.dbu(x1), self.dbu(y1), self.dbu(x2), self.dbu(y2))
+        self.cell.shapes(self.layout.layer(*layer)).insert(shape)
+        return shape
+
+    def square(self, layer, x, y, size):
+        return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, VIA)
+
+    def contact(self, x, y):
+        self.square(CONT, x, y, CONTACT)
+
+    def place(self, name, params, x, y):
+        device = self.layout.create_cell(name, "SG13_dev", params)
+        placement = db.Trans(db.Vector(self.dbu(x), self.dbu(y)))
+        self.cell.insert(db.CellInstArray(device.cell_index(), placement))
+
+
+def nmos(width, length, fingers):
+    return {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)}
+
+
+def tie(canvas, x1, y1, x2, y2):
+    canvas.place("ptap1", {"w": f"{x2 - x1:g}u", "l": f"{y2 - y1:g}u"}, x1, y1)
+
+
+def draw_pair(canvas, pins):
+    x0, y0 = PAIR_X, PAIR_Y
+    top = y0 + PAIR_FINGER
+
+    # Place the dummies and the units, sharing their outer diffusion
+    canvas.place("nmos", nmos(PAIR_FINGER, 0.13, 1), x0, y0)
+    unit_x = [x0 + PAIR_PITCH + UNIT_PITCH * unit for unit in range(UNITS)]
+    for x in unit_x:
+        canvas.place("nmos", nmos(2 * PAIR_FINGER, 0.13, 2), x, y0)
+    right_dummy = x0 + PAIR_PITCH + UNIT_PITCH * UNITS
+    canvas.place("nmos", nmos(PAIR_FINGER, 0.13, 1), right_dummy, y0)
+    sides = [PATTERN[unit % len(PATTERN)] for unit in range(UNITS)]
+
+    # Join each unit's two gates below its drain and drop to its gate bus
+    upper_bus = (y0 - 1.9, y0 - 1.1)
+    lower_bus = (y0 - 3.5, y0 - 2.7)
+    for x, side in zip(unit_x, sides):
+        drain = x + STRIP + PAIR_PITCH
+        canvas.box(GATPOLY, x + GATE, y0 - 0.52, x + GATE + PAIR_PITCH + 0.13, y0 - 0.18)
+        canvas.contact(drain, y0 - 0.35)
+        canvas.box(METAL1, drain - 0.13, lower_bus[0] + 0.1, drain + 0.13, y0 - 0.22)
+        bus = upper_bus if side == "A" else lower_bus
+        canvas.via1(drain, sum(bus) / 2)
+    bus_start = 0.0
+    bus_end = unit_x[-1] + STRIP + PAIR_PITCH + 0.3
+    canvas.box(METAL2, bus_start, upper_bus[0], bus_end, upper_bus[1])
+    canvas.box(METAL2, bus_start, lower_bus[0], bus_end, lower_bus[1])
+    pins["RFPG"] = [(METAL2, db.Box(0, canvas.dbu(upper_bus[0]), canvas.dbu(1.0), canvas.dbu(upper_bus[1])))]
+    pins["RFNG"] = [(METAL2, db.Box(0, canvas.dbu(lower_bus[0]), canvas.dbu(1.0), canvas.dbu(lower_bus[1])))]
+
+    # Tie the dummy gates to the substrate columns
+    left_gate = x0 + GATE
+    canvas.box(GATPOLY, x0 - 0.35, y0 - 0.52, left_gate + 0.13, y0 - 0.18)
+    canvas.contact(x0 - 0.17, y0 - 0.35)
+    canvas.box(METAL1, x0 - 0.8, y0 - 0.48, x0 - 0.04, y0 - 0.22)
+    right_edge = right_dummy + 0.81
+    canvas.box(GATPOLY, right_dummy + GATE, y0 - 0.52, right_edge + 0.35, y0 - 0.18)
+    canvas.contact(right_edge + 0.17, y0 - 0.35)
+    canvas.box(METAL1, right_edge + 0.04, y0 - 0.48, right_edge + 0.8, y0 - 0.22)
+
+    # Strap every source strip to the TAIL line over the row
+    strap = (y0 + 1.2, y0 + 2.8)
+    strips = [x0 + STRIP + PAIR_PITCH * strip for strip in range(2 * UNITS + 3)]
+    sources = [strips[0]] + strips[1::2] + [strips[-1]]
+    for x in sources:
+        canvas.box(METAL1, x - 0.105, strap[0] + 0.1, x + 0.105, strap[1] - 0.1)
+        for y in (strap[0] + 0.25, strap[0] + 0.8, strap[1] - 0.25):
+            canvas.via1(x, y)
+    canvas.box(METAL2, x0, strap[0], TAIL_RISER[1], strap[1])
+
+    # Raise the drains to the SP and SN buses above the row
+    sp_bus = (top + 0.6, top + 1.4)
+    sn_bus = (top + 2.2, top + 3.0)
+    pin_row = (TOP - 0.8, TOP)
+    sp_pin_units = (7, 8, 11, 12)
+    for unit, (x, side) in enumerate(zip(unit_x, sides)):
+        drain = x + STRIP + PAIR_PITCH
+        bus = sp_bus if side == "A" else sn_bus
+        height = sum(pin_row) / 2 if unit in sp_pin_units else sum(sn_bus) / 2
+        canvas.box(METAL1, drain - 0.08, top, drain + 0.08, height + 0.145)
+        canvas.box(METAL1, drain - 0.105, sum(bus) / 2 - 0.145, drain + 0.105, sum(bus) / 2 + 0.145)
+        canvas.via1(drain, sum(bus) / 2)
+        if unit in sp_pin_units:
+            canvas.box(METAL1, drain - 0.105, height - 0.145, drain + 0.105, height + 0.145)
+            canvas.via1(drain, height)
+    bus_start = unit_x[0] + STRIP + PAIR_PITCH - 0.3
+    canvas.box(METAL2, bus_start, sp_bus[0], bus_end, sp_bus[1])
+    canvas.box(METAL2, bus_start, sn_bus[0], bus_end, sn_bus[1])
+
+    # Open the SP and SN pins on the top edge
+    pins["SP"] = []
+    for first in (7, 11):
+        pin = canvas.box(METAL2, unit_x[first] + 0.36, pin_row[0], unit_x[first + 1] + 0.96, pin_row[1])
+        pins["SP"].append((METAL2, pin))
+    pin = canvas.box(METAL2, unit_x[9] + 0.36, sn_bus[0], unit_x[10] + 0.96, pin_row[1])
+    pins["SN"] = [(METAL2, db.Box(pin.left, canvas.dbu(pin_row[0]), pin.right, pin.top))]
+
+
+def draw_tail(canvas, pins):
+    x0 = TAIL_X
+    rows = (ROW1_Y, ROW2_Y)
+    row_width = TAIL_FINGERS * TAIL_PITCH + 0.3
+    fingers = [x0 + TAIL_PITCH * finger + GATE for finger in range(TAIL_FINGERS)]
+    strips = [x0 + TAIL_PITCH * strip + STRIP for strip in range(TAIL_FINGERS + 1)]
+
+    # Place both rows
+    for y in rows:
+        canvas.place("nmos", nmos(TAIL_FINGER * TAIL_FINGERS, TAIL_LENGTH, TAIL_FINGERS), x0, y)
+
+    # Join the gates of both rows on one VBN bar between them
+    bar = (ROW1_Y + TAIL_FINGER + 0.18, ROW2_Y - 0.18)
+    middle = sum(bar) / 2
+    canvas.box(GATPOLY, fingers[0], bar[0], fingers[-1] + TAIL_LENGTH, bar[1])
+    for x in fingers:
+        canvas.contact(x + TAIL_LENGTH / 2, middle)
+    canvas.box(METAL1, 0.2, middle - 0.13, fingers[-1] + TAIL_LENGTH / 2 + 0.13, middle + 0.13)
+    canvas.box(METAL1, 0.2, middle - 0.3, 0.8, middle + 0.3)
+    canvas.via1(0.5, middle)
+    pin = canvas.box(METAL2, 0.0, middle - 0.5, 1.0, middle + 0.5)
+    pins["VBN"] = [(METAL2, pin)]
+
+    # Run the sources into the substrate ties below and above
+    drains = strips[1::2]
+    sources = strips[0::2]
+    for x in sources:
+        canvas.box(METAL1, x - 0.08, 0.5, x + 0.08, ROW1_Y)
+        canvas.box(METAL1, x - 0.08, ROW2_Y + TAIL_FINGER, x + 0.08, TIE_Y[0] + 0.5)
+
+    # Strap the drains of each row to TAIL
+    for strap in ((ROW1_Y + 9.8, ROW1_Y + 11.6), (ROW2_Y + 0.4, ROW2_Y + 2.2)):
+        for x in drains:
+            canvas.box(METAL1, x - 0.105, strap[0] + 0.255, x + 0.105, strap[1] - 0.255)
+            for y in (strap[0] + 0.4, sum(strap) / 2, strap[1] - 0.4):
+                canvas.via1(x, y)
+        canvas.box(METAL2, x0, strap[0], TAIL_RISER[1], strap[1])
+    return row_width
+
+
+def draw_ties(canvas, pins, row_width):
+    # Tie the bottom rail
+    tie(canvas, TAIL_X - 0.3, 0.15, TAIL_X + row_width + 0.3, 1.05)
+    rail = canvas.box(METAL2, 0.0, 0.0, WIDTH, 1.0)
+    x = TAIL_X + 0.6
+    while x < TAIL_X + row_width - 0.5:
+        canvas.via1(x, 0.6)
+        x += 0.8
+
+    # Tie between the tail and the pair, and beside the pair
+    left = (PAIR_X - 1.6, PAIR_X - 0.6)
+    right_start = PAIR_X + 2 * PAIR_PITCH * (UNITS + 1) + 0.3 + 0.6
+    right = (right_start, right_start + 1.0)
+    column_top = PAIR_Y + PAIR_FINGER
+    tie(canvas, left[0], TIE_Y[0], left[1], column_top)
+    tie(canvas, right[0], TIE_Y[0], right[1], column_top)
+    tie(canvas, left[1] + 0.5, TIE_Y[0], right[0] - 0.5, TIE_Y[1])
+    canvas.box(METAL1, left[0] + 0.1, TIE_Y[0] + 0.2, right[1] - 0.1, TIE_Y[1] - 0.2)
+
+    # Join the ties to the VSS riser on the right
+    for y in (TIE_Y, (column_top - 1.0, column_top - 0.3)):
+        canvas.box(METAL1, right[0] + 0.1, y[0] + 0.1, VSS_RISER[1] - 0.1, y[1] - 0.1)
+        for x in (VSS_RISER[0] + 0.4, VSS_RISER[1] - 0.4):
+            canvas.via1(x, sum(y) / 2)
+    riser = canvas.box(METAL2, VSS_RISER[0], 0.0, VSS_RISER[1], TOP)
+    top = db.Box(riser.left, canvas.dbu(TOP - 1.0), riser.right, riser.top)
+    pins["VSS"] = [(METAL2, rail), (METAL2, top)]
+
+    # Riser for TAIL to the top edge
+    riser = canvas.box(METAL2, TAIL_RISER[0], ROW1_Y + 9.8, TAIL_RISER[1], TOP)
+    pins["TAIL"] = [(METAL2, db.Box(riser.left, canvas.dbu(TOP - 1.0), riser.right, riser.top))]
+
+
+def draw(layout):
+    cell = layout.create_cell(CELL_NAME)
+    canvas = Canvas(layout, cell)
+    pins = {}
+    draw_pair(canvas, pins)
+    row_width = draw_tail(canvas, pins)
+    draw_ties(canvas, pins, row_width)
+    return cell, pins
+
+
+def main():
+    root = Path(__file__).resolve().parent.parent
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+
+    # Build the group in a labelled wrapper
+    cell, pins = draw(layout)
+    wrapper = layout.create_cell(WRAPPER_NAME)
+    wrapper.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    label_layer = layout.layer(*METAL2_LABEL)
+    for net, shapes in pins.items():
+        for layer, box in shapes:
+            wrapper.shapes(label_layer).insert(db.Text(net, db.Trans(box.center() - db.Point())))
+            wrapper.shapes(layout.layer(*layer)).insert(box)
+
+    # Write the wrapper alone
+    output = root / "build" / "layout" / "gm.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    size = cell.dbbox()
+    print(f"wrote {output}: {size.width():.2f} x {size.height():.2f} um")
+    for net, shapes in pins.items():
+        for layer, box in shapes:
+            print(f"pin {net:5} {layer[0]}/{layer[1]} {box.to_dtype(layout.dbu)}")
+
+
+if __name__ == "__main__":
+    main()

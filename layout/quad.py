@@ -1,0 +1,385 @@
+# LO switching quad layout
+
+from pathlib import Path
+
+import klayout.db as db
+
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL2_LABEL = (10, 25)
+VIA1 = (19, 0)
+
+CELL_NAME = "quad"
+WRAPPER_NAME = "henmo_quad_alone"
+
+# Kit nmos PCell geometry, in um
+PITCH = 0.51
+FINGER = 2.0
+LENGTH = 0.13
+GATE_START = 0.34
+STRIP_START = 0.15
+STRIP = 0.16
+EDGE = 0.3
+UNIT_FINGERS = 5
+UNIT_WIDTH = UNIT_FINGERS * PITCH + EDGE
+DUMMY_WIDTH = PITCH + EDGE
+END_CAP = 0.18
+
+CONTACT = 0.16
+VIA = 0.19
+LANDING = 0.29
+
+# Each row reads dummy, A, B, B, A, dummy, and the flag marks a unit whose left end is a source
+UNITS = [("A", True), ("B", False), ("B", True), ("A", False)]
+UNIT_GAP = 0.21
+ROW_WIDTH = 2 * DUMMY_WIDTH + 4 * UNIT_WIDTH + 2 * UNIT_GAP - 3 * EDGE
+
+# Drain and gate nets of the A and B columns in each row
+ROWS = {
+    "SP": {"A": ("IFP", "LOPG"), "B": ("IFN", "LONG")},
+    "SN": {"A": ("IFP", "LONG"), "B": ("IFN", "LOPG")},
+}
+
+# Floor plan across, from the left edge, in um
+LO_RISER = (0.2, 0.6)
+SOURCE_RISER = (0.9, 1.6)
+TIE_COLUMN = (1.8, 2.4)
+ROW_X = 2.7
+WIDTH = 2 * ROW_X + ROW_WIDTH
+CENTRE = WIDTH / 2
+
+# Floor plan up, in um
+SN_ROW_Y = 2.4
+SP_ROW_Y = SN_ROW_Y + FINGER + 0.8
+VSS_RAIL = (0.0, 0.85)
+BOTTOM_TIE = (0.15, 0.75)
+SN_BUS = (SN_ROW_Y + FINGER - 0.25, SN_ROW_Y + FINGER + 0.25)
+SP_BUS = (SP_ROW_Y - 0.25, SP_ROW_Y + 0.25)
+SP_TOP = SP_ROW_Y + FINGER
+SHIELD = (SP_TOP + 1.55, SP_TOP + 1.85)
+IFP_BUS = (SP_TOP + 2.35, SP_TOP + 2.85)
+IFN_BUS = (SP_TOP + 3.15, SP_TOP + 3.65)
+COLUMN_TOP = SHIELD[1] + 0.15
+HEIGHT = IFN_BUS[1] + 0.8
+VSS_STUB = (SN_ROW_Y + 0.2, SN_ROW_Y + 1.0)
+PIN = 0.8
+
+# Gate contacts sit 0.35 um outside each row under the near gate line, and the far line lies 0.7 um beyond
+GATE_OFFSET = 0.35
+FAR_OFFSET = 1.05
+LINE = 0.4
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def dbu(self, value):
+        return int(round(value / self.layout.dbu))
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = db.Box(self.dbu(min(x1, x2)), self.dbu(min(y1, y2)), self.dbu(max(x1, x2)), self.dbu(max(y1, y2)))
+        self.cell.shapes(self.layout.layer(*layer)).insert(shape)
+        return shape
+
+    def square(self, layer, x, y, size):
+        return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def contact(self, x, y):
+        self.square(CONT, x, y, CONTACT)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, VIA)
+        self.square(METAL1, x, y, LANDING)
+        self.square(METAL2, x, y, LANDING)
+
+    def place(self, name, params, x, y):
+        device = self.layout.create_cell(name, "SG13_dev", params)
+        placement = db.Trans(db.Vector(self.dbu(x), self.dbu(y)))
+        self.cell.insert(db.CellInstArray(device.cell_index(), placement))
+
+
+def mirror(x):
+    return WIDTH - x
+
+
+def nmos(width, fingers):
+    return {"w": f"{width:g}u", "l": f"{LENGTH:g}u", "ng": str(fingers)}
+
+
+def tie(canvas, x1, y1, x2, y2):
+    canvas.place("ptap1", {"w": f"{x2 - x1:g}u", "l": f"{y2 - y1:g}u"}, x1, y1)
+
+
+def unit_positions():
+    # Units that meet on a source share its strip, the others keep the minimum Activ space
+    positions = []
+    x = ROW_X + PITCH
+    for column, left_source in UNITS:
+        if positions:
+            shared = previous_right_source and left_source
+            x += UNIT_WIDTH - EDGE if shared else UNIT_WIDTH + UNIT_GAP
+        positions.append((x, column, left_source))
+        previous_right_source = left_source == (UNIT_FINGERS % 2 == 0)
+    return positions
+
+
+def strips():
+    # List strip centres with their role, shared strips once
+    found = {}
+    for x, column, left_source in unit_positions():
+        for index in range(UNIT_FINGERS + 1):
+            role = "S" if (index % 2 == 0) == left_source else "D"
+            found[round(x + STRIP_START + PITCH * index, 3)] = (role, column, index)
+    return found
+
+
+def gate_span(x):
+    return x + GATE_START, x + GATE_START + PITCH * (UNIT_FINGERS - 1) + LENGTH
+
+
+def row_side(row):
+    # Face the gates outward, above the SP row and below the SN row
+    if row == "SP":
+        return SP_TOP, 1
+    return SN_ROW_Y, -1
+
+
+def draw_devices(canvas):
+    for y in (SN_ROW_Y, SP_ROW_Y):
+        canvas.place("nmos", nmos(FINGER, 1), ROW_X, y)
+        for x, _, _ in unit_positions():
+            canvas.place("nmos", nmos(FINGER * UNIT_FINGERS, UNIT_FINGERS), x, y)
+        canvas.place("nmos", nmos(FINGER, 1), mirror(ROW_X + DUMMY_WIDTH), y)
+
+
+def draw_gates(canvas):
+    lines = {}
+    for row, nets in ROWS.items():
+        edge, side = row_side(row)
+        strap = (edge + side * END_CAP, edge + side * (END_CAP + 0.34))
+        contact_y = edge + side * GATE_OFFSET
+        far_y = edge + side * FAR_OFFSET
+        near_net = nets["A"][1]
+        spans = {}
+
+        # Strap each unit's fingers and drop its interior source positions to a gate line
+        layout_strips = strips()
+        for x, column, _ in unit_positions():
+            left, right = gate_span(x)
+            canvas.box(GATPOLY, left, strap[0], right, strap[1])
+            net = nets[column][1]
+            for centre, (role, _, _) in layout_strips.items():
+                if role != "S" or not left < centre < right:
+                    continue
+                canvas.contact(centre, contact_y)
+                line_y = contact_y if net == near_net else far_y
+                # Pads run 0.05 um past the via outward, because a bare landing is under the Metal1 area minimum
+                inner = contact_y - side * LANDING / 2
+                outer = line_y + side * (LANDING / 2 + 0.05)
+                canvas.box(METAL1, centre - LANDING / 2, inner, centre + LANDING / 2, outer)
+                canvas.via1(centre, line_y)
+                low, high = spans.get(net, (centre, centre))
+                spans[net] = (min(low, centre), max(high, centre))
+
+        for net, (low, high) in spans.items():
+            line_y = contact_y if net == near_net else far_y
+            lines[(row, net)] = (line_y, low, high)
+
+        # Tie each dummy gate to the substrate column beside it
+        for dummy_x, outward in ((ROW_X, -1), (mirror(ROW_X + DUMMY_WIDTH), 1)):
+            finger = (dummy_x + GATE_START, dummy_x + GATE_START + LENGTH)
+            if outward < 0:
+                pad = (dummy_x - 0.07, finger[1])
+                contact_x = dummy_x + CONTACT / 2
+                bar = (TIE_COLUMN[1] - 0.3, contact_x + CONTACT / 2 + 0.05)
+            else:
+                pad = (finger[0], dummy_x + DUMMY_WIDTH + 0.07)
+                contact_x = dummy_x + DUMMY_WIDTH - CONTACT / 2
+                bar = (contact_x - CONTACT / 2 - 0.05, mirror(TIE_COLUMN[1] - 0.3))
+            canvas.box(GATPOLY, pad[0], strap[0], pad[1], strap[1])
+            canvas.contact(contact_x, contact_y)
+            canvas.box(METAL1, bar[0], contact_y - LANDING / 2, bar[1], contact_y + LANDING / 2)
+    return lines
+
+
+def draw_gate_lines(canvas, lines, pins):
+    half = LINE / 2
+
+    # Run each gate line out to its riser, LOPG on the left and LONG on the right, and over every drain strip
+    drains = [centre for centre, (role, _, _) in strips().items() if role == "D"]
+    reach = max(drains) + 0.25
+    for (row, net), (y, low, high) in lines.items():
+        if net == "LOPG":
+            start, end = LO_RISER[0], max(high + LANDING / 2, reach)
+        else:
+            start, end = min(low - LANDING / 2, mirror(reach)), mirror(LO_RISER[0])
+        # Both LO pins are on the left edge, on the lines above the SP row
+        if row == "SP":
+            start = 0.0
+        canvas.box(METAL2, start, y - half, end, y + half)
+
+    # Join the lines above and below on the risers
+    riser_half = (LO_RISER[1] - LO_RISER[0]) / 2
+    for net, x in (("LOPG", sum(LO_RISER) / 2), ("LONG", mirror(sum(LO_RISER) / 2))):
+        top = lines[("SP", net)][0]
+        bottom = lines[("SN", net)][0]
+        canvas.box(METAL1, x - riser_half, bottom - half, x + riser_half, top + half)
+        canvas.via1(x, top)
+        canvas.via1(x, bottom)
+
+    # Open the pins on the left edge, the lower one grown down and the upper one up
+    lopg = lines[("SP", "LOPG")][0]
+    long = lines[("SP", "LONG")][0]
+    lower, upper = sorted((lopg, long))
+    boxes = {
+        lower: canvas.box(METAL2, 0.0, lower + half - PIN, PIN, lower + half),
+        upper: canvas.box(METAL2, 0.0, upper - half, PIN, upper - half + PIN),
+    }
+    pins["LOPG"] = [(METAL2, boxes[lopg])]
+    pins["LONG"] = [(METAL2, boxes[long])]
+
+
+def draw_sources(canvas, pins):
+    layout_strips = strips()
+    sources = [centre for centre, (role, _, _) in layout_strips.items() if role == "S"]
+    outer = [ROW_X + STRIP_START, mirror(ROW_X + STRIP_START)]
+    centres = sorted(sources + outer)
+
+    # Land every source strip on its own bus at the row's inner edge
+    for bus in (SP_BUS, SN_BUS):
+        y = sum(bus) / 2
+        for x in centres:
+            canvas.via1(x, y)
+
+    # Run the buses out to the risers, SP on the left and SN on the right
+    riser_width = SOURCE_RISER[1] - SOURCE_RISER[0]
+    first, last = centres[0] - LANDING / 2 - 0.1, centres[-1] + LANDING / 2 + 0.1
+    canvas.box(METAL2, SOURCE_RISER[0], SP_BUS[0], last, SP_BUS[1])
+    canvas.box(METAL2, first, SN_BUS[0], mirror(SOURCE_RISER[0]), SN_BUS[1])
+
+    # Drop both risers to their pins on the bottom edge
+    pin_y = sum(VSS_RAIL) / 2
+    for net, left, bus in (("SP", SOURCE_RISER[0], SP_BUS), ("SN", mirror(SOURCE_RISER[1]), SN_BUS)):
+        canvas.box(METAL1, left, pin_y - LANDING / 2, left + riser_width, bus[1])
+        middle = left + riser_width / 2
+        for x in (left + 0.145, left + riser_width - 0.145):
+            canvas.via1(x, sum(bus) / 2)
+            canvas.via1(x, pin_y)
+        pin = canvas.box(METAL2, middle - PIN / 2, VSS_RAIL[0], middle + PIN / 2, VSS_RAIL[1])
+        pins[net] = [(METAL2, pin)]
+
+
+def draw_drains(canvas, pins):
+    layout_strips = strips()
+    spans = {}
+
+    # Carry every drain strip from the SN row through the SP row to its IF bus
+    # The strips also run below the SN row past both gate lines, so that the gate pads of both rows see the same drains.
+    bottom = SN_ROW_Y - FAR_OFFSET - LINE / 2
+    for centre, (role, column, _) in layout_strips.items():
+        if role != "D":
+            continue
+        net = ROWS["SP"][column][0]
+        bus = IFP_BUS if net == "IFP" else IFN_BUS
+        y = sum(bus) / 2
+        canvas.box(METAL1, centre - STRIP / 2, bottom, centre + STRIP / 2, y)
+        canvas.via1(centre, y)
+        low, high = spans.get(net, (centre, centre))
+        spans[net] = (min(low, centre), max(high, centre))
+
+    # Lay each IF bus over its own strips only
+    for net, bus in (("IFP", IFP_BUS), ("IFN", IFN_BUS)):
+        low, high = spans[net]
+        canvas.box(METAL2, low - 0.25, bus[0], high + 0.25, bus[1])
+
+    # Take IFN up from the centre and IFP from both outer columns, clear of the IFN bus ends
+    ifn = canvas.box(METAL2, CENTRE - 0.5, IFN_BUS[1], CENTRE + 0.5, HEIGHT)
+    pins["IFN"] = [(METAL2, ifn)]
+    middle = sorted(centre for centre, (role, column, _) in layout_strips.items() if role == "D" and column == "A")[1]
+    pins["IFP"] = []
+    for x in (middle, mirror(middle)):
+        pin = canvas.box(METAL2, x - 0.5, IFP_BUS[1], x + 0.5, HEIGHT)
+        pins["IFP"].append((METAL2, pin))
+
+
+def draw_ties(canvas, pins):
+    inner = TIE_COLUMN[1] + 0.4
+    columns = [TIE_COLUMN, (mirror(TIE_COLUMN[1]), mirror(TIE_COLUMN[0]))]
+    metal = (TIE_COLUMN[0] + 0.08, TIE_COLUMN[1] - 0.08)
+
+    # Tie the substrate beside the rows and below them
+    for left, right in columns:
+        tie(canvas, left, BOTTOM_TIE[0], right, COLUMN_TOP)
+        canvas.box(METAL1, left + 0.08, BOTTOM_TIE[0] + 0.08, right - 0.08, COLUMN_TOP - 0.08)
+    tie(canvas, inner, BOTTOM_TIE[0], mirror(inner), BOTTOM_TIE[1])
+    canvas.box(METAL1, metal[0], BOTTOM_TIE[0] + 0.08, mirror(metal[0]), BOTTOM_TIE[1] - 0.08)
+
+    # Shield the IF buses from the gate lines below them
+    canvas.box(METAL2, metal[0], SHIELD[0], mirror(metal[0]), SHIELD[1])
+    for x in (sum(metal) / 2, mirror(sum(metal) / 2)):
+        canvas.square(VIA1, x, sum(SHIELD) / 2, VIA)
+
+    # Strap the bottom row to the VSS rail
+    rail = canvas.box(METAL2, TIE_COLUMN[0] + 0.2, VSS_RAIL[0], mirror(TIE_COLUMN[0] + 0.2), VSS_RAIL[1])
+    y = sum(BOTTOM_TIE) / 2
+    x = inner + 0.3
+    while x < mirror(inner + 0.3) + 0.01:
+        canvas.via1(x, y)
+        x += 0.6
+    pins["VSS"] = [(METAL2, rail)]
+
+    # Bring VSS out on the left and right edges too
+    centre = sum(metal) / 2
+    for x, edge in ((centre, 0.0), (mirror(centre), WIDTH)):
+        stub = canvas.box(METAL2, edge, VSS_STUB[0], x + (0.3 if edge == 0.0 else -0.3), VSS_STUB[1])
+        for y in (VSS_STUB[0] + 0.15, VSS_STUB[1] - 0.15):
+            canvas.via1(x, y)
+        pins["VSS"].append((METAL2, stub))
+
+
+def draw(layout):
+    cell = layout.create_cell(CELL_NAME)
+    canvas = Canvas(layout, cell)
+    pins = {}
+    draw_devices(canvas)
+    lines = draw_gates(canvas)
+    draw_gate_lines(canvas, lines, pins)
+    draw_sources(canvas, pins)
+    draw_drains(canvas, pins)
+    draw_ties(canvas, pins)
+    return cell, pins
+
+
+def main():
+    root = Path(__file__).resolve().parent.parent
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+
+    # Build the group in a labelled wrapper
+    cell, pins = draw(layout)
+    wrapper = layout.create_cell(WRAPPER_NAME)
+    wrapper.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    label_layer = layout.layer(*METAL2_LABEL)
+    for net, shapes in pins.items():
+        for layer, box in shapes:
+            wrapper.shapes(label_layer).insert(db.Text(net, db.Trans(box.center() - db.Point())))
+
+    # Write the wrapper alone
+    output = root / "build" / "layout" / "quad.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    size = cell.dbbox()
+    print(f"wrote {output}: {size.width():.2f} x {size.height():.2f} um")
+    for net, shapes in sorted(pins.items()):
+        for layer, box in shapes:
+            area = box.to_dtype(layout.dbu)
+            print(f"pin {net:5} {layer[0]}/{layer[1]} {area.left:.3f} {area.bottom:.3f} {area.right:.3f} {area.top:.3f}")
+
+
+if __name__ == "__main__":
+    main()
