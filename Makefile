@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/henmo.toml
 BENCHES := gain supply dac feedthrough steer swing noise trim
 
-.PHONY: setup typical test signoff plots crossings clean $(BENCHES)
+.PHONY: setup typical test layout extract rules signoff plots crossings clean $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,8 +20,25 @@ $(BENCHES):
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn core, built and never committed
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout:
+	mkdir -p build/gds
+	klayout -zz -r layout/henmo_core.py
+
+# extracted core with its parallel fingers merged, for the simulations
+extract: layout
+	signoff extract layout/extract.toml henmo_core
+	$(PYTHON) layout/reduce.py build/extracted/henmo_core.spice build/extracted/henmo_core.reduced.spice
+
+# own measure of two of the kit's rules on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/henmo_core.gds --top henmo_core
+
+signoff: extract
 	signoff run $(CONFIG)
+	signoff run signoff/henmo_core.toml
 
 plots:
 	$(PYTHON) doc/plots.py
@@ -29,11 +46,11 @@ plots:
 clean:
 	rm -rf build
 
-# crossings outside CI, shortest benches at the range ends that the corners leave out
-# ff_hot at 1.08 V keeps the corner's bcs passives, since signoff sim cannot move them
+# crossings outside CI, the shortest benches at the range ends that the corners leave out
+CROSSINGS := bench/crossings.toml
 crossings:
 	mkdir -p build
-	signoff sim $(CONFIG) swing --corner ss_cold --at code=0,63 2>&1 | tee build/crossings.log
-	signoff sim $(CONFIG) swing --corner ff_hot --at vdd=1.08 --at code=0,32,63 2>&1 | tee -a build/crossings.log
-	signoff sim $(CONFIG) gain --corner ff_hot --at vdd=1.08 2>&1 | tee -a build/crossings.log
-	signoff sim $(CONFIG) dac --corner ff_hot --at vdd=1.08 2>&1 | tee -a build/crossings.log
+	rm -f build/crossings.log
+	for bench in swing gain p1db dac; do \
+		signoff sim $(CROSSINGS) $$bench 2>&1 | tee -a build/crossings.log || exit 1; \
+	done
