@@ -54,3 +54,6 @@ crossings:
 	for bench in swing gain p1db dac; do \
 		signoff sim $(CROSSINGS) $$bench 2>&1 | tee -a build/crossings.log || exit 1; \
 	done
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim $(CONFIG) swing --corner $$corner --at code=0,63 2>&1 | tee -a build/crossings.log || exit 1; \
+	done

@@ -25,6 +25,20 @@ save @n.xdac.xb2.nsg13_lv_pmos[vds] @n.xdac.xb2.nsg13_lv_pmos[vdss]
 save @n.xdac.xb3.nsg13_lv_pmos[vds] @n.xdac.xb3.nsg13_lv_pmos[vdss]
 save @n.xdac.xb4.nsg13_lv_pmos[vds] @n.xdac.xb4.nsg13_lv_pmos[vdss]
 save @n.xdac.xb5.nsg13_lv_pmos[vds] @n.xdac.xb5.nsg13_lv_pmos[vdss]
+save @n.xgm.xmt.nsg13_lv_nmos[ids] v(ifp) v(sp) v(tail) v(lopg) v(rfpg)
+
+* operating point for the datasheet
+op
+let op_tail_ma = 1000*@n.xgm.xmt.nsg13_lv_nmos[ids]
+let op_bleed_ma = 1000*@n.xgm.xbp.nsg13_lv_pmos[ids]
+let op_if_v = v(ifp)
+let op_sp_v = v(sp)
+let op_tail_v = v(tail)
+let op_vlo_v = v(lopg)
+let op_vrf_v = v(rfpg)
+print op_tail_ma op_bleed_ma op_if_v op_sp_v op_tail_v op_vlo_v op_vrf_v
+destroy
+
 tran 2.5p 55n 0 2.5p
 
 * least pair current and least quad current on each side, against the bleed

@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was broken down by reviewers who had only the requirements and the
-plan, and who worked concrete cases through it by arithmetic. A second pass
-over the plan added the last case. Each case below held for the plan. The
-table gives the fix and the test or run that covers it now.
+plan, and who worked concrete cases through it by arithmetic. Each case below
+held for the plan. The table gives the fix and the test or run that covers it
+now. Figures are from the schematic unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +19,9 @@ table gives the fix and the test or run that covers it now.
      - high
      - The model takes Vm from the transconductor's measured 1 dB point, and
        the pair is budgeted for a 1 dB input of 0.15 V at the gates.
-     - Not covered yet. The model bench that measures both points is not
-       built, so model_p1db is pending.
+     - The project's p1db row measures the transistors' 1 dB point (-12.9 dBm
+       at worst, extracted core). model_p1db waits for the model and is
+       pending.
    * - A trim search that keeps the last of the two final codes leaves up to
        1.5 mV when the first code was the nearer one.
      - high
@@ -35,43 +36,131 @@ table gives the fix and the test or run that covers it now.
      - The static benches force the labelled gate nets at the bias block's
        own VLO and VRF, read from a first operating point, plus or minus half
        the held voltage.
-     - The steer bench (lo_sweep_steer rises from 64% at 50 mV to 99.999% at
-       500 mV at tt) and the noise bench.
+     - The steer bench (lo_sweep_steer rises from 66.6% at 50 mV to 99.9993%
+       at 500 mV at tt), the DAC bench and the noise bench.
    * - At -16 dBm and the slow corner the IF swings below the quad's
        saturation, which a headroom row at -50 dBm would not show.
      - high
      - The headroom row is measured with the RF at -16 dBm over an IF period,
        and PMOS bleed sources take part of the pair current off the loads.
-     - The swing bench at every corner. The row is still missed and pending.
+     - The swing bench at every corner (least 27 mV, at ss_cold).
    * - At the RF sweep edges the IF is at 100 MHz, where the IF pole takes
        the gain under 8 dB.
      - medium
      - Loads of 1 kohm and an IF pole above 130 MHz, with the pair sized for
        gain at 100 MHz.
-     - The gain_typ row over six RF frequencies (8.2 dB at 2.5 GHz, schematic).
+     - The gain_typ row over six RF frequencies (8.70 dB at 2.5 GHz, extracted
+       core).
    * - DAC bits made with m= share one W and L draw, so a narrow unit gives
        too much DNL between codes 31 and 32.
      - medium
-     - A unit of 4 um by 8 um.
+     - A PMOS unit of 8 um by 2 um (4 um by 8 um in the first circuit).
      - The dac_dnl row on ten samples at every corner.
    * - The stack margins shrink further at code 63 and at fast, 85 C and
        1.08 V with wcs resistors.
      - medium
      - The margins are budgeted at codes 0 and 63 and at that crossing.
-     - Not run yet. The crossings are on the pending list.
+     - ``make crossings``, recorded under Crossings. The fast, hot, low-supply
+       crossing with wcs passives still misses and is listed.
    * - The steer row has no corner list, so it takes 30 runs, and the CI time
        was underestimated.
      - low
      - Run counts corrected.
      - The run time that .ci/run prints.
+
+Second cut
+----------
+
+The first circuit was simulated, and its figures changed the plan: RF
+terminations at the pair's gates, a PMOS trim DAC that injects into the loads,
+VLO from a replica of the load, and a rebalanced bleed, load and tail. The
+revised plan went to a fresh reviewer with only the specification and the
+plan, and then the DAC change to one more. The cases below are theirs, and
+the cases measured on the first circuit while it was reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
    * - The bleed and the load cannot both hold a -16 dBm input at 1.08 V.
-       Less bleed means more load drop, and more bleed cuts the quad off when
-       the pair current dips under it at the RF peaks.
+       Less bleed leaves too much load drop, and more bleed cuts the quad off
+       when the pair current dips under it at the RF peaks (first circuit:
+       -95 mV of margin and -24 uA of quad current at ss_cold).
      - high
-     - None yet. The bleed was cut to 0.1 mA a side, but at ss_cold the pair
-       current still dips to 0.085 mA at -16 dBm, the quad cuts off and its
-       margin is -95 mV, while the gain at tt has only 0.2 dB to spare at
-       2.5 GHz.
-     - The swing bench and the project's own quad_current row (the least quad
-       current at -16 dBm, pair current less bleed). Both it and the headroom
-       row are pending.
+     - RF terminations of 74 ohm a side halve the gate swing, the bleed is
+       held near 0.7 of the least pair current at ss_cold, and the PMOS DAC
+       lowers the load drop.
+     - The headroom row and the project's quad_current row at every corner
+       (27 mV and 77 uA at ss_cold), and the crossings at codes 0 and 63.
+   * - The transistors compress 1 dB at -17.0, -18.1 and -16.0 dBm, so no
+       honest model meets -16 dBm at every corner.
+     - high
+     - The terminations put 0.53 of the open-circuit voltage on the gates.
+     - The project's p1db row on the transistors at every corner (-12.5 dBm
+       at ss_cold), then model_p1db once the model is built.
+   * - With RL of 1.0 to 1.2 kohm the IF pole takes 1.4 to 2 dB between 20 and
+       100 MHz, so the band-edge gain has no room for extraction.
+     - high
+     - A quad at L 0.13 um (a third of the gate capacitance of 0.25 um) and
+       bleed units of 1 um halve the SP and SN capacitance.
+     - The gain_typ row over six RF frequencies on the extracted core.
+   * - A DC fit of the model sees none of the SP and SN capacitance, so its
+       gain reads about 1.5 dB high.
+     - high
+     - The model takes gm from an .ac at 2.42 GHz with the quad gates and the
+       IF nodes held.
+     - model_gain at every corner. Not covered yet, because the model is not
+       built.
+   * - A pair finger slip scales the differential current at constant
+       density and moves the fitted 1 dB point by 0.3 dB at most, so it
+       cannot serve as the model fault.
+     - medium
+     - The model fault doubles the bleed units, so one quad side cuts off
+       at the RF peaks.
+     - The model fault. Not covered yet, because the model is not built.
+   * - A .noise read at the IF mis-weights the source and the terminations,
+       because the 1 pF coupling capacitor is 66 ohm at 2.42 GHz and 8 kohm at
+       20 MHz.
+     - medium
+     - The noise bench takes the source, terminations, pair, tail and bleed
+       at 2.42 and 2.38 GHz as current into the held IF nodes, scaled by
+       (2/pi)^2, and the loads, quad and DAC at the IF.
+     - The noise stretch row (an estimate).
+   * - A trim search could stop at code 1 without measuring code 0.
+     - low
+     - None needed. The search walks to the neighbour across the sign
+       change and measures code 0 there.
+     - The trim package's tests at both range ends.
+   * - At ff, 85 C and 1.08 V with wcs passives the IF falls to 0.60 V while
+       VLO stays near 0.84 V (first circuit: -190 mV of margin).
+     - high
+     - VLO is taken from a divider on a replica of the load, so it follows
+       the IF common mode over supply and resistor corner.
+     - The crossings configuration. The case still misses by 32 mV and is
+       listed.
+   * - The PMOS DAC sources have 80 to 170 mV at the IF peak at -16 dBm, not
+       the 0.25 V first budgeted.
+     - high
+     - The budget is 0.15 V of VDD - V(IF) at DC for every code, and the swing
+       bench probes the DAC sources.
+     - The swing bench's dac_margin_mv figure and the DAC rows at every
+       corner.
+   * - At code 63 IFN gets no injection, 56 mV more load drop than at code
+       32, and the DAC's headroom at code 0 caps the bleed.
+     - medium
+     - Margins are budgeted at codes 0 and 63.
+     - The crossings configuration, swing at codes 0 and 63.
+   * - The DAC sources behind the on switches load the IF nodes, up to 0.4 dB
+       at the 100 MHz band edge.
+     - medium
+     - Units of 8 um by 2 um and bit switches scaled with the weight.
+     - The gain_typ row on the extracted core.
+   * - The supply grows with the dumped DAC units, so a run at code 32
+       misses up to 50 uA of the worst case.
+     - low
+     - The supply bench runs at code 63.
+     - The supply row.

@@ -16,7 +16,9 @@ current source that was itself in triode, because it aimed SP and SN at
 The quad was lengthened to 0.25 um and widened to 16 um, which lowers its Vgs
 by about 80 mV, the replica now aims SP at 0.34 V, the tail unit was widened
 to 12 um to lower its Vdsat, and the PMOS bias units were widened to 2 um.
-The pair then has 63 mV of static margin at the slow corner.
+The pair then has 63 mV of static margin at the slow corner. In the second
+cut VLO hangs from a resistor instead of a PMOS source, so the quad went back
+to L 0.13 um for its smaller gate capacitance at SP and SN.
 
 Gain at the RF sweep edges
 --------------------------
@@ -28,15 +30,16 @@ the load set to 1 kohm and the LO amplitude chosen at 0.4 V from the sweep,
 which gave 8.3 dB at 2.5 GHz. The LO was later lowered to 0.35 V for the
 headroom (below), which leaves 8.2 dB.
 
-Note that the wider pair runs at a gm/Id near 15 /V, so its own 1 dB input
-is likely under the 0.15 V budgeted at the gates. It has not been measured
-yet, because the model command that measures it is not built.
+In the second cut the shorter quad and the 1 um bleed units halve the SP and
+SN capacitance, and the gain at 2.5 GHz is 9.1 dB at tt on the schematic.
+The pair still runs at a gm/Id near 15 /V, but with the RF terminations its
+1 dB point is -12.6 dBm of available power at worst (the p1db row).
 
 Trim DAC DNL at mid-scale
 -------------------------
 
-The first DAC bench gave a worst DNL of 0.7 to 1.0 LSB on every sample at
-tt, always at the step from code 31 to 32. Every bit had the same 1 um output
+In the first circuit, whose DAC sank NMOS currents from the loads, the first
+DAC bench gave a worst DNL of 0.7 to 1.0 LSB on every sample at tt, always at the step from code 31 to 32. Every bit had the same 1 um output
 switch, so bit 5 (51 uA) dropped about 0.65 V across its switch and left its
 source with 0.15 V of drain voltage, at the edge of saturation. Bit 5 came out
 1.3 mV short. The NMOS switches now scale with the bit weight (0.5 um a unit
@@ -56,13 +59,11 @@ Stack headroom at -16 dBm
 -------------------------
 
 The swing bench drives the RF at -16 dBm and takes the least Vds - Vdsat of
-the tail, the pair and the quad over one IF period. The row is still missed.
-The quad always binds, at the trough of its own IF side, because the IF
-swings about 0.23 V a side at the slow corner, where the gain is 11 dB. At
-that corner the pair current also dips to 0.085 mA at the RF peaks, under
-the 0.1 mA bleed, so the quad cuts off there.
-
-Three attempts are recorded, each from the swing bench at the three corners.
+the tail, the pair and the quad over one IF period. In the first circuit the
+quad always bound, at the trough of its own IF side, because the IF swung
+about 0.23 V a side at the slow corner, where the gain was 11 dB. At that
+corner the pair current also dipped to 0.085 mA at the RF peaks, under the
+0.1 mA bleed, so the quad cut off there.
 
 .. list-table::
    :header-rows: 1
@@ -83,13 +84,81 @@ Three attempts are recorded, each from the swing bench at the three corners.
      - -42
      - -95
      - +4
+   * - 4. Second cut: 74 ohm RF terminations, PMOS DAC, VLO from a replica
+       of the load, a 20 um quad at L 0.13 um, the bleed at 0.7 of the least
+       pair current, and a tail level that follows Vdsat
+     - +50
+     - +27
+     - +78
 
-Moving the levels only shares the deficit out, since the tail and the pair
-keep 35 mV and 1 mV at the slow corner in attempt 3. The stack is short by
-about 60 mV there, and 75 mV more would be needed for 25 mV on each device.
-Less load drop needs a smaller RL or more bleed, and either costs the gain at
-the 2.5 GHz edge of the RF sweep (8.2 dB against 8 dB) or cuts the quad off
-sooner.
+Moving the levels in attempts 1 to 3 only shared the deficit out. The second
+cut halves the gate swing with the terminations, which moves the 1 dB point up
+by about 4 dB and takes the pair current's dip at the RF peaks with it, so the
+bleed could rise to 0.7 of the least pair current. The PMOS DAC then adds to
+the load current instead of taking from the IF, and the short quad needs less
+Vdsat for the same steering. Attempt 4 is the sign-off run of the second cut
+on the schematic.
+
+Tail level from a resistor
+--------------------------
+
+The first replica set the tail node as a fixed current through an rppd
+resistor. The resistor is at wcs in the slow corner, where the tail's Vdsat is
+lowest, and at bcs in the fast one, where it is highest, so the level moved
+against the need. A first try on the second cut wanted 0.18 V at tt to keep
+25 mV at ff_hot, which wasted 90 mV at ss_cold. The level is now the Vgs
+difference of two devices at 1:12 density, which rises with temperature like
+Vdsat (0.146, 0.183 and 0.219 V at ss_cold, tt and ff_hot).
+
+VLO that follows the supply
+---------------------------
+
+With an ideal VLO swept at each corner, the pair and the quad both kept 25 mV
+for VLO of 0.92 to 1.08 V at ss_cold, 0.87 to 1.10 V at tt and 0.84 to 1.12 V
+at ff_hot. A VLO that follows the supply one to one, as a plain replica of the
+load does, sat 0.14 V lower at ss_cold than at tt and left the pair short.
+VLO is now a quad replica's Vgs on a divider that takes 0.36 of a load
+replica's level. It rises at the slow corner with the quad's Vgs, and follows
+the IF common mode by a third over supply and resistor corner.
+
+Mirror drain voltage
+--------------------
+
+The 0.5 um mirror units run in weak inversion, where the drain voltage lowers
+the threshold. The DAC bias mirror, at 0.74 V of Vds against 0.16 V on the
+reference, carried 81 uA for a nominal 40 uA, and the LSB came out at 2.7 mV.
+Each mirror whose drain sits high now has a cascode with its gate on VRF, at
+the pair's density, which holds its drain at the reference drain's level. The
+DAC bias mirror then carries 20.7 uA for 20 uA.
+
+A longer mirror device was tried first for the DAC bias, 24 um by 2 um against
+the 12 um by 0.5 um reference. The kit's 2 um device has a lower threshold than
+its 0.5 um one, and the mirror carried 41 uA at tt for 10 uA, and 33 to 57 uA
+over the corners, so every mirror keeps the reference's length.
+
+Start-up with a cascoded bleed mirror
+-------------------------------------
+
+With a VRF cascode on the bleed bias mirror as well, the bias block had a
+second state with every current at zero. The VRF branch is fed from the bleed
+bias, so with VRF at 0 V no cascode conducts, VBP stays at the supply and VRF
+stays at 0 V. The operating point at ss_cold found that state (VRF at 0.02 V,
+VBN at 0.75 V, no tail current). The bleed bias mirror has no cascode now, so
+IREF always drives the VRF branch up. Its current then moves with its drain
+voltage, and the bleed is 0.165, 0.191 and 0.218 mA a side at ss_cold, tt and
+ff_hot.
+
+DAC range with the LO at rest
+-----------------------------
+
+The first DAC bench of the second cut gave a range of 34 to 40 mV, under
+40 mV on 29 of 30 runs. It took each code's operating point with the LO at
+rest, where both halves of each quad pair conduct. The quad at L 0.13 um has a
+low output resistance, so when a DAC step lifts IFN, more of SP's current
+flows into IFN and takes up a fifth of the step. No LO-on state does this,
+because one half of each pair is off. The bench now averages the two held LO
+states at each code, which is what the LO-on IF average is, and gives 1.32 to
+1.73 mV of LSB and 41.3 to 54.0 mV of range over the corners and samples.
 
 Trim average before settling
 ----------------------------
