@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/henmo.toml
-BENCHES := gain supply dac feedthrough steer swing noise trim
+BENCHES := gain p1db supply dac feedthrough steer swing noise trim
 
 .PHONY: setup typical test layout extract rules signoff plots crossings clean $(BENCHES)
 
@@ -14,7 +14,7 @@ setup:
 MAKEFLAGS += --keep-going
 typical: $(BENCHES)
 
-$(BENCHES):
+$(BENCHES): extract
 	signoff sim $(CONFIG) $@ --corner tt
 
 test:
@@ -48,7 +48,7 @@ clean:
 
 # crossings outside CI, the shortest benches at the range ends that the corners leave out
 CROSSINGS := bench/crossings.toml
-crossings:
+crossings: extract
 	mkdir -p build
 	rm -f build/crossings.log
 	for bench in swing gain p1db dac; do \

@@ -2,13 +2,14 @@ HENMO datasheet
 ===============
 
 HENMO converts a 2.4 GHz band RF input to a 20 MHz IF with a double-balanced
-Gilbert cell. A source-coupled NMOS pair with a mirrored tail drives an LO
-switching quad into two rppd loads, and PMOS bleed sources take part of the
-pair current off the quad and the loads. A 6-bit current-steering DAC at the
-IF cancels the offset that mismatch leaves. All figures on this page are
-from the schematic with estimated wire loads, in the sign-off run of the
-models configuration (`signoff run signoff/henmo.toml`). No layout is drawn
-yet.
+Gilbert cell. The RF is AC-coupled onto a source-coupled NMOS pair whose gates
+are terminated to VRF by 74 ohm a side. The pair, with a mirrored tail, drives
+an LO switching quad into two rppd loads, and PMOS bleed sources take part of
+the pair current off the quad and the loads. A 6-bit trim DAC of PMOS current
+sources injects into the loads and cancels the offset that mismatch leaves.
+The core is drawn, and every figure below says whether it comes from the
+extracted core or the schematic. There is no model yet, so no figure comes
+from one.
 
 Operating conditions
 --------------------
@@ -31,8 +32,46 @@ Operating conditions
    * - IF load
      - 1 pF on each side
 
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - RFP, RFN
+     - input
+     - RF, AC-coupled and terminated on chip
+   * - LOP, LON
+     - input
+     - LO, AC-coupled on chip
+   * - IFP, IFN
+     - output
+     - IF, about 0.94 V common mode at tt
+   * - IREF
+     - input
+     - 20 uA sunk into the pin from VDD
+   * - EN
+     - input
+     - Enable, active high
+   * - TRIM5 to TRIM0
+     - input
+     - Trim code, offset binary, 32 is the null
+
+Each code step raises V(IFP) - V(IFN) by one LSB. A low TRIM pin injects its
+bit into IFN, and the mid-scale source injects 31 units into IFP.
+
 Operating point at tt
 ---------------------
+
+The operating point comes from the swing bench at tt (block schematics with
+the wire loads of the extracted core), and the supply current from the supply
+bench (extracted core), both in the run `signoff run signoff/henmo.toml`.
 
 .. list-table::
    :header-rows: 1
@@ -40,20 +79,27 @@ Operating point at tt
    * - Node or device
      - Value
    * - Tail current
-     - 0.90 mA (50 units of the reference device, short by the mirror's drain voltage)
-   * - Pair gm, each device
-     - 7.0 mS at 0.45 mA
+     - 0.973 mA, 48 units of the reference device
    * - Bleed, each side
-     - 0.1 mA
+     - 0.191 mA
    * - IF common mode at code 32
-     - 0.80 V
+     - 0.936 V
+   * - SP and SN, tail node
+     - 0.395 V, 0.174 V
    * - VRF, VLO
-     - 0.68 V, 0.88 V
-   * - Supply current
-     - 1.21 mA, reference and DAC included
+     - 0.707 V, 0.951 V
+   * - Supply current at code 63, reference included
+     - 1.190 mA
 
 Characteristics
 ---------------
+
+All figures are from the run `signoff run signoff/henmo.toml` that
+``make signoff`` and CI make. Extracted means the drawn core extracted by
+Magic with its wiring capacitance (parallel fingers merged), with the bias and
+DAC blocks as schematics. Schematic means the block files with the wire loads
+of the extracted core, for the benches that probe devices by name. Figures on
+ten samples are the worst of the ten fixed mismatch seeds.
 
 .. list-table::
    :header-rows: 1
@@ -63,83 +109,108 @@ Characteristics
      - ss_cold
      - ff_hot
      - Limit
-   * - Conversion gain at 2.42 GHz (dB)
-     - 9.65
-     - 11.21
-     - 8.06
+     - Source
+   * - Conversion gain at 2.42 GHz, -50 dBm (dB)
+     - 10.65
+     - 12.69
+     - 9.13
      - 6 or more
+     - extracted
    * - Least gain over 2.30 to 2.50 GHz (dB)
-     - 8.23
+     - 8.70
      -
      -
      - 8 or more at tt
-   * - Trim LSB, worst of 10 samples (mV)
-     - 1.76
-     - 1.61
-     - 1.85
-     - 2 or less
-   * - Trim range, worst of 10 samples (mV)
-     - 48.9
-     - 43.8
-     - 52.1
-     - 40 or more
-   * - Worst DNL (LSB)
-     - 0.13
-     - 0.16
-     - 0.12
-     - 0.5 or less
+     - extracted
+   * - Input 1 dB compression point (dBm)
+     - -12.55
+     - -12.90
+     - -12.03
+     - -16 or more (own row)
+     - extracted
    * - Residual offset after trim (mV)
-     - 0.85
+     - 0.710
      -
      -
      - 1 or less
+     - extracted
    * - Offset with the typical code held (mV)
-     - 0.85
-     - 1.18
-     - 1.54
+     - 0.710
+     - 1.146
+     - 0.930
      - 3 or less
-   * - Untrimmed offset, worst of 10 samples (mV)
-     - 6.25
+     - extracted
+   * - Untrimmed offset at code 32 (mV)
+     - 8.63
      -
      -
      - reported
-   * - LO-to-IF feedthrough, worst sample (dB)
-     - -42.4
-     - -42.8
-     - -42.2
+     - extracted
+   * - Trim LSB (mV)
+     - 1.699
+     - 1.837
+     - 1.599
+     - 2 or less
+     - extracted
+   * - Trim range (mV)
+     - 45.9
+     - 47.8
+     - 44.6
+     - 40 or more
+     - extracted
+   * - Worst DNL (LSB)
+     - 0.130
+     - 0.156
+     - 0.109
+     - 0.5 or less
+     - extracted
+   * - Least code step (LSB)
+     - 0.870
+     - 0.844
+     - 0.891
+     - 0 or more
+     - extracted
+   * - LO-to-IF feedthrough (dB)
+     - -45.2
+     - -44.6
+     - -45.5
      - -35 or less
-   * - Supply current at 1.2 V (mA)
-     - 1.19
+     - extracted
+   * - Supply current at 1.2 V, code 63 (mA)
+     - 1.190
      -
      -
      - 1.3 or less
+     - extracted
    * - Stack headroom at -16 dBm (mV)
-     - -42
-     - -95
-     - +4
-     - 0 or more, missed
+     - 49.9
+     - 27.2
+     - 77.9
+     - 0 or more
+     - schematic
    * - Least quad current at -16 dBm (uA)
-     - 7.4
-     - -23.8
-     - 32.2
-     - 0 or more, missed
+     - 75.4
+     - 78.0
+     - 81.5
+     - 0 or more (own row)
+     - schematic
    * - DSB noise figure, estimate (dB)
-     - 8.5
-     - 8.1
-     - 8.7
+     - 11.7
+     - 11.4
+     - 12.1
      - 14 or less (stretch)
+     - schematic
 
-The stack headroom is missed at tt and at the slow corner. At -16 dBm the IF
-swings far enough to take the quad out of saturation at the IF trough, and
-at the slow corner the pair current dips under the bleed at the RF peaks, so
-the quad cuts off. Both rows are on the pending list.
+ss_cold is ss, 1.08 V and -40 C with wcs resistors and capacitors, and
+ff_hot is ff, 1.32 V and 85 C with bcs ones. The supply row is run at code 63,
+where the DAC dumps every unit to VSS and the supply current is highest.
 
-The noise figure is an estimate. The bench runs .noise at 20 MHz with the
-quad gates held in each state, divides the input-referred noise by that of
-the 100 ohm source, averages the two states and counts 2 (2/pi)^2 of the
-source noise as the two sidebands of a hard-switched mixer. During that
-evaluation the RF coupling caps are bypassed, so that the 4 kohm gate
-resistors are shunted by the source as they are at 2.4 GHz.
+The noise figure is an estimate, because ngspice has no periodic noise
+analysis. The noise bench runs .noise with the quad gates held in each state.
+The source, the terminations, the pair, the tail and the bleed are taken at
+2.42 and 2.38 GHz as current into the IF nodes held at their operating point,
+and converted to the IF with (2/pi)^2. The loads, the quad and the DAC are
+taken at the 20 MHz IF as they are. The two held states are averaged.
 
 .. image:: rf_sweep.png
 
@@ -147,6 +218,23 @@ resistors are shunted by the source as they are at 2.4 GHz.
 
 Both plots are drawn by doc/plots.py from the values of that run
 (``make plots``). The dotted line marks the chosen LO amplitude.
+
+Drawn core
+----------
+
+.. image:: henmo_core.png
+
+The core is 44.1 by 74.6 um. The pair is one row in A B B A order with a
+dummy at each end, over two rows of tail units. The quad is two rows, M1 M2 M2
+M1 over M4 M3 M3 M4, with dummies at the row ends. The bleed units are
+interleaved in one n-well, the loads are interdigitated between dummy bodies,
+and the DAC switches sit in a column beside them. The drawn core has zero DRC
+errors, matches its schematic in LVS, and its conversion gain (extracted, with
+the bias and DAC blocks as schematics) meets 6 dB at every corner in the run
+`signoff run signoff/henmo_core.toml`. The project's rule script
+(``make rules``) gives a largest N+ to substrate-tie distance of 12.65 um
+(LU.b, 20 um at most) and a least space beside a wide line of 0.230 um on
+Metal1 (0.220 um needed).
 
 Trim procedure
 --------------
@@ -163,3 +251,11 @@ keeps the end code. It makes at most seven measurements.
 In simulation the trim bench (``henmo.trimbench``) runs the same search at
 the typical corner on each mismatch sample and then holds that code at the
 run's own corner, as a part trimmed at room temperature would be.
+
+Crossings
+---------
+
+The corners of the sign-off leave out some combinations that the ranges
+allow. doc/crossings.rst gives the shortest benches at those crossings. The
+stack misses its margin at ff, 85 C and 1.08 V with wcs passives, which is
+listed as open.

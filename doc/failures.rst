@@ -168,3 +168,38 @@ that read -0.799 mV at code 30 where a 30 ns run settles at -0.846 mV, an
 error of 47 uV from the 4 ns time constant of the gate bias resistors and
 the coupling caps. The average now runs from 8 ns to 13 ns, which agrees with
 the 30 ns run to within 0.1 uV.
+
+Stack at the fast, hot, low-supply crossing
+-------------------------------------------
+
+At ff, 85 C and 1.08 V with wcs resistors and capacitors the stack misses its
+margin at -16 dBm. The fast transistors at 85 C need the most Vdsat while the
+wcs loads drop the most at the lowest supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Stack margin (mV)
+   * - First circuit, VLO from a quad replica over a resistor
+     - -190
+   * - Second cut, VLO from a divider on a replica of the load (schematic)
+     - -32
+   * - As the second cut, with the extracted core's wire loads
+     - -28
+
+The pair and the quad are short together at this crossing, so moving VLO only
+trades one for the other. It would take less load drop or less IF swing, and
+both cost the gain at the 2.5 GHz edge of the RF sweep, which is 8.70 dB on the
+extracted core against the 8 dB row. The case is listed as open.
+
+Simulation time of the extracted core
+-------------------------------------
+
+Magic extracts every gate finger as a device of its own, so the core came out
+as 196 MOS devices against 22 in the schematic. Every bench that uses it ran
+three to four times slower, and the models configuration took 23 minutes on
+eight cores. layout/reduce.py merges the fingers that share every net, the
+model and the length into one device with their summed width, finger count
+and junction areas, and keeps every capacitor. signoff checks that the merged
+netlist matches the schematic. The run now takes 7 minutes.

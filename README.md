@@ -7,72 +7,104 @@ SG13G2 sg13_lv MOS devices at 1.2 V. The RF at 2.42 GHz is mixed with a
 offset that mismatch leaves. The code is found at production test by the
 Python search in `henmo.trim`.
 
-The quad is driven into full current steering, and the LO amplitude is chosen
-from a sweep of 50 to 500 mV (below). The default of 0.35 V is 0.1 dB under
-the gain plateau at tt, and every quad device then carries 99.9% of its
-source current with its gate held high. A larger LO only lifts SP and SN and
-takes headroom from the quad, which is already short at -16 dBm.
+The RF reaches the pair's gates through 1 pF coupling capacitors, and each
+gate is terminated to VRF by 74 ohm of silicided poly. The termination halves
+the gate swing that an available power gives, which moves the 1 dB point up
+by about 4 dB. The quad is driven into full current steering. The LO amplitude
+is chosen from a sweep of 50 to 500 mV (below), and the default of 0.35 V is
+0.1 dB under the gain plateau at tt, with every quad device carrying 99.95% of
+its source current with its gate held high. PMOS bleed sources take part of the
+pair current off the quad and the loads, about 0.7 of the pair's least current
+at -16 dBm at the slow corner. The trim DAC is
+made of PMOS current sources that inject into the loads, so that it lowers the
+load drop instead of adding to it.
 
 ```
-            VDD ──────────┬──────────────┬──────────── VDD
-                        RL (rppd)       RL (rppd)
-                          │ IFP          │ IFN ◄── DAC bits (code x Iu)
-   IFP ◄── mid-scale ──── ┤              ├
-   (32 Iu)          ┌─────┴──┐      ┌────┴───┐
-   LOP ─┤├─ LOPG ───┤  quad  ├──────┤  quad  ├─── LONG ─┤├─ LON
-                    └───┬────┘      └────┬───┘
-             bleed ──► SP               SN ◄── bleed
-                     ┌──┴──┐          ┌──┴──┐
-   RFP ─┤├─ RFPG ────┤ M+  │          │ M-  ├──── RFNG ─┤├─ RFN
-                     └──┬──┘          └──┬──┘
-                        └──── TAIL ──────┘
-                               │
-                        tail mirror (50 x IREF)
-   bias: IREF diode, VBN, VBP, VBD, VRF and VLO replicas, 4 kohm gate
-   resistors, 1 pF coupling capacitors, enable inverter
+            VDD ─────────┬──────────────────┬─────────── VDD
+                       RL (rppd)          RL (rppd)
+      31 Iu (PMOS) ──►   │ IFP         IFN │ ◄── (63 - code) Iu (PMOS)
+                    ┌────┴───┐        ┌────┴───┐
+   LOP ─┤├─ LOPG ───┤  quad  ├────────┤  quad  ├─── LONG ─┤├─ LON
+                    └───┬────┘        └────┬───┘
+           bleed ──►   SP                  SN   ◄── bleed
+                     ┌──┴──┐            ┌──┴──┐
+   RFP ─┤├─ RFPG ────┤ M+  │            │ M-  ├──── RFNG ─┤├─ RFN
+            74 ohm   └──┬──┘            └──┬──┘   74 ohm
+            to VRF      └────── TAIL ──────┘      to VRF
+                                 │
+                         tail mirror (48 x IREF)
+   bias: IREF reference with a VRF cascode, tail level from a Vgs difference,
+   VRF replica, VLO from a divider on a replica of the load, DAC and bleed
+   bias, 4 kohm LO gate resistors, 1 pF coupling capacitors, enable inverter
 ```
+
+The core (pair, tail, bleed, quad, loads and DAC output switches) is drawn
+from the kit's PCells by `layout/henmo_core.py`. It is 44.1 by 74.6 um, has
+zero DRC errors and matches its schematic in LVS.
+
+![Drawn core](doc/henmo_core.png)
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the
-run `signoff run signoff/henmo.toml` of the models configuration. A figure on
-ten samples is the worst of the ten fixed mismatch seeds.
+Every figure below is from the run `signoff run signoff/henmo.toml` of the
+models configuration, made by `make signoff` (the run that CI makes). Source
+gives what was simulated:
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Conversion gain at 2.42 GHz, -50 dBm (dB) | 6 or more | 9.65 | 11.21 | 8.06 | met |
-| Conversion gain at tt, 2.30 to 2.50 GHz (dB) | 8 or more | 8.23 (at 2.50 GHz) | | | met |
-| Residual offset after trim, 10 samples (mV) | 1 or less | 0.846 | | | met |
-| Offset with the typical code held, 10 samples (mV) | 3 or less | 0.846 | 1.184 | 1.536 | met |
-| Untrimmed offset at code 32, 10 samples (mV) | reported | 6.25 | | | |
-| DAC LSB, 10 samples (mV) | 2 or less | 1.759 | 1.614 | 1.847 | met |
-| DAC range, 10 samples (mV) | 40 or more | 48.9 | 43.8 | 52.1 | met |
-| DAC DNL, 10 samples (LSB) | 0.5 or less | 0.132 | 0.156 | 0.115 | met |
-| DAC least step, 10 samples (LSB) | 0 or more | 0.868 | 0.844 | 0.889 | met |
-| LO-to-IF feedthrough, 10 samples (dB) | -35 or less | -42.4 | -42.8 | -42.2 | met |
-| Supply current at 1.2 V (mA) | 1.3 or less | 1.194 | | | met |
-| Stack headroom at -16 dBm (mV) | 0 or more | -42 | -95 | +4 | missed, pending |
-| Least quad current at -16 dBm (uA), own row | 0 or more | 7.4 | -23.8 | 32.2 | missed, pending |
-| DSB noise figure, an estimate from .noise (dB) | 14 or less (stretch) | 8.47 | 8.15 | 8.74 | met |
-| Model gain error, model P1dB, IIP3 | | | | | not built, pending |
+- extracted: the drawn core extracted by Magic with its wiring capacitance,
+  its parallel fingers merged by `layout/reduce.py`, with the bias and DAC
+  blocks as schematics. signoff's table marks these rows "on the schematic",
+  because the bias and DAC blocks are not drawn, but each run's cells.spice
+  holds the extracted core.
+- schematic: the swing, steer and noise benches, which probe devices by name
+  and so build the stack from the block files, with wire loads taken from the
+  extracted core (bench/stack.inc).
+
+A figure on ten samples is the worst of the ten fixed mismatch seeds.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Conversion gain at 2.42 GHz, -50 dBm (dB) | 6 or more | 10.65 | 12.69 | 9.13 | extracted | met |
+| Conversion gain at tt, 2.30 to 2.50 GHz (dB) | 8 or more | 8.70 (at 2.50 GHz) | | | extracted | met |
+| Residual offset after trim, 10 samples (mV) | 1 or less | 0.710 | | | extracted | met |
+| Offset with the typical code held, 10 samples (mV) | 3 or less | 0.710 | 1.146 | 0.930 | extracted | met |
+| Untrimmed offset at code 32, 10 samples (mV) | reported | 8.63 | | | extracted | |
+| DAC LSB, 10 samples (mV) | 2 or less | 1.699 | 1.837 | 1.599 | extracted | met |
+| DAC range, 10 samples (mV) | 40 or more | 45.9 | 47.8 | 44.6 | extracted | met |
+| DAC DNL, 10 samples (LSB) | 0.5 or less | 0.130 | 0.156 | 0.109 | extracted | met |
+| DAC least step, 10 samples (LSB) | 0 or more | 0.870 | 0.844 | 0.891 | extracted | met |
+| LO-to-IF feedthrough, 10 samples (dB) | -35 or less | -45.2 | -44.6 | -45.5 | extracted | met |
+| Supply current at 1.2 V, code 63 (mA) | 1.3 or less | 1.190 | | | extracted | met |
+| Stack headroom at -16 dBm (mV) | 0 or more | 49.9 | 27.2 | 77.9 | schematic | met |
+| Least quad current at -16 dBm (uA), own row | 0 or more | 75.4 | 78.0 | 81.5 | schematic | met |
+| Input 1 dB compression point (dBm), own row | -16 or more | -12.55 | -12.90 | -12.03 | extracted | met |
+| DSB noise figure, an estimate from .noise (dB) | 14 or less (stretch) | 11.7 | 11.4 | 12.1 | schematic | met |
+| Model gain error, model P1dB, IIP3 | | | | | | not built, pending |
+
+The drawn core's own configuration, `signoff run signoff/henmo_core.toml`,
+passes DRC, LVS, the extraction and its gain row (the conversion gain of the
+extracted core with the bias and DAC blocks as schematics, 6 dB or more at
+every corner), and catches its planted layout fault. Its last line is
+SIGNOFF PASS.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
-the noise bench runs .noise at the IF with the quad held in each state and
-counts only the two sidebands of the source noise.
+the noise bench runs .noise with the quad gates held in each state. The RF
+source, terminations, pair, tail and bleed are taken at 2.42 and 2.38 GHz as
+current into the held IF nodes and scaled by (2/pi)^2, and the loads, the quad
+and the DAC at the 20 MHz IF.
 
 ### LO amplitude sweep
 
 Conversion gain (dB) at 2.42 GHz and the least on-device share of the quad
-(%) with its gates held, from the same run (schematic).
+(%) with its gates held, from the same run (gain extracted, share schematic).
 
 | LO (V) | 0.05 | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 | 0.50 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Gain tt | -6.05 | 0.08 | 3.74 | 6.35 | 8.22 | 9.26 | 9.65 | 9.75 | 9.76 | 9.73 |
-| Gain ss_cold | -3.70 | 2.55 | 6.36 | 9.04 | 10.62 | 11.13 | 11.21 | 11.19 | 11.11 | 10.98 |
-| Gain ff_hot | -8.28 | -2.20 | 1.39 | 3.96 | 5.92 | 7.30 | 8.06 | 8.38 | 8.50 | 8.54 |
-| Share tt | 64.3 | 77.3 | 87.7 | 94.7 | 98.3 | 99.59 | 99.91 | 99.98 | 99.996 | 99.999 |
-| Share ss_cold | 66.5 | 81.1 | 91.7 | 97.6 | 99.58 | 99.94 | 99.99 | 99.999 | 100.0 | 100.0 |
-| Share ff_hot | 62.6 | 74.3 | 84.2 | 91.8 | 96.5 | 98.81 | 99.65 | 99.90 | 99.97 | 99.99 |
+| Gain tt | -3.49 | 2.63 | 6.34 | 8.79 | 10.03 | 10.50 | 10.65 | 10.71 | 10.73 | 10.74 |
+| Gain ss_cold | -0.93 | 5.23 | 8.88 | 11.27 | 12.34 | 12.62 | 12.69 | 12.71 | 12.72 | 12.71 |
+| Gain ff_hot | -5.60 | 0.64 | 4.44 | 6.92 | 8.28 | 8.89 | 9.13 | 9.23 | 9.28 | 9.31 |
+| Share tt | 66.5 | 81.0 | 91.4 | 97.1 | 99.21 | 99.80 | 99.951 | 99.988 | 99.9971 | 99.9993 |
+| Share ss_cold | 68.2 | 83.4 | 93.7 | 98.5 | 99.76 | 99.964 | 99.9948 | 99.9993 | 99.9999 | 100.0000 |
+| Share ff_hot | 65.6 | 79.5 | 89.9 | 95.9 | 98.6 | 99.56 | 99.87 | 99.959 | 99.988 | 99.9963 |
 
 ![LO sweep](doc/lo_sweep.png)
 
@@ -81,45 +113,52 @@ Conversion gain (dB) at 2.42 GHz and the least on-device share of the quad
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| RFP, RFN | input | RF from a 100 ohm differential source, AC-coupled on chip |
+| RFP, RFN | input | RF from a 100 ohm differential source, AC-coupled and terminated on chip |
 | LOP, LON | input | LO from a 100 ohm differential source, 20 ps edges, AC-coupled on chip |
 | IFP, IFN | output | IF, 1 pF load on each side |
 | IREF | input | Reference current of 20 uA, sunk into the pin from VDD |
 | EN | input | Enable, active high, CMOS levels |
 | TRIM5 to TRIM0 | input | DAC code, offset binary, 32 is the null |
 
-Each code step raises V(IFP) - V(IFN) by one LSB.
+Each code step raises V(IFP) - V(IFN) by one LSB. There is no on-chip logic,
+so no logic bench, reset test or OpenROAD flow applies.
 
 ## Running it
 
 You need the `signoff` command, which is the project's sign-off tool and is
-installed on the design machines, together with ngspice 45 and the IHP
-SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, `signoff/pending`.
+installed on the design machines, together with ngspice 45, KLayout with the
+IHP SG13G2 PDK under `$PDK_ROOT`, and Magic for the extraction that signoff
+runs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list, `signoff/pending`.
 
 Set up and run the main job, the typical-corner benches, each printing its
 figures:
 
     make setup typical
 
-Every bench runs even when one misses a row, and make then exits non-zero.
-While the headroom row is pending, the swing bench does so at tt.
+The benches simulate the drawn core, so `make typical` first builds and
+extracts it (`make layout`, `make extract`). Every bench runs even when one
+misses a row, and make then exits non-zero.
 
 Run the tests:
 
     make test
 
-`make signoff` runs the whole sign-off at every corner, as `.ci/run` does,
-and `make plots` redraws the datasheet plots from its results.
+`make signoff` builds and extracts the core and runs both configurations at
+every corner, as `.ci/run` does. `make rules` measures two of the kit's rules
+on the drawn core with the project's own script (LU.b, and the space beside a
+wide line). `make plots` redraws the datasheet plots from the models run, and
+`make crossings` runs the shortest benches at the crossings that the sign-off
+corners leave out (doc/crossings.rst).
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | circuit/ | One SPICE subcircuit a block |
-| bench/ | ngspice testbenches and the shared stimulus |
+| bench/ | ngspice testbenches, the shared stimulus and the crossings configuration |
+| layout/ | The drawn core's script and its groups, the finger reduction, the rule script |
 | henmo/ | Measurements, the trim search and the trim bench |
-| signoff/ | The locked limits, the configuration and the pending list |
-| tests/ | Unit tests, and the planted fault under tests/faults |
-| doc/ | Datasheet, design review, design failures and plots |
+| signoff/ | The locked limits, the two configurations and the pending list |
+| tests/ | Unit tests, and the planted faults under tests/faults |
+| doc/ | Datasheet, design review, design failures, crossings and plots |
