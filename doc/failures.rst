@@ -197,7 +197,7 @@ Simulation time of the extracted core
 -------------------------------------
 
 Magic extracts every gate finger as a device of its own, so the core came out
-as 196 MOS devices against 22 in the schematic. Every bench that uses it ran
+as 196 MOS devices against 28 in the schematic. Every bench that uses it ran
 three to four times slower, and the models configuration took 23 minutes on
 eight cores. layout/reduce.py merges the fingers that share every net, the
 model and the length into one device with their summed width, finger count
