@@ -95,12 +95,12 @@ the cases measured on the first circuit while it was reviewed.
        held near 0.7 of the least pair current at ss_cold, and the PMOS DAC
        lowers the load drop.
      - The headroom row and the project's quad_current row at every corner
-       (27 mV and 77 uA at ss_cold), and the crossings at codes 0 and 63.
+       (27 mV and 78 uA at ss_cold), and the crossings at codes 0 and 63.
    * - The transistors compress 1 dB at -17.0, -18.1 and -16.0 dBm, so no
        honest model meets -16 dBm at every corner.
      - high
      - The terminations put 0.53 of the open-circuit voltage on the gates.
-     - The project's p1db row on the transistors at every corner (-12.5 dBm
+     - The project's p1db row on the transistors at every corner (-12.9 dBm
        at ss_cold), then model_p1db once the model is built.
    * - With RL of 1.0 to 1.2 kohm the IF pole takes 1.4 to 2 dB between 20 and
        100 MHz, so the band-edge gain has no room for extraction.
@@ -140,7 +140,7 @@ the cases measured on the first circuit while it was reviewed.
      - high
      - VLO is taken from a divider on a replica of the load, so it follows
        the IF common mode over supply and resistor corner.
-     - The crossings configuration. The case still misses by 32 mV and is
+     - The crossings configuration. The case still misses by 28 mV and is
        listed.
    * - The PMOS DAC sources have 80 to 170 mV at the IF peak at -16 dBm, not
        the 0.25 V first budgeted.
