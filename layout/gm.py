@@ -1,16 +1,13 @@
 # RF transconductor layout
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL2_LABEL = (10, 25)
-VIA1 = (19, 0)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from kit import GATPOLY, METAL1, METAL2, Canvas, write_wrapper  # noqa: E402
 
 CELL_NAME = "gm"
 WRAPPER_NAME = "gm_alone"
@@ -44,44 +41,9 @@ TAIL_RISER = (PAIR_X + 22.0, PAIR_X + 23.4)
 VSS_RISER = (PAIR_X + 23.8, PAIR_X + 25.2)
 WIDTH = VSS_RISER[1]
 
-VIA = 0.19
-CONTACT = 0.16
-
-
-class Canvas:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def dbu(self, value):
-        return int(round(value / self.layout.dbu))
-
-    def box(self, layer, x1, y1, x2, y2):
-        shape = db.Box(self.dbu(x1), self.dbu(y1), self.dbu(x2), self.dbu(y2))
-        self.cell.shapes(self.layout.layer(*layer)).insert(shape)
-        return shape
-
-    def square(self, layer, x, y, size):
-        return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via1(self, x, y):
-        self.square(VIA1, x, y, VIA)
-
-    def contact(self, x, y):
-        self.square(CONT, x, y, CONTACT)
-
-    def place(self, name, params, x, y):
-        device = self.layout.create_cell(name, "SG13_dev", params)
-        placement = db.Trans(db.Vector(self.dbu(x), self.dbu(y)))
-        self.cell.insert(db.CellInstArray(device.cell_index(), placement))
-
 
 def nmos(width, length, fingers):
     return {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)}
-
-
-def tie(canvas, x1, y1, x2, y2):
-    canvas.place("ptap1", {"w": f"{x2 - x1:g}u", "l": f"{y2 - y1:g}u"}, x1, y1)
 
 
 def draw_pair(canvas, pins):
@@ -204,7 +166,7 @@ def draw_tail(canvas, pins):
 
 def draw_ties(canvas, pins, row_width):
     # Tie the bottom rail
-    tie(canvas, TAIL_X - 0.3, 0.15, TAIL_X + row_width + 0.3, 1.05)
+    canvas.tie(TAIL_X - 0.3, 0.15, TAIL_X + row_width + 0.3, 1.05)
     rail = canvas.box(METAL2, 0.0, 0.0, WIDTH, 1.0)
     x = TAIL_X + 0.6
     while x < TAIL_X + row_width - 0.5:
@@ -216,9 +178,9 @@ def draw_ties(canvas, pins, row_width):
     right_start = PAIR_X + 2 * PAIR_PITCH * (UNITS + 1) + 0.3 + 0.6
     right = (right_start, right_start + 1.0)
     column_top = PAIR_Y + PAIR_FINGER
-    tie(canvas, left[0], TIE_Y[0], left[1], column_top)
-    tie(canvas, right[0], TIE_Y[0], right[1], column_top)
-    tie(canvas, left[1] + 0.5, TIE_Y[0], right[0] - 0.5, TIE_Y[1])
+    canvas.tie(left[0], TIE_Y[0], left[1], column_top)
+    canvas.tie(right[0], TIE_Y[0], right[1], column_top)
+    canvas.tie(left[1] + 0.5, TIE_Y[0], right[0] - 0.5, TIE_Y[1])
     canvas.box(METAL1, left[0] + 0.1, TIE_Y[0] + 0.2, right[1] - 0.1, TIE_Y[1] - 0.2)
 
     # Join the ties to the VSS riser on the right
@@ -245,32 +207,5 @@ def draw(layout):
     return cell, pins
 
 
-def main():
-    root = Path(__file__).resolve().parent.parent
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-
-    # Build the group in a labelled wrapper
-    cell, pins = draw(layout)
-    wrapper = layout.create_cell(WRAPPER_NAME)
-    wrapper.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
-    label_layer = layout.layer(*METAL2_LABEL)
-    for net, shapes in pins.items():
-        for layer, box in shapes:
-            wrapper.shapes(label_layer).insert(db.Text(net, db.Trans(box.center() - db.Point())))
-            wrapper.shapes(layout.layer(*layer)).insert(box)
-
-    # Write the wrapper alone
-    output = root / "build" / "layout" / "gm.gds"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
-    size = cell.dbbox()
-    print(f"wrote {output}: {size.width():.2f} x {size.height():.2f} um")
-    for net, shapes in pins.items():
-        for layer, box in shapes:
-            print(f"pin {net:5} {layer[0]}/{layer[1]} {box.to_dtype(layout.dbu)}")
-
-
 if __name__ == "__main__":
-    main()
+    write_wrapper(draw, WRAPPER_NAME, pin_shapes=True)

@@ -11,22 +11,12 @@ sys.path.insert(0, str(ROOT / "layout"))
 import gm  # noqa: E402
 import ifside  # noqa: E402
 import quad  # noqa: E402
+from kit import METAL3, METAL4, PIN, TEXT, VIA, VIA2, VIA3, Canvas, new_layout  # noqa: E402
 
 TOP = "henmo_core"
 OUTPUT = ROOT / "build" / "gds" / "henmo_core.gds"
 
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-
-# Magic takes port names from the text datatype, the pin datatype marks the port for other tools
-TEXT = 25
-PIN = 2
-
 GRID = 0.005
-VIA = 0.19
 PAD = 0.6
 RF_WIRE = 0.6
 WIRE = 0.8
@@ -41,22 +31,7 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-class Core:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def dbu(self, value):
-        return int(round(value / self.layout.dbu))
-
-    def box(self, layer, x1, y1, x2, y2):
-        shape = db.Box(self.dbu(min(x1, x2)), self.dbu(min(y1, y2)), self.dbu(max(x1, x2)), self.dbu(max(y1, y2)))
-        self.cell.shapes(self.layout.layer(*layer)).insert(shape)
-        return shape
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
+class Core(Canvas):
     def via2(self, x, y):
         self.square(VIA2, x, y, VIA)
         self.square(METAL3, x, y, PAD)
@@ -245,9 +220,7 @@ def route_ports(core, groups, right):
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
 
     # Draw the groups one after another
     groups = {}

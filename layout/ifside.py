@@ -1,27 +1,19 @@
 # HENMO IF side layout
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
 
-LIBRARY = "SG13_dev"
-CELL = "ifside"
-WRAPPER = "ifside_check"
-OUTPUT = Path(__file__).resolve().parent.parent / "build" / "layout" / "ifside.gds"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL2_LABEL = (10, 25)
-VIA1 = (19, 0)
-NWELL = (31, 0)
+from kit import ACTIV, GATPOLY, METAL1, METAL2, NWELL, VIA, Canvas, write_wrapper  # noqa: E402
 
-# Via1 and Cont sizes with the enclosures that every via here keeps
-VIA = 0.19
+CELL_NAME = "ifside"
+WRAPPER_NAME = "ifside_check"
+
+# Via1 pitch in a row
 VIA_PITCH = 0.48
-CUT = 0.16
 
 # Bleed rows: 19 live fingers and one dummy finger each, 1 um wide, 0.5 um long
 BLEED_FINGERS = 20
@@ -58,36 +50,14 @@ IFN_RUN = (0.3, 0.8)
 IFP_RUN = (1.2, 1.6)
 
 
-class Canvas:
+class SideCanvas(Canvas):
     def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
+        super().__init__(layout, cell)
         self.pins = {}
 
-    def layer(self, pair):
-        return self.layout.layer(*pair)
-
-    def rect(self, pair, x0, y0, x1, y1):
-        box = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.cell.shapes(self.layer(pair)).insert(box)
-        return box
-
     def place(self, name, params, x, y, mirror=False):
-        device = self.layout.create_cell(name, LIBRARY, params)
-        if device is None:
-            raise RuntimeError(f"PCell {name} not found in {LIBRARY}")
-        rotation = db.DTrans.M0 if mirror else db.DTrans.R0
-        transform = db.DTrans(rotation, db.DVector(x, y))
-        self.cell.insert(db.DCellInstArray(device.cell_index(), transform))
-        return Device(self.layout, device, transform)
-
-    def via1(self, x, y):
-        half = VIA / 2
-        self.rect(VIA1, x - half, y - half, x + half, y + half)
-
-    def cont(self, x, y):
-        half = CUT / 2
-        self.rect(CONT, x - half, y - half, x + half, y + half)
+        instance = super().place(name, params, x, y, mirror)
+        return Device(self.layout, instance.cell, instance.dtrans)
 
     def via_row(self, x0, x1, y):
         # Spread as many Via1 as fit between x0 and x1, centred
@@ -98,18 +68,18 @@ class Canvas:
 
     def drain_via(self, x, y):
         # Widen the 0.16 um strip for the Via1 enclosure and the Metal1 area of a short strip
-        self.rect(METAL1, x - 0.16, y - 0.145, x + 0.16, y + 0.145)
+        self.box(METAL1, x - 0.16, y - 0.145, x + 0.16, y + 0.145)
         self.via1(x, y)
 
     def poly_contact(self, x, y):
         # Poly pad, Cont and a Metal1 pad big enough for a Via1 on top
-        self.rect(GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        self.cont(x, y)
-        self.rect(METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box(GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.contact(x, y)
+        self.box(METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
     def pin(self, net, x0, y0, x1, y1):
-        box = self.rect(METAL2, x0, y0, x1, y1)
-        self.pins.setdefault(net, []).append((METAL2, box.to_itype(self.layout.dbu)))
+        box = self.box(METAL2, x0, y0, x1, y1)
+        self.pins.setdefault(net, []).append((METAL2, box))
 
 
 class Device:
@@ -147,7 +117,7 @@ def draw_bleed(canvas):
     # Share one n-well tie between the rows as their VDD bus
     canvas.place("ntap1", {"w": "19.3u", "l": "1u"}, DUMMY_X, TIE_Y)
     tie_bottom, tie_top = TIE_Y + 0.03, TIE_Y + 0.97
-    canvas.rect(METAL1, DUMMY_X + 0.07, tie_bottom, RISER[1], tie_top)
+    canvas.box(METAL1, DUMMY_X + 0.07, tie_bottom, RISER[1], tie_top)
 
     # Pair the drains A B B A, the single finger of each side at the left end
     def drain_net(level, strip):
@@ -165,26 +135,26 @@ def draw_bleed(canvas):
         # Tie the sources and dummy diffusions to VDD
         for strip in list(range(1, BLEED_FINGERS, 2)) + [BLEED_FINGERS]:
             box = row.strips[strip]
-            canvas.rect(METAL1, box.left, edge_near_tie, box.right, tie_edge)
+            canvas.box(METAL1, box.left, edge_near_tie, box.right, tie_edge)
         for box in dummy.strips:
-            canvas.rect(METAL1, box.left, edge_near_tie, box.right, tie_edge)
+            canvas.box(METAL1, box.left, edge_near_tie, box.right, tie_edge)
 
         # Contact the dummy gates on the side of the tie
         pad_y = edge_near_tie + inward * 0.33
         for device, gate, left, right in ((row, row.gates[-1], row.strips[-2], row.strips[-1]),
                                           (dummy, dummy.gates[0], dummy.strips[0], dummy.strips[1])):
             gate_end = edge_near_tie + inward * 0.18
-            canvas.rect(GATPOLY, gate.left, gate_end, gate.right, pad_y + inward * 0.15)
-            canvas.cont(gate.center().x, pad_y)
-            canvas.rect(METAL1, left.left, pad_y - 0.15, right.right, pad_y + 0.15)
+            canvas.box(GATPOLY, gate.left, gate_end, gate.right, pad_y + inward * 0.15)
+            canvas.contact(gate.center().x, pad_y)
+            canvas.box(METAL1, left.left, pad_y - 0.15, right.right, pad_y + 0.15)
 
         # Strap the live gates and run the strap out to the VBP column
         finger_end = edge_far - inward * 0.18
         strap_near = edge_far - inward * 0.48
         strap_far = edge_far - inward * 0.78
         for gate in row.gates[:-1]:
-            canvas.rect(GATPOLY, gate.left, finger_end, gate.right, strap_near)
-        canvas.rect(GATPOLY, 0.1, strap_near, STRAP_RIGHT, strap_far)
+            canvas.box(GATPOLY, gate.left, finger_end, gate.right, strap_near)
+        canvas.box(GATPOLY, 0.1, strap_near, STRAP_RIGHT, strap_far)
         strap_y = (strap_near + strap_far) / 2
         canvas.poly_contact(0.4, strap_y)
         canvas.via1(0.4, strap_y)
@@ -209,15 +179,15 @@ def draw_bleed(canvas):
             drains = [row.centre(strip) for strip in range(0, BLEED_FINGERS - 1, 2)
                       if drain_net(level, strip) == net]
             if net == "SP":
-                canvas.rect(METAL2, SP_LINK[0], y0, max(drains) + 0.145, y1)
+                canvas.box(METAL2, SP_LINK[0], y0, max(drains) + 0.145, y1)
             else:
-                canvas.rect(METAL2, min(drains) - 0.145, y0, SN_LINK[1], y1)
+                canvas.box(METAL2, min(drains) - 0.145, y0, SN_LINK[1], y1)
 
     # Join the levels with the SP link on the left and the SN link on the right, ending in the pins
     upper = 1
-    canvas.rect(METAL2, SP_LINK[0], PIN, SP_LINK[1], tracks[(upper, "SP")][1])
+    canvas.box(METAL2, SP_LINK[0], PIN, SP_LINK[1], tracks[(upper, "SP")][1])
     canvas.pin("SP", SP_LINK[0], 0, SP_LINK[1], PIN)
-    canvas.rect(METAL2, SN_LINK[0], PIN, SN_LINK[1], tracks[(upper, "SN")][1])
+    canvas.box(METAL2, SN_LINK[0], PIN, SN_LINK[1], tracks[(upper, "SN")][1])
     canvas.pin("SN", SN_LINK[0], 0, SN_LINK[1], PIN)
 
     # Join both straps in the VBP column on the left edge
@@ -225,7 +195,7 @@ def draw_bleed(canvas):
 
     # Cover both rows and the tie with one n-well
     right = rows[0][1].active.right + 0.31
-    canvas.rect(NWELL, DUMMY_X - 0.31, ROW_BOTTOM - 0.31, right, ROW_TOP + 0.31)
+    canvas.box(NWELL, DUMMY_X - 0.31, ROW_BOTTOM - 0.31, right, ROW_TOP + 0.31)
     return tie_bottom
 
 
@@ -244,25 +214,25 @@ def draw_loads(canvas, left):
         # Short each dummy across its body
         if net == "VDD":
             centre = bottom.center().x
-            canvas.rect(METAL1, centre - 0.3, bottom.bottom, centre + 0.3, top.top)
+            canvas.box(METAL1, centre - 0.3, bottom.bottom, centre + 0.3, top.top)
 
     # Draw the VDD bar over the top heads
     top = heads[0][2]
-    canvas.rect(METAL2, left, top.bottom - 0.05, left + 3 * LOAD_PITCH + 2.0, top.top + 0.05)
+    canvas.box(METAL2, left, top.bottom - 0.05, left + 3 * LOAD_PITCH + 2.0, top.top + 0.05)
 
     # Drop IFP on Metal2 to its pin
     _, bottom, _ = heads[1]
     centre = bottom.center().x
     canvas.via_row(bottom.left + 0.1, bottom.right - 0.1, bottom.center().y)
-    canvas.rect(METAL2, bottom.left, bottom.bottom - 0.05, bottom.right, bottom.top + 0.05)
-    canvas.rect(METAL2, centre - PIN / 2, PIN, centre + PIN / 2, bottom.top)
+    canvas.box(METAL2, bottom.left, bottom.bottom - 0.05, bottom.right, bottom.top + 0.05)
+    canvas.box(METAL2, centre - PIN / 2, PIN, centre + PIN / 2, bottom.top)
     canvas.pin("IFP", centre - PIN / 2, 0, centre + PIN / 2, PIN)
     ifp_x = centre - PIN / 2
 
     # Drop IFN on Metal1 under the IFP run, then up to its pin
     _, bottom, _ = heads[2]
     centre = bottom.center().x
-    canvas.rect(METAL1, centre - PIN / 2, 0.3, centre + PIN / 2, bottom.top)
+    canvas.box(METAL1, centre - PIN / 2, 0.3, centre + PIN / 2, bottom.top)
     canvas.via_row(centre - PIN / 2, centre + PIN / 2, 0.55)
     canvas.pin("IFN", centre - PIN / 2, 0, centre + PIN / 2, PIN)
     ifn_x = centre - PIN / 2
@@ -298,17 +268,17 @@ def draw_switches(canvas, width):
         # Strap the gates under the devices and contact the strap between them
         strap_top, strap_bottom = bottom - 0.18, bottom - 0.53
         right = nmos.gates[0].right if nmos else gate_x + 0.15
-        canvas.rect(GATPOLY, pmos.gates[0].left, strap_bottom, right, strap_top)
+        canvas.box(GATPOLY, pmos.gates[0].left, strap_bottom, right, strap_top)
         for device in devices:
             for gate in device.gates:
-                canvas.rect(GATPOLY, gate.left, strap_bottom, gate.right, gate.bottom)
+                canvas.box(GATPOLY, gate.left, strap_bottom, gate.right, gate.bottom)
         gate_y = bottom - 0.38
         canvas.poly_contact(gate_x, gate_y)
         if gate_net == "VSS":
-            canvas.rect(METAL1, gate_x - 0.15, gate_y - 0.15, bus_right, gate_y + 0.15)
+            canvas.box(METAL1, gate_x - 0.15, gate_y - 0.15, bus_right, gate_y + 0.15)
         else:
             canvas.via1(gate_x, gate_y)
-            canvas.rect(METAL2, gate_x - 0.15, bottom - 0.50, width, bottom - 0.26)
+            canvas.box(METAL2, gate_x - 0.15, bottom - 0.50, width, bottom - 0.26)
             canvas.pin(gate_net, width - PIN, bottom - 1.06, width, bottom - 0.26)
 
         # Join the drains in the line to the right edge
@@ -318,7 +288,7 @@ def draw_switches(canvas, width):
             drains.append(nmos.centre(0))
         for x in drains:
             canvas.drain_via(x, drain_y)
-        canvas.rect(METAL2, min(drains) - 0.145, bottom + 0.005, width, bottom + 0.295)
+        canvas.box(METAL2, min(drains) - 0.145, bottom + 0.005, width, bottom + 0.295)
         canvas.pin(drain_net, width - PIN, bottom + 0.005, width, bottom + 0.805)
 
         # Take the sources up to a bar that reaches the IFN or IFP line
@@ -326,44 +296,44 @@ def draw_switches(canvas, width):
         line_x = (ifp_x if source_net == "IFP" else ifn_x) + 0.2
         sources = [pmos.strips[strip] for strip in range(0, len(pmos.strips), 2)]
         for strip in sources:
-            canvas.rect(METAL1, strip.left, strip.bottom, strip.right, bar_top)
-        canvas.rect(METAL1, line_x - 0.15, bar_bottom, sources[-1].right, bar_top)
+            canvas.box(METAL1, strip.left, strip.bottom, strip.right, bar_top)
+        canvas.box(METAL1, line_x - 0.15, bar_bottom, sources[-1].right, bar_top)
         canvas.via1(line_x, (bar_bottom + bar_top) / 2)
         bars[source_net] = bar_top
 
         # Tie the NMOS source to the VSS bus
         if nmos:
             strip = nmos.strips[1]
-            canvas.rect(METAL1, strip.left, strip.bottom, bus_left + 0.1, strip.top)
+            canvas.box(METAL1, strip.left, strip.bottom, bus_left + 0.1, strip.top)
 
     # Run the IFP and IFN lines up from the load runs to their last bar
-    canvas.rect(METAL2, ifp_x, IFP_RUN[0], ifp_x + 0.4, bars["IFP"])
-    canvas.rect(METAL2, ifn_x, IFN_RUN[0], ifn_x + 0.4, bars["IFN"])
+    canvas.box(METAL2, ifp_x, IFP_RUN[0], ifp_x + 0.4, bars["IFP"])
+    canvas.box(METAL2, ifn_x, IFN_RUN[0], ifn_x + 0.4, bars["IFN"])
 
     # Tie the n-well above the top slice
     tie_y = bottom + previous + 0.9
     tie = canvas.place("ntap1", {"w": "1.5u", "l": "1u"}, pmos_x, tie_y)
-    canvas.rect(NWELL, pmos_x - 0.31, DAC_BOTTOM - 0.31, pmos_right + 0.31, tie_y + 1.24)
+    canvas.box(NWELL, pmos_x - 0.31, DAC_BOTTOM - 0.31, pmos_right + 0.31, tie_y + 1.24)
 
     # Draw the substrate tie column, its Metal1 the VSS bus down to the VSS pin
     top = bottom + 1.0
     canvas.place("ptap1", {"w": "1u", "l": f"{top - 0.3:.3f}u"}, tie_x, 0.3)
-    canvas.rect(METAL1, bus_left, 0.3, bus_right, top)
+    canvas.box(METAL1, bus_left, 0.3, bus_right, top)
     canvas.via_row(bus_left, bus_right, 0.55)
     canvas.pin("VSS", bus_left, 0, bus_left + PIN, PIN)
     return ifp_x, ifn_x, tie
 
 
 def draw(layout):
-    cell = layout.create_cell(CELL)
-    canvas = Canvas(layout, cell)
+    cell = layout.create_cell(CELL_NAME)
+    canvas = SideCanvas(layout, cell)
     tie_bottom = draw_bleed(canvas)
     ifp_pin, ifn_pin, load_bar = draw_loads(canvas, LOAD_LEFT)
     ifp_x, ifn_x, tie = draw_switches(canvas, WIDTH)
 
     # Run IFP and IFN from the load pins into the DAC lines
-    canvas.rect(METAL2, ifp_pin, IFP_RUN[0], ifp_x + 0.4, IFP_RUN[1])
-    canvas.rect(METAL2, ifn_pin, IFN_RUN[0], ifn_x + 0.4, IFN_RUN[1])
+    canvas.box(METAL2, ifp_pin, IFP_RUN[0], ifp_x + 0.4, IFP_RUN[1])
+    canvas.box(METAL2, ifn_pin, IFN_RUN[0], ifn_x + 0.4, IFN_RUN[1])
 
     # Lay the VDD rail along the top edge, over the DAC well tie
     tie_metal = tie.strips[0]
@@ -373,34 +343,11 @@ def draw(layout):
     canvas.via_row(tie_metal.left, tie_metal.right, (rail_bottom + tie_metal.top) / 2)
 
     # Take the bleed riser, clear of the upper dummy's contact bar, and the load riser up to the rail
-    canvas.rect(METAL1, RISER[0], tie_bottom, RISER[1], height - 0.1)
+    canvas.box(METAL1, RISER[0], tie_bottom, RISER[1], height - 0.1)
     canvas.via_row(RISER[0], RISER[1], rail_bottom + 0.5)
-    canvas.rect(METAL2, LOAD_LEFT + 3.0, load_bar.bottom - 0.05, LOAD_LEFT + 8.0, rail_bottom)
+    canvas.box(METAL2, LOAD_LEFT + 3.0, load_bar.bottom - 0.05, LOAD_LEFT + 8.0, rail_bottom)
     return cell, canvas.pins
 
 
-def main():
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    print(f"drawing {CELL}", flush=True)
-    cell, pins = draw(layout)
-
-    # Wrap the group and label each pin at its centre
-    wrapper = layout.create_cell(WRAPPER)
-    wrapper.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
-    label = layout.layer(*METAL2_LABEL)
-    for net, shapes in sorted(pins.items()):
-        for _, box in shapes:
-            wrapper.shapes(label).insert(db.Text(net, db.Trans(box.center() - db.Point())))
-            print(f"pin {net:6} {box}")
-
-    # Write the check layout
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    box = cell.dbbox()
-    print(f"wrote {OUTPUT}, group {box.width():.2f} x {box.height():.2f} um")
-
-
 if __name__ == "__main__":
-    main()
+    write_wrapper(draw, WRAPPER_NAME)

@@ -1,15 +1,11 @@
 # LO switching quad layout
 
+import sys
 from pathlib import Path
 
-import klayout.db as db
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL2_LABEL = (10, 25)
-VIA1 = (19, 0)
+from kit import CONTACT, GATPOLY, METAL1, METAL2, VIA, VIA1, Canvas, write_wrapper  # noqa: E402
 
 CELL_NAME = "quad"
 WRAPPER_NAME = "henmo_quad_alone"
@@ -27,8 +23,7 @@ UNIT_WIDTH = UNIT_FINGERS * PITCH + EDGE
 DUMMY_WIDTH = PITCH + EDGE
 END_CAP = 0.18
 
-CONTACT = 0.16
-VIA = 0.19
+# Metal1 and Metal2 pads on every Via1
 LANDING = 0.29
 
 # Each row reads dummy, A, B, B, A, dummy, and the flag marks a unit whose left end is a source
@@ -72,34 +67,11 @@ FAR_OFFSET = 1.05
 LINE = 0.4
 
 
-class Canvas:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def dbu(self, value):
-        return int(round(value / self.layout.dbu))
-
-    def box(self, layer, x1, y1, x2, y2):
-        shape = db.Box(self.dbu(min(x1, x2)), self.dbu(min(y1, y2)), self.dbu(max(x1, x2)), self.dbu(max(y1, y2)))
-        self.cell.shapes(self.layout.layer(*layer)).insert(shape)
-        return shape
-
-    def square(self, layer, x, y, size):
-        return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def contact(self, x, y):
-        self.square(CONT, x, y, CONTACT)
-
+class QuadCanvas(Canvas):
     def via1(self, x, y):
-        self.square(VIA1, x, y, VIA)
+        super().via1(x, y)
         self.square(METAL1, x, y, LANDING)
         self.square(METAL2, x, y, LANDING)
-
-    def place(self, name, params, x, y):
-        device = self.layout.create_cell(name, "SG13_dev", params)
-        placement = db.Trans(db.Vector(self.dbu(x), self.dbu(y)))
-        self.cell.insert(db.CellInstArray(device.cell_index(), placement))
 
 
 def mirror(x):
@@ -108,10 +80,6 @@ def mirror(x):
 
 def nmos(width, fingers):
     return {"w": f"{width:g}u", "l": f"{LENGTH:g}u", "ng": str(fingers)}
-
-
-def tie(canvas, x1, y1, x2, y2):
-    canvas.place("ptap1", {"w": f"{x2 - x1:g}u", "l": f"{y2 - y1:g}u"}, x1, y1)
 
 
 def unit_positions():
@@ -313,9 +281,9 @@ def draw_ties(canvas, pins):
 
     # Tie the substrate beside the rows and below them
     for left, right in columns:
-        tie(canvas, left, BOTTOM_TIE[0], right, COLUMN_TOP)
+        canvas.tie(left, BOTTOM_TIE[0], right, COLUMN_TOP)
         canvas.box(METAL1, left + 0.08, BOTTOM_TIE[0] + 0.08, right - 0.08, COLUMN_TOP - 0.08)
-    tie(canvas, inner, BOTTOM_TIE[0], mirror(inner), BOTTOM_TIE[1])
+    canvas.tie(inner, BOTTOM_TIE[0], mirror(inner), BOTTOM_TIE[1])
     canvas.box(METAL1, metal[0], BOTTOM_TIE[0] + 0.08, mirror(metal[0]), BOTTOM_TIE[1] - 0.08)
 
     # Shield the IF buses from the gate lines below them
@@ -343,7 +311,7 @@ def draw_ties(canvas, pins):
 
 def draw(layout):
     cell = layout.create_cell(CELL_NAME)
-    canvas = Canvas(layout, cell)
+    canvas = QuadCanvas(layout, cell)
     pins = {}
     draw_devices(canvas)
     lines = draw_gates(canvas)
@@ -354,32 +322,5 @@ def draw(layout):
     return cell, pins
 
 
-def main():
-    root = Path(__file__).resolve().parent.parent
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-
-    # Build the group in a labelled wrapper
-    cell, pins = draw(layout)
-    wrapper = layout.create_cell(WRAPPER_NAME)
-    wrapper.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
-    label_layer = layout.layer(*METAL2_LABEL)
-    for net, shapes in pins.items():
-        for layer, box in shapes:
-            wrapper.shapes(label_layer).insert(db.Text(net, db.Trans(box.center() - db.Point())))
-
-    # Write the wrapper alone
-    output = root / "build" / "layout" / "quad.gds"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
-    size = cell.dbbox()
-    print(f"wrote {output}: {size.width():.2f} x {size.height():.2f} um")
-    for net, shapes in sorted(pins.items()):
-        for layer, box in shapes:
-            area = box.to_dtype(layout.dbu)
-            print(f"pin {net:5} {layer[0]}/{layer[1]} {area.left:.3f} {area.bottom:.3f} {area.right:.3f} {area.top:.3f}")
-
-
 if __name__ == "__main__":
-    main()
+    write_wrapper(draw, WRAPPER_NAME)

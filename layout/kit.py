@@ -1,0 +1,92 @@
+# HENMO layout kit
+
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = "SG13_dev"
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+
+# Magic takes port names from the text datatype, the pin datatype marks the port for other tools
+TEXT = 25
+PIN = 2
+
+# Cut sizes, in um
+CONTACT = 0.16
+VIA = 0.19
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def dbu(self, value):
+        return int(round(value / self.layout.dbu))
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = db.Box(self.dbu(min(x1, x2)), self.dbu(min(y1, y2)), self.dbu(max(x1, x2)), self.dbu(max(y1, y2)))
+        self.cell.shapes(self.layout.layer(*layer)).insert(shape)
+        return shape
+
+    def square(self, layer, x, y, size):
+        return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def contact(self, x, y):
+        self.square(CONT, x, y, CONTACT)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, VIA)
+
+    def place(self, name, params, x, y, mirror=False):
+        device = self.layout.create_cell(name, LIBRARY, params)
+        if device is None:
+            raise RuntimeError(f"PCell {name} not found in {LIBRARY}")
+        placement = db.Trans(0, mirror, self.dbu(x), self.dbu(y))
+        return self.cell.insert(db.CellInstArray(device.cell_index(), placement))
+
+    def tie(self, x1, y1, x2, y2):
+        self.place("ptap1", {"w": f"{x2 - x1:g}u", "l": f"{y2 - y1:g}u"}, x1, y1)
+
+
+def write_wrapper(draw, name, pin_shapes=False):
+    layout = new_layout()
+    print(f"drawing {name}", flush=True)
+    cell, pins = draw(layout)
+
+    # Label every pin at its centre in a wrapper
+    wrapper = layout.create_cell(name)
+    wrapper.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    for net, shapes in sorted(pins.items()):
+        for layer, box in shapes:
+            text = db.Text(net, db.Trans(box.center() - db.Point()))
+            wrapper.shapes(layout.layer(layer[0], TEXT)).insert(text)
+            if pin_shapes:
+                wrapper.shapes(layout.layer(*layer)).insert(box)
+            print(f"pin {net:5} {layer[0]}/{layer[1]} {box.to_dtype(layout.dbu)}")
+
+    # Write the wrapper as the group's own check layout
+    output = ROOT / "build" / "layout" / f"{cell.name}.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    size = cell.dbbox()
+    print(f"wrote {output}: {size.width():.2f} x {size.height():.2f} um")
