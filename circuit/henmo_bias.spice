@@ -27,16 +27,17 @@ XCBD VBD VRF DBD VSS sg13_lv_nmos w=3.3u l=0.13u
 XPBD VBD VBD VDD VDD sg13_lv_pmos w=8u l=2u m=13
 XOFFD VBD EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* tail level, the Vgs difference of two devices at 1:8 density
+* tail level, the Vgs difference of two devices at about 1:20 density
 * It rises with temperature like the tail's Vdsat, which a resistor drop would not.
 XPA XA VBP VDD VDD sg13_lv_pmos w=1u l=0.5u
-XNA XA XA VSS VSS sg13_lv_nmos w=4u l=1u
+XNA XA XA VSS VSS sg13_lv_nmos w=2.15u l=1u
 XNB VDD XA TRF VSS sg13_lv_nmos w=48u l=1u
 XNT TRF VBN VSS VSS sg13_lv_nmos w=12u l=0.5u
 
-* rf gate level, 10 uA through a pair device at its own density
+* rf gate level, 10 uA through a pair device at half its density
+* Twice the width halves the replica's share of the VRF mismatch, and the tail level is set to match.
 XPRF VRF VBP VDD VDD sg13_lv_pmos w=1u l=0.5u
-XNRF VRF VRF TRF VSS sg13_lv_nmos w=1.65u l=0.13u
+XNRF VRF VRF TRF VSS sg13_lv_nmos w=3.3u l=0.13u
 XCRF VRF VSS cap_cmim w=20u l=20u
 
 * rf terminations, 74 ohm a side
@@ -45,15 +46,17 @@ XRTP RFPG VRF VSS rsil w=1u l=9.5u
 XRTN RFNG VRF VSS rsil w=1u l=9.5u
 
 * lo gate level from a replica of the load
-* The divider takes 0.44 of the replica IF level, so VLO follows the IF common mode
-* with supply and resistor corner while keeping room for the pair.
+* The divider puts SR near 0.4 of the replica IF level, so VLO follows a part of the
+* IF common mode over supply and resistor corner while keeping room for the pair.
+* The foot switch stops the divider current while EN is low.
 XRLR VDD IFR VSS rppd w=0.5u l=21.2u
 XNLR DLR VBN VSS VSS sg13_lv_nmos w=6u l=0.5u
 XCLR IFR VRF DLR VSS sg13_lv_nmos w=1.65u l=0.13u
-XRD1 IFR SR VSS rppd w=0.5u l=126.5u
-XRD2 SR VSS VSS rppd w=0.5u l=62.1u
+XRD1 IFR SR VSS rppd w=0.5u l=116.3u
+XRD2 SR FOOT VSS rppd w=0.5u l=72.3u
+XSLO FOOT EN VSS VSS sg13_lv_nmos w=4u l=0.13u
 XRQ VDD VLO VSS rppd w=0.5u l=173u
-XNQ VLO VLO SR VSS sg13_lv_nmos w=0.4u l=0.13u
+XNQ VLO VLO SR VSS sg13_lv_nmos w=0.8u l=0.13u
 XNS DS VBN VSS VSS sg13_lv_nmos w=1.2u l=0.5u
 XCS SR VRF DS VSS sg13_lv_nmos w=0.4u l=0.13u
 

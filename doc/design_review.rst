@@ -164,3 +164,78 @@ the cases measured on the first circuit while it was reviewed.
      - low
      - The supply bench runs at code 63.
      - The supply row.
+
+Bias block as built
+-------------------
+
+The bias block grew parts that the plan does not describe: a cascode on the
+tail reference with its gate on VRF, cascodes on the mirrors, a tail level
+from a Vgs difference, and VLO from a divider on a load replica. The
+simulation of the drawn core also merges its parallel fingers. One more fresh
+reviewer had the specification, the plan and the bias block, and ran small
+decks of the bias block alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - At ff_hot VBN is no higher than the tail level, so the reference's
+       cascode sits in triode and the reference drain is 51 mV under the
+       tail's. Over 13 corners of the bias block alone the mirror ratio
+       spreads by 4.3%.
+     - medium
+     - None. At the sign-off corners the tail carries 0.958, 0.973 and
+       1.016 mA (ss_cold, tt, ff_hot), within 3% of their middle.
+     - The swing bench prints op_tail_ma at every corner.
+   * - Mismatch in the VRF and VLO replicas, 14 to 15 mV sigma of VLO - VRF
+       over 200 samples, eats the 27 mV stack margin at ss_cold, and the
+       headroom row runs without samples.
+     - medium
+     - The VRF replica and the quad replica are twice as wide at the same
+       current, which takes about a third off their sigma, and the tail
+       level and the divider are set again. Scaling them four times in
+       width and current would put the supply over its 1.22 mA budget.
+     - The project's headroom_samples row, the swing bench on ten mismatch
+       samples at every corner.
+   * - VLO moves only 8 mV over the resistor corner at tt, while the IF drop
+       moves about 30 mV.
+     - medium
+     - None. VLO is meant to take about 0.4 of the IF's moves, because the
+       pair's need does not follow the loads (the window of VLO measured at
+       each corner is in the design failures).
+     - The crossings at ff and ss with the opposite passives.
+   * - The bias is now a loop through VRF, whose start-up no run in CI
+       shows. The reviewer found a loop gain of 0.075 at most, no second
+       operating point, and settling about 85 ns after EN at tt, ss_cold and
+       ff_hot, with VBN overshooting to 0.59 V for about 40 ns.
+     - medium
+     - None yet. An enable bench with a row at every corner is to come with
+       the model work, and it is listed as open.
+     - The reviewer's decks, outside the project. Not covered in CI.
+   * - The bleed bias mirror has no cascode, and its current rises by 17%
+       from 1.08 to 1.32 V at ss and -40 C.
+     - low
+     - None. It cannot take the VRF cascode without the second, dead
+       operating point, and the quad keeps 90 uA at ss_cold_high.
+     - The crossings (quad current).
+   * - Comments gave a divider ratio of 0.44 and a density ratio of 1:8.
+     - low
+     - Comments corrected to the measured ratios.
+     - Not applicable.
+   * - With EN low, 13 uA still flows through the VLO divider.
+     - low
+     - A switch at the divider's foot, on EN.
+     - Not covered yet. The enable bench is listed as open.
+   * - A merged device draws the kit's length and width offsets once where
+       16 fingers draw them 16 times, so the merged pair's offset sigma is
+       3.3 mV against 1.8 mV, and a seed on the extracted core does not
+       match the same seed on the schematic.
+     - low
+     - None. The offset, trim and feedthrough rows are then judged on a
+       pessimistic netlist. The junction perimeters are summed with the
+       areas.
+     - tests/test_reduce.py (areas and perimeters in both orientations).
