@@ -35,7 +35,7 @@ XNB VDD XA TRF VSS sg13_lv_nmos w=48u l=1u
 XNT TRF VBN VSS VSS sg13_lv_nmos w=12u l=0.5u
 
 * rf gate level, 10 uA through a pair device at half its density
-* Twice the width halves the replica's share of the VRF mismatch, and the tail level is set to match.
+* Twice the width cuts the replica's share of the VRF mismatch by 1.4, and the tail level is set to match.
 XPRF VRF VBP VDD VDD sg13_lv_pmos w=1u l=0.5u
 XNRF VRF VRF TRF VSS sg13_lv_nmos w=3.3u l=0.13u
 XCRF VRF VSS cap_cmim w=20u l=20u

@@ -53,53 +53,60 @@ Vds - Vdsat of the tail, the pair and the quad at -16 dBm, and the plan budgets
      - 1 dB point (dBm)
      - LSB (mV), range (mV), DNL (LSB)
    * - ff_hot_low
-     - -27.7 / -25.5 / -51.1
-     - 72.4
-     - 10.35
-     - -13.44
-     - 1.79, 55.7, 0.011
+     - -31.1 / -29.0 / -54.5
+     - 73.7
+     - 10.34
+     - -13.47
+     - 1.79, 55.7, 0.010
    * - ss_cold_high
-     - 60.4 / 60.5 / 60.4
-     - 90.1
+     - 61.0 / 61.0 / 60.9
+     - 90.5
      - 11.24
-     - -11.54
+     - -11.53
      - 1.42, 44.5, 0.021
    * - tt_low
-     - 15.5 / 17.3 / 13.2
-     - 86.6
+     - 16.0 / 17.8 / 13.7
+     - 87.1
      - 10.63
      - -12.57
      - 1.58, 49.4, 0.014
    * - tt_high
-     - 67.2 / 67.3 / 67.1
-     - 65.0
-     - 10.63
-     - -12.60
+     - 70.4 / 70.5 / 70.3
+     - 65.8
+     - 10.64
+     - -12.58
      - 1.61, 50.3, 0.019
    * - tt
-     - 49.9 / 49.9 / 49.8
-     - 74.6 or more
+     - 52.7 / 52.8 / 52.6
+     - 75.3 or more
      -
      -
      -
    * - ss_cold
-     - 27.2 / 27.3 / 18.2
-     - 77.3 or more
+     - 27.4 / 27.5 / 13.0
+     - 77.4 or more
      -
      -
      -
    * - ff_hot
-     - 77.9 / 78.0 / 77.8
-     - 80.7 or more
+     - 85.0 / 85.1 / 84.9
+     - 82.5 or more
      -
      -
      -
 
+At the sign-off corners the codes also run on the ten mismatch samples of the
+headroom_samples row. At codes 0 and 63 the worst sample keeps 43.9 mV at tt
+and 76.0 mV at ff_hot. At ss_cold and code 63 three of the ten samples miss,
+the worst by 16.6 mV, on the quad on IFN. Every sample is forced to code 63
+there, whereas a real part only uses that code when its own offset is near
+the end of the trim range.
+
 At ff_hot_low the stack misses. The fast transistors at 85 C need the most
 Vdsat, the wcs loads drop the most, and the supply is at its low end. The pair and the quad are short together
-(pair -27.7 mV, quad +1.6 mV at code 32, and the quad on IFN -51.1 mV at code
+(pair -31.1 mV, quad -1.9 mV at code 32, and the quad on IFN -54.5 mV at code
 63), so no placement of VLO mends it. The first circuit missed this crossing
-by 190 mV, and the second cut's VLO replica takes it to 28 mV. It stays on
+by 190 mV, and the second cut's VLO replica takes it to 31 mV. It stays on
 the pending list.
 
 At tt_low and at ss_cold with code 63 the margin is above zero but under the
@@ -109,6 +116,6 @@ at code 32. Code 63 is used only by a part whose untrimmed offset is near the
 end of the trim range.
 
 The DAC sources' own Vds - Vdsat at the IF peak at -16 dBm (the swing bench's
-dac_margin_mv) is between -6 and +14 mV at these crossings at code 32. At the
+dac_margin_mv) is between -5 and +14 mV at these crossings at code 32. At the
 large-signal IF peaks the DAC sources leave saturation for a moment. Their DC
 headroom, which sets the trim, is not affected, and every DAC row is met.

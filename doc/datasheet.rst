@@ -79,17 +79,17 @@ bench (extracted core), both in the run `signoff run signoff/henmo.toml`.
    * - Node or device
      - Value
    * - Tail current
-     - 0.973 mA, 48 units of the reference device
+     - 0.974 mA, 48 units of the reference device
    * - Bleed, each side
      - 0.191 mA
    * - IF common mode at code 32
      - 0.936 V
    * - SP and SN, tail node
-     - 0.395 V, 0.174 V
+     - 0.400 V, 0.177 V
    * - VRF, VLO
-     - 0.707 V, 0.951 V
+     - 0.710 V, 0.957 V
    * - Supply current at code 63, reference included
-     - 1.190 mA
+     - 1.191 mA
 
 Characteristics
 ---------------
@@ -113,7 +113,7 @@ ten samples are the worst of the ten fixed mismatch seeds.
    * - Conversion gain at 2.42 GHz, -50 dBm (dB)
      - 10.65
      - 12.69
-     - 9.13
+     - 9.15
      - 6 or more
      - extracted
    * - Least gain over 2.30 to 2.50 GHz (dB)
@@ -122,78 +122,84 @@ ten samples are the worst of the ten fixed mismatch seeds.
      -
      - 8 or more at tt
      - extracted
-   * - Input 1 dB compression point (dBm)
-     - -12.55
-     - -12.90
-     - -12.03
-     - -16 or more (own row)
-     - extracted
    * - Residual offset after trim (mV)
-     - 0.710
+     - 0.699
      -
      -
      - 1 or less
      - extracted
    * - Offset with the typical code held (mV)
-     - 0.710
-     - 1.146
-     - 0.930
+     - 0.699
+     - 1.038
+     - 1.040
      - 3 or less
      - extracted
    * - Untrimmed offset at code 32 (mV)
-     - 8.63
+     - 7.13
      -
      -
      - reported
      - extracted
    * - Trim LSB (mV)
-     - 1.699
-     - 1.837
-     - 1.599
+     - 1.717
+     - 1.857
+     - 1.621
      - 2 or less
      - extracted
    * - Trim range (mV)
-     - 45.9
-     - 47.8
-     - 44.6
+     - 45.7
+     - 47.5
+     - 44.4
      - 40 or more
      - extracted
    * - Worst DNL (LSB)
+     - 0.140
+     - 0.164
      - 0.130
-     - 0.156
-     - 0.109
      - 0.5 or less
      - extracted
    * - Least code step (LSB)
-     - 0.870
-     - 0.844
-     - 0.891
+     - 0.878
+     - 0.875
+     - 0.883
      - 0 or more
      - extracted
    * - LO-to-IF feedthrough (dB)
-     - -45.2
-     - -44.6
-     - -45.5
+     - -47.5
+     - -47.1
+     - -47.9
      - -35 or less
      - extracted
    * - Supply current at 1.2 V, code 63 (mA)
-     - 1.190
+     - 1.191
      -
      -
      - 1.3 or less
      - extracted
    * - Stack headroom at -16 dBm (mV)
-     - 49.9
-     - 27.2
-     - 77.9
+     - 52.7
+     - 27.4
+     - 85.0
      - 0 or more
      - schematic
-   * - Least quad current at -16 dBm (uA)
-     - 75.4
-     - 78.0
-     - 81.5
+   * - Stack headroom at -16 dBm, 10 samples (mV)
+     - 44.0
+     - 18.9
+     - 76.1
      - 0 or more (own row)
      - schematic
+   * - Least quad current at -16 dBm (uA)
+     - 76.0
+     - 78.1
+     - 83.3
+     - 0 or more (own row)
+     - schematic
+   * - Input 1 dB compression point (dBm)
+     - -12.54
+     - -12.90
+     - -12.00
+     - -16 or more (own row)
+     - extracted
    * - DSB noise figure, estimate (dB)
      - 11.7
      - 11.4

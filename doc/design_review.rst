@@ -140,7 +140,7 @@ the cases measured on the first circuit while it was reviewed.
      - high
      - VLO is taken from a divider on a replica of the load, so it follows
        the IF common mode over supply and resistor corner.
-     - The crossings configuration. The case still misses by 28 mV and is
+     - The crossings configuration. The case still misses by 31 mV and is
        listed.
    * - The PMOS DAC sources have 80 to 170 mV at the IF peak at -16 dBm, not
        the 0.25 V first budgeted.
@@ -188,8 +188,8 @@ decks of the bias block alone.
        tail's. Over 13 corners of the bias block alone the mirror ratio
        spreads by 4.3%.
      - medium
-     - None. At the sign-off corners the tail carries 0.958, 0.973 and
-       1.016 mA (ss_cold, tt, ff_hot), within 3% of their middle.
+     - None. At the sign-off corners the tail carries 0.958, 0.974 and
+       1.019 mA (ss_cold, tt, ff_hot), within 3% of their middle.
      - The swing bench prints op_tail_ma at every corner.
    * - Mismatch in the VRF and VLO replicas, 14 to 15 mV sigma of VLO - VRF
        over 200 samples, eats the 27 mV stack margin at ss_cold, and the

@@ -87,9 +87,9 @@ corner the pair current also dipped to 0.085 mA at the RF peaks, under the
    * - 4. Second cut: 74 ohm RF terminations, PMOS DAC, VLO from a replica
        of the load, a 20 um quad at L 0.13 um, the bleed at 0.7 of the least
        pair current, and a tail level that follows Vdsat
-     - +50
-     - +27
-     - +78
+     - +52.7
+     - +27.4
+     - +85.0
 
 Moving the levels in attempts 1 to 3 only shared the deficit out. The second
 cut halves the gate swing with the terminations, which moves the 1 dB point up
@@ -108,7 +108,8 @@ lowest, and at bcs in the fast one, where it is highest, so the level moved
 against the need. A first try on the second cut wanted 0.18 V at tt to keep
 25 mV at ff_hot, which wasted 90 mV at ss_cold. The level is now the Vgs
 difference of two devices at 1:12 density, which rises with temperature like
-Vdsat (0.146, 0.183 and 0.219 V at ss_cold, tt and ff_hot).
+Vdsat (0.190, 0.233 and 0.277 V at ss_cold, tt and ff_hot, in operating
+points of the schematic).
 
 VLO that follows the supply
 ---------------------------
@@ -117,7 +118,7 @@ With an ideal VLO swept at each corner, the pair and the quad both kept 25 mV
 for VLO of 0.92 to 1.08 V at ss_cold, 0.87 to 1.10 V at tt and 0.84 to 1.12 V
 at ff_hot. A VLO that follows the supply one to one, as a plain replica of the
 load does, sat 0.14 V lower at ss_cold than at tt and left the pair short.
-VLO is now a quad replica's Vgs on a divider that takes 0.36 of a load
+VLO is now a quad replica's Vgs on a divider that takes about 0.4 of a load
 replica's level. It rises at the slow corner with the quad's Vgs, and follows
 the IF common mode by a third over supply and resistor corner.
 
@@ -157,8 +158,8 @@ rest, where both halves of each quad pair conduct. The quad at L 0.13 um has a
 low output resistance, so when a DAC step lifts IFN, more of SP's current
 flows into IFN and takes up a fifth of the step. No LO-on state does this,
 because one half of each pair is off. The bench now averages the two held LO
-states at each code, which is what the LO-on IF average is, and gives 1.32 to
-1.73 mV of LSB and 41.3 to 54.0 mV of range over the corners and samples.
+states at each code, which is what the LO-on IF average is, and gives 1.42 to
+1.86 mV of LSB and 44.4 to 57.9 mV of range over the corners and samples.
 
 Trim average before settling
 ----------------------------
@@ -187,6 +188,9 @@ wcs loads drop the most at the lowest supply.
      - -32
    * - As the second cut, with the extracted core's wire loads
      - -28
+   * - As the second cut, with the VRF and VLO replicas widened against
+       mismatch
+     - -31
 
 The pair and the quad are short together at this crossing, so moving VLO only
 trades one for the other. It would take less load drop or less IF swing, and
@@ -202,4 +206,4 @@ three to four times slower, and the models configuration took 23 minutes on
 eight cores. layout/reduce.py merges the fingers that share every net, the
 model and the length into one device with their summed width, finger count
 and junction areas, and keeps every capacitor. signoff checks that the merged
-netlist matches the schematic. The run now takes 7 minutes.
+netlist matches the schematic. The run now takes 8 minutes.

@@ -63,20 +63,21 @@ A figure on ten samples is the worst of the ten fixed mismatch seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain at 2.42 GHz, -50 dBm (dB) | 6 or more | 10.65 | 12.69 | 9.13 | extracted | met |
-| Conversion gain at tt, 2.30 to 2.50 GHz (dB) | 8 or more | 8.70 (at 2.50 GHz) | | | extracted | met |
-| Residual offset after trim, 10 samples (mV) | 1 or less | 0.710 | | | extracted | met |
-| Offset with the typical code held, 10 samples (mV) | 3 or less | 0.710 | 1.146 | 0.930 | extracted | met |
-| Untrimmed offset at code 32, 10 samples (mV) | reported | 8.63 | | | extracted | |
-| DAC LSB, 10 samples (mV) | 2 or less | 1.699 | 1.837 | 1.599 | extracted | met |
-| DAC range, 10 samples (mV) | 40 or more | 45.9 | 47.8 | 44.6 | extracted | met |
-| DAC DNL, 10 samples (LSB) | 0.5 or less | 0.130 | 0.156 | 0.109 | extracted | met |
-| DAC least step, 10 samples (LSB) | 0 or more | 0.870 | 0.844 | 0.891 | extracted | met |
-| LO-to-IF feedthrough, 10 samples (dB) | -35 or less | -45.2 | -44.6 | -45.5 | extracted | met |
-| Supply current at 1.2 V, code 63 (mA) | 1.3 or less | 1.190 | | | extracted | met |
-| Stack headroom at -16 dBm (mV) | 0 or more | 49.9 | 27.2 | 77.9 | schematic | met |
-| Least quad current at -16 dBm (uA), own row | 0 or more | 75.4 | 78.0 | 81.5 | schematic | met |
-| Input 1 dB compression point (dBm), own row | -16 or more | -12.55 | -12.90 | -12.03 | extracted | met |
+| Conversion gain at 2.42 GHz, -50 dBm (dB) | 6 or more | 10.65 | 12.69 | 9.15 | extracted | met |
+| Conversion gain at tt, 2.30 to 2.50 GHz (dB) | 8 or more at tt | 8.70 (at 2.50 GHz) |  |  | extracted | met |
+| Residual offset after trim, 10 samples (mV) | 1 or less | 0.699 |  |  | extracted | met |
+| Offset with the typical code held, 10 samples (mV) | 3 or less | 0.699 | 1.038 | 1.040 | extracted | met |
+| Untrimmed offset at code 32, 10 samples (mV) | reported | 7.13 |  |  | extracted |  |
+| DAC LSB, 10 samples (mV) | 2 or less | 1.717 | 1.857 | 1.621 | extracted | met |
+| DAC range, 10 samples (mV) | 40 or more | 45.7 | 47.5 | 44.4 | extracted | met |
+| DAC DNL, 10 samples (LSB) | 0.5 or less | 0.140 | 0.164 | 0.130 | extracted | met |
+| DAC least step, 10 samples (LSB) | 0 or more | 0.878 | 0.875 | 0.883 | extracted | met |
+| LO-to-IF feedthrough, 10 samples (dB) | -35 or less | -47.5 | -47.1 | -47.9 | extracted | met |
+| Supply current at 1.2 V, code 63 (mA) | 1.3 or less | 1.191 |  |  | extracted | met |
+| Stack headroom at -16 dBm (mV) | 0 or more | 52.7 | 27.4 | 85.0 | schematic | met |
+| Stack headroom at -16 dBm, 10 samples (mV), own row | 0 or more | 44.0 | 18.9 | 76.1 | schematic | met |
+| Least quad current at -16 dBm (uA), own row | 0 or more | 76.0 | 78.1 | 83.3 | schematic | met |
+| Input 1 dB compression point (dBm), own row | -16 or more | -12.54 | -12.90 | -12.00 | extracted | met |
 | DSB noise figure, an estimate from .noise (dB) | 14 or less (stretch) | 11.7 | 11.4 | 12.1 | schematic | met |
 | Model gain error, model P1dB, IIP3 | | | | | | not built, pending |
 
@@ -99,12 +100,12 @@ Conversion gain (dB) at 2.42 GHz and the least on-device share of the quad
 
 | LO (V) | 0.05 | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 | 0.50 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Gain tt | -3.49 | 2.63 | 6.34 | 8.79 | 10.03 | 10.50 | 10.65 | 10.71 | 10.73 | 10.74 |
-| Gain ss_cold | -0.93 | 5.23 | 8.88 | 11.27 | 12.34 | 12.62 | 12.69 | 12.71 | 12.72 | 12.71 |
-| Gain ff_hot | -5.60 | 0.64 | 4.44 | 6.92 | 8.28 | 8.89 | 9.13 | 9.23 | 9.28 | 9.31 |
-| Share tt | 66.5 | 81.0 | 91.4 | 97.1 | 99.21 | 99.80 | 99.951 | 99.988 | 99.9971 | 99.9993 |
+| Gain tt | -3.50 | 2.62 | 6.33 | 8.78 | 10.03 | 10.50 | 10.65 | 10.71 | 10.73 | 10.74 |
+| Gain ss_cold | -0.91 | 5.24 | 8.89 | 11.28 | 12.34 | 12.62 | 12.69 | 12.71 | 12.72 | 12.71 |
+| Gain ff_hot | -5.61 | 0.63 | 4.42 | 6.91 | 8.29 | 8.90 | 9.15 | 9.25 | 9.30 | 9.33 |
+| Share tt | 66.5 | 80.9 | 91.4 | 97.1 | 99.20 | 99.80 | 99.951 | 99.988 | 99.9971 | 99.9993 |
 | Share ss_cold | 68.2 | 83.4 | 93.7 | 98.5 | 99.76 | 99.964 | 99.9948 | 99.9993 | 99.9999 | 100.0000 |
-| Share ff_hot | 65.6 | 79.5 | 89.9 | 95.9 | 98.6 | 99.56 | 99.87 | 99.959 | 99.988 | 99.9963 |
+| Share ff_hot | 65.6 | 79.4 | 89.8 | 95.9 | 98.6 | 99.56 | 99.86 | 99.959 | 99.988 | 99.9962 |
 
 ![LO sweep](doc/lo_sweep.png)
 
