@@ -125,6 +125,7 @@ def read_noise(path):
     # Keep each device's total density, not its parts, and check them against the sum
     path, text = read_text(path)
     densities = {}
+    repeated = {}
     for number, line in enumerate(text.splitlines(), start=1):
         name, equals, value = line.partition(" = ")
         name = name.strip()
@@ -136,6 +137,7 @@ def read_noise(path):
             raise ValueError(f"{path}:{number}: not a number: {line.strip()!r}") from None
         if not math.isfinite(density) or density < 0.0:
             raise ValueError(f"{path}:{number}: bad density: {line.strip()!r}")
+        repeated.setdefault(name, set()).add(density)
         densities.setdefault(name, density)
     if "onoise_spectrum" not in densities or "frequency" not in densities:
         raise ValueError(f"{path}: no onoise_spectrum or frequency")
@@ -143,6 +145,10 @@ def read_noise(path):
                if name.startswith("onoise_") and name != "onoise_spectrum"]
     totals = {name[len("onoise_"):]: densities[name] for name in devices
               if not any(name.startswith(other + "_") for other in devices if other != name)}
+    # ngspice repeats some parts of a device with other values, but never a total
+    for name in list(totals) + ["spectrum"]:
+        if len(repeated["onoise_" + name]) > 1:
+            raise ValueError(f"{path}: onoise_{name} is given with more than one value")
     total = math.sqrt(sum(value ** 2 for value in totals.values()))
     if not math.isclose(total, densities["onoise_spectrum"], rel_tol=1e-3):
         raise ValueError(f"{path}: device densities sum to {total:g}, "

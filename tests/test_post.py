@@ -297,6 +297,21 @@ def test_noise_rejects_garbled_density(tmp_path, line):
         post.noise(tmp_path)
 
 
+def test_noise_rejects_repeated_total(tmp_path):
+    write_noise(tmp_path)
+    with open(tmp_path / "noise_high_image.txt", "a") as record:
+        record.write("onoise_rrfn = 1.0000000000e-11\n")
+    with pytest.raises(ValueError, match="more than one value"):
+        post.noise(tmp_path)
+
+
+def test_noise_accepts_repeated_part(tmp_path):
+    write_noise(tmp_path)
+    with open(tmp_path / "noise_high_image.txt", "a") as record:
+        record.write("onoise_rrfn_flicker = 3.0e-13\n")
+    assert post.noise(tmp_path)["nf_dsb_db"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_noise_rejects_missing_run(tmp_path):
     write_noise(tmp_path)
     (tmp_path / "noise_low_if.txt").unlink()
