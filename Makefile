@@ -2,9 +2,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/henmo.toml
-BENCHES := gain p1db supply dac feedthrough steer swing noise trim
+BENCHES := gain p1db supply dac feedthrough steer swing noise trim model
 
-.PHONY: setup typical test layout extract rules signoff plots crossings clean $(BENCHES)
+.PHONY: setup typical test layout extract rules model signoff plots crossings clean $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,7 +14,7 @@ setup:
 MAKEFLAGS += --keep-going
 typical: $(BENCHES)
 
-$(BENCHES): extract
+$(BENCHES): extract model
 	signoff sim $(CONFIG) $@ --corner tt
 
 test:
@@ -36,7 +36,14 @@ extract: layout
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/henmo_core.gds --top henmo_core
 
-signoff: extract
+# compiled mixer model, built and never committed
+model: build/model/henmo_mixer.osdi
+
+build/model/henmo_mixer.osdi: model/henmo_mixer.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+signoff: extract model
 	signoff run $(CONFIG)
 	signoff run signoff/henmo_core.toml
 

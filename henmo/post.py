@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from henmo import measure
+from henmo import measure, model
 
 # fundamental conversion of a hard-switched quad
 CONVERSION = 2.0 / math.pi
@@ -109,6 +109,36 @@ def p1db(folder):
         print(f"{level:+.1f} dBm: gain {gain_db:.3f} dB", file=sys.stderr)
     return {"p1db_dbm": measure.compression_point(levels, gains),
             "small_gain_db": gains[0]}
+
+
+def two_tone(folder):
+    # Each window's fundamentals and third-order products at the IF
+    settings = read_values(folder / "two_tone.txt",
+                           ["f1", "f2", "flo", "step", "settle", "window", "p0"])
+    count = 0
+    while f"p{count}" in settings:
+        count += 1
+    if count != len(settings) - 6:
+        raise ValueError(f"{folder / 'two_tone.txt'}: levels are not p0 to p{count - 1}")
+    f1, f2, flo = settings["f1"], settings["f2"], settings["flo"]
+    tones = [abs(f1 - flo), abs(f2 - flo), abs(2 * f1 - f2 - flo), abs(2 * f2 - f1 - flo)]
+    if min(tones) <= 0.0 or len({round(tone) for tone in tones}) != 4:
+        raise ValueError(f"tones and products do not fall apart at the IF: {tones}")
+    time, (if_diff,) = measure.read_wrdata(folder / "two_tone.dat", 1)
+    values = []
+    for index in range(count):
+        start = index * settings["step"] + settings["settle"]
+        stop = start + settings["window"]
+        keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
+        if np.count_nonzero(keep) < measure.MIN_SAMPLES or time[-1] < stop - 1e-15:
+            raise ValueError(f"window {index} at {start:g} s is not in the record")
+        lower, upper, lower_product, upper_product = (
+            measure.tone_amplitude(time[keep], if_diff[keep], tone) for tone in tones)
+        value = model.iip3_dbm(settings[f"p{index}"], [lower, upper],
+                               [lower_product, upper_product])
+        print(f"{settings[f'p{index}']:+.1f} dBm a tone: IIP3 {value:.2f} dBm", file=sys.stderr)
+        values.append(value)
+    return {"iip3_dbm": values[0]}
 
 
 def dac(folder):

@@ -3,19 +3,17 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from henmo import measure, trim
+from henmo import measure, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "henmo.limits.toml"
 # The gate bias settles with 4 kohm and 1 pF, and 8 ns leaves under 0.1 uV of drift at the IF.
 SETTLE = 8e-9
 STOP = 13e-9
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 def typical_corner():
@@ -52,23 +50,11 @@ def typical_header(header, corner):
     return "\n".join(lines) + "\n"
 
 
-def write_spiceinit(folder):
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    # Use the settings of the plain benches
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    for name in OSDI:
-        if not (models / name).is_file():
-            raise ValueError(f"{models / name} is missing")
-        lines.append(f"osdi '{models / name}'")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def offset_at(folder, header, netlist, label, code):
     # Run one transient with the RF terminated, then average over whole LO periods
     name = f"{label}_{code:02d}"
-    deck = folder / f"{name}.sp"
     record = folder / f"{name}.dat"
-    deck.write_text(f"""HENMO trim point {label} code {code}
+    text = f"""HENMO trim point {label} code {code}
 .include {header}
 .include {netlist}
 .include {ROOT / 'circuit' / 'henmo.spice'}
@@ -84,14 +70,8 @@ wrdata {record.name} v(ifp)-v(ifn)
 echo "flo = $&flo" > {name}.txt
 .endc
 .end
-""")
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+"""
+    spice.run(folder, name, text)
     period = 1.0 / read_flo(folder / f"{name}.txt")
     time, (offset,) = measure.read_wrdata(record, 1)
     value = measure.period_average(time, offset, period)
@@ -116,7 +96,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     corner = os.environ["SIGNOFF_CORNER"]
-    write_spiceinit(folder)
+    spice.write_spiceinit(folder)
 
     # Search at the typical corner with the same mismatch sample
     typical = folder / "header_typical.spice"
