@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/henmo.toml
 BENCHES := gain p1db supply dac feedthrough steer swing noise trim model
 
-.PHONY: setup typical test layout extract rules model signoff plots crossings clean $(BENCHES)
+.PHONY: setup typical test layout extract rules osdi signoff plots records crossings clean $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,7 +14,7 @@ setup:
 MAKEFLAGS += --keep-going
 typical: $(BENCHES)
 
-$(BENCHES): extract model
+$(BENCHES): extract osdi
 	signoff sim $(CONFIG) $@ --corner tt
 
 test:
@@ -37,18 +37,25 @@ rules: layout
 	$(PYTHON) layout/rules.py build/gds/henmo_core.gds --top henmo_core
 
 # compiled mixer model, built and never committed
-model: build/model/henmo_mixer.osdi
+osdi: build/model/henmo_mixer.osdi
 
 build/model/henmo_mixer.osdi: model/henmo_mixer.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-signoff: extract model
+signoff: extract osdi
 	signoff run $(CONFIG)
 	signoff run signoff/henmo_core.toml
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# long model records from the last sign-off run, outside CI
+RUN := build/signoff/henmo/spec
+records: osdi
+	mkdir -p doc/records
+	$(PYTHON) -m henmo.records lo $(RUN)/model/tt $(RUN)/values.csv doc/records/model_lo.csv
+	$(PYTHON) -m henmo.records rf $(RUN)/model/tt $(RUN)/values.csv doc/records/model_rf.csv
 
 clean:
 	rm -rf build

@@ -88,7 +88,7 @@ def scale_from_one_db(amplitude):
 
 
 def switch_scale(u, share):
-    # Fit share = tanh(u / vs) by least squares over log(vs)
+    # Fit share = a tanh(u / vs) by least squares over log(vs), a solved at each vs
     u, share = _curve(u, share)
     u, odd, reach = odd_part(u, share)
     end = np.interp(reach, u, odd)
@@ -98,7 +98,9 @@ def switch_scale(u, share):
     keep = np.abs(u) <= reach
 
     def error(log_scale):
-        return float(np.sum((np.tanh(u[keep] / math.exp(log_scale)) - normal[keep]) ** 2))
+        shape = np.tanh(u[keep] / math.exp(log_scale))
+        size = np.dot(shape, normal[keep]) / np.dot(shape, shape)
+        return float(np.sum((size * shape - normal[keep]) ** 2))
 
     # Golden section between a tenth of a step and the reach
     low = math.log(0.1 * np.min(np.diff(u)))
@@ -114,7 +116,9 @@ def switch_scale(u, share):
         first = high - golden * (high - low)
         second = low + golden * (high - low)
     scale = math.exp(0.5 * (low + high))
-    if scale >= 0.99 * reach:
+
+    # The sweep must reach the flat part, or the fit is a guess
+    if math.tanh(reach / scale) < 0.99:
         raise ValueError("switch share does not flatten within the sweep")
     return scale
 

@@ -205,22 +205,23 @@ wrdata sweep_low.dat current
 """
 
 
-def gain_deck(header, includes, dut):
+def gain_deck(header, includes, dut, settings="", window=50e-9):
     # The gain bench's transient, around the transistors or the model
     files = "\n".join(f".include {path}" for path in includes)
+    stop = 5e-9 + window
     return f"""HENMO conversion gain, {dut}
 .include {header}
 {files}
 .include {STIMULUS}
 .include {ROOT / 'bench' / 'tone.inc'}
-
+{settings}
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 {dut}
 
 .csparam frf={{frf}}
 .csparam flo={{flo}}
 .control
 save v(ifp) v(ifn) v(xdut.rfpg) v(xdut.rfng)
-tran 2.5p 55n 5n 2.5p
+tran 2.5p {stop:.6g} 5n 2.5p
 linearize v(ifp) v(ifn) v(xdut.rfpg) v(xdut.rfng)
 set wr_singlescale
 wrdata gain.dat v(ifp)-v(ifn) v(xdut.rfpg)-v(xdut.rfng)
@@ -242,7 +243,7 @@ def staircase(levels, amplitude):
     return "VLEVEL level 0 PWL(" + " ".join(points) + ")"
 
 
-def p1db_deck(header, card):
+def p1db_deck(header, card, settings=""):
     levels = "\n".join(f'echo "p{index} = {level}" >> p1db.txt'
                        for index, level in enumerate(P1DB_LEVELS))
     stop = len(P1DB_LEVELS) * STEP
@@ -251,7 +252,7 @@ def p1db_deck(header, card):
 .include {card}
 .include {ROOT / 'model' / 'henmo_model.spice'}
 .include {STIMULUS}
-
+{settings}
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 henmo_model
 
 * rf staircase, available power per window
@@ -279,7 +280,7 @@ echo "settle = {SETTLE:g}" >> p1db.txt
 """
 
 
-def two_tone_deck(header, card):
+def two_tone_deck(header, card, settings=""):
     step = SETTLE + WINDOW
     levels = "\n".join(f'echo "p{index} = {level}" >> two_tone.txt'
                        for index, level in enumerate(TONE_LEVELS))
@@ -293,7 +294,7 @@ def two_tone_deck(header, card):
 .include {card}
 .include {ROOT / 'model' / 'henmo_model.spice'}
 .include {STIMULUS}
-
+{settings}
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 henmo_model
 
 * two tones, each of the stated available power

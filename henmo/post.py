@@ -141,6 +141,38 @@ def two_tone(folder):
     return {"iip3_dbm": values[0]}
 
 
+def settling_time(time, values, start, period, tolerance, final_span):
+    # Average over one period, then find the last time outside the band about the final level
+    time, values = measure.window(time, [values], start)
+    values = values[0]
+    period = measure._positive("period", period)
+    final_span = measure._positive("final span", final_span)
+    if time[-1] - time[0] < final_span + 2.0 * period:
+        raise ValueError("record too short for its final span")
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    ends = time[time >= time[0] + period]
+    average = (np.interp(ends, time, area) - np.interp(ends - period, time, area)) / period
+    final_start = time[-1] - final_span
+    final = float(np.mean(average[ends >= final_start]))
+    outside = np.flatnonzero(np.abs(average - final) > tolerance)
+    if outside.size == 0:
+        return 0.0, final
+    last = ends[outside[-1]]
+    if last >= final_start:
+        raise ValueError(f"not settled within {tolerance:g} before the final span")
+    return float(last - start), final
+
+
+def enable(folder):
+    settings = read_values(folder / "enable.txt", ["flo", "ton"])
+    time, (common,) = measure.read_wrdata(folder / "enable.dat", 1)
+    period = 1.0 / measure._positive("flo", settings["flo"])
+    # Count from the middle of the 1 ns enable edge
+    start = settings["ton"] + 0.5e-9
+    settle, final = settling_time(time, common, start, period, 1e-3, 100e-9)
+    return {"settle_ns": 1e9 * settle, "common_mode_v": final}
+
+
 def dac(folder):
     linearity = measure.dac_linearity(read_levels(folder / "dac.txt"))
     return {
@@ -226,7 +258,8 @@ def noise(folder):
     return {"nf_dsb_db": noise_figure_db(states)}
 
 
-BENCHES = {"gain": gain, "feedthrough": feedthrough, "dac": dac, "noise": noise, "p1db": p1db}
+BENCHES = {"gain": gain, "feedthrough": feedthrough, "dac": dac, "noise": noise, "p1db": p1db,
+           "enable": enable}
 
 
 def main(argv):

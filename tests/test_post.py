@@ -435,3 +435,131 @@ def test_p1db_rejects_missing_record(tmp_path):
     (tmp_path / "p1db.dat").unlink()
     with pytest.raises(ValueError):
         post.p1db(tmp_path)
+
+
+# two-tone bench
+
+TONE_F1 = 2.440e9
+TONE_F2 = 2.445e9
+TONE_SETTLE = 10e-9
+TONE_WINDOW = 200e-9
+TONE_STEP = TONE_SETTLE + TONE_WINDOW
+TONE_SAMPLE = 5e-12
+TONE_LEVELS = [-35.0, -30.0]
+# IF fundamentals at 40 and 45 MHz, products at 35 and 50 MHz
+TONE_IF = [40e6, 45e6, 35e6, 50e6]
+
+
+def two_tone_lines(levels=TONE_LEVELS):
+    lines = [f"f1 = {TONE_F1:g}", f"f2 = {TONE_F2:g}", f"flo = {FLO:g}", f"step = {TONE_STEP:g}",
+             f"settle = {TONE_SETTLE:g}", f"window = {TONE_WINDOW:g}"]
+    return lines + [f"p{index} = {level:g}" for index, level in enumerate(levels)]
+
+
+def write_two_tone(folder, amplitudes, lines=None, stop=None):
+    # Hold each window's IF amplitudes: lower, upper, lower product, upper product
+    lines = lines if lines is not None else two_tone_lines()
+    (folder / "two_tone.txt").write_text("\n".join(lines) + "\n")
+    stop = stop if stop is not None else len(amplitudes) * TONE_STEP
+    time = np.arange(round(stop / TONE_SAMPLE) + 1) * TONE_SAMPLE
+    window = np.minimum((time // TONE_STEP).astype(int), len(amplitudes) - 1)
+    levels = np.asarray(amplitudes)[window]
+    if_diff = np.full(time.shape, 2e-3)
+    for column, (frequency, phase) in enumerate(zip(TONE_IF, [0.3, 1.1, 2.0, 2.9])):
+        if_diff += levels[:, column] * np.sin(2 * np.pi * frequency * time + phase)
+    write_record(folder / "two_tone.dat", time, if_diff)
+
+
+def expected_iip3(level, lower, upper, lower_product, upper_product):
+    return level + min(10.0 * math.log10(lower / lower_product),
+                       10.0 * math.log10(upper / upper_product))
+
+
+# The second window's products grow 8 times for 2 times the fundamentals, so reading
+# the wrong window moves the answer by 1 dB.
+@pytest.mark.parametrize("first", [(20e-3, 10e-3, 100e-6, 40e-6), (20e-3, 10e-3, 40e-6, 100e-6)],
+                         ids=["lower product worse", "upper product worse"])
+def test_two_tone_gives_worse_pair_of_first_level(tmp_path, first):
+    second = [2.0 * first[0], 2.0 * first[1], 8.0 * first[2], 8.0 * first[3]]
+    write_two_tone(tmp_path, [first, second])
+    expected = expected_iip3(TONE_LEVELS[0], *first)
+    assert post.two_tone(tmp_path)["iip3_dbm"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("name, message", [("two_tone.dat", "not found"),
+                                           ("two_tone.txt", "cannot read")])
+def test_two_tone_rejects_missing_file(tmp_path, name, message):
+    write_two_tone(tmp_path, [(20e-3, 10e-3, 100e-6, 40e-6)] * 2)
+    (tmp_path / name).unlink()
+    with pytest.raises(ValueError, match=message):
+        post.two_tone(tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines + ["window 200e-9"], ":9:"),
+    (lambda lines: [line.replace("= 1e-08", "= short") for line in lines], ":5:"),
+    (lambda lines: [line for line in lines if not line.startswith("settle")], "missing settle"),
+    (lambda lines: [line.replace("p1 = ", "p2 = ") for line in lines], "levels are not"),
+], ids=["no equals", "word", "missing settle", "gap in levels"])
+def test_two_tone_rejects_garbled_settings(tmp_path, change, message):
+    lines = change(two_tone_lines())
+    assert lines != two_tone_lines()
+    write_two_tone(tmp_path, [(20e-3, 10e-3, 100e-6, 40e-6)] * 2, lines=lines)
+    with pytest.raises(ValueError, match=message):
+        post.two_tone(tmp_path)
+
+
+def test_two_tone_rejects_short_record(tmp_path):
+    write_two_tone(tmp_path, [(20e-3, 10e-3, 100e-6, 40e-6)] * 2, stop=1.8 * TONE_STEP)
+    with pytest.raises(ValueError, match="window 1"):
+        post.two_tone(tmp_path)
+
+
+# enable bench
+
+ENABLE_ON = 60e-9
+ENABLE_SAMPLE = 5e-12
+
+
+def write_enable(folder, step=0.27, tau=30e-9, stop=460e-9, ripple=5e-3, lines=None):
+    # Hold the common mode at the supply, then let it fall exponentially, with an LO ripple
+    lines = lines if lines is not None else [f"flo = {FLO:g}", f"ton = {ENABLE_ON:g}"]
+    (folder / "enable.txt").write_text("\n".join(lines) + "\n")
+    time = np.arange(round(stop / ENABLE_SAMPLE) + 1) * ENABLE_SAMPLE
+    start = ENABLE_ON + 0.5e-9
+    common = 1.2 - step * (1.0 - np.exp(-np.clip(time - start, 0.0, None) / tau))
+    common += ripple * np.sin(2 * np.pi * 2 * FLO * time)
+    write_record(folder / "enable.dat", time, common)
+
+
+@pytest.mark.parametrize("tau", [20e-9, 40e-9])
+def test_enable_settles_at_known_time(tmp_path, tau):
+    # An exponential of step 0.27 V enters the 1 mV band at tau ln(270)
+    write_enable(tmp_path, tau=tau, stop=900e-9)
+    figures = post.enable(tmp_path)
+    assert figures["settle_ns"] == pytest.approx(1e9 * tau * math.log(270.0), abs=0.6)
+    assert figures["common_mode_v"] == pytest.approx(0.93, abs=2e-4)
+
+
+def test_enable_ignores_ripple_of_lo(tmp_path):
+    write_enable(tmp_path, ripple=20e-3)
+    assert post.enable(tmp_path)["settle_ns"] == pytest.approx(30 * math.log(270.0), abs=0.6)
+
+
+def test_enable_rejects_record_still_moving(tmp_path):
+    write_enable(tmp_path, tau=150e-9)
+    with pytest.raises(ValueError, match="not settled"):
+        post.enable(tmp_path)
+
+
+def test_enable_rejects_missing_or_garbled_input(tmp_path):
+    write_enable(tmp_path)
+    (tmp_path / "enable.dat").unlink()
+    with pytest.raises(ValueError):
+        post.enable(tmp_path)
+    write_enable(tmp_path, lines=[f"flo = {FLO:g}", "ton = soon"])
+    with pytest.raises(ValueError):
+        post.enable(tmp_path)
+    write_enable(tmp_path, lines=[f"flo = {FLO:g}"])
+    with pytest.raises(ValueError):
+        post.enable(tmp_path)
