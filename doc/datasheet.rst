@@ -7,9 +7,22 @@ are terminated to VRF by 74 ohm a side. The pair, with a mirrored tail, drives
 an LO switching quad into two rppd loads, and PMOS bleed sources take part of
 the pair current off the quad and the loads. A 6-bit trim DAC of PMOS current
 sources injects into the loads and cancels the offset that mismatch leaves.
-The core is drawn, and every figure below says whether it comes from the
-extracted core or the schematic. There is no model yet, so no figure comes
-from one.
+The core is drawn and extracted, and a Verilog-A model fitted at each corner
+can stand in for the transistors in a system simulation.
+
+Every figure in this datasheet names its source:
+
+- extracted: the drawn core extracted by Magic with its wiring capacitance,
+  parallel fingers merged, with the bias and DAC blocks as schematics.
+- schematic: the block files with the wire loads of the extracted core, for
+  the benches that probe devices by name (swing, steer, noise).
+- model: the Verilog-A model with the fitted card of its corner, driven
+  through the kit's coupling capacitors and terminations.
+
+Unless a figure says otherwise, it comes from the sign-off run of the models
+configuration, ``signoff run signoff/henmo.toml``, which ``make signoff`` and
+CI make. The runs use fixed mismatch seeds, so every such run gives the same
+figures.
 
 Operating conditions
 --------------------
@@ -52,26 +65,26 @@ Pins
      - LO, AC-coupled on chip
    * - IFP, IFN
      - output
-     - IF, about 0.94 V common mode at tt
+     - IF, 0.936 V common mode at tt
    * - IREF
      - input
      - 20 uA sunk into the pin from VDD
    * - EN
      - input
-     - Enable, active high
+     - Enable, active high, CMOS levels
    * - TRIM5 to TRIM0
      - input
      - Trim code, offset binary, 32 is the null
 
 Each code step raises V(IFP) - V(IFN) by one LSB. A low TRIM pin injects its
-bit into IFN, and the mid-scale source injects 31 units into IFP.
+bit into IFN, and the mid-scale source injects 31 units into IFP. There is
+no on-chip logic. The pins are static levels set by the receiver's control.
 
 Operating point at tt
 ---------------------
 
-The operating point comes from the swing bench at tt (block schematics with
-the wire loads of the extracted core), and the supply current from the supply
-bench (extracted core), both in the run `signoff run signoff/henmo.toml`.
+The operating point comes from the swing bench at tt (schematic), and the
+supply current from the supply bench (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -94,12 +107,11 @@ bench (extracted core), both in the run `signoff run signoff/henmo.toml`.
 Characteristics
 ---------------
 
-All figures are from the run `signoff run signoff/henmo.toml` that
-``make signoff`` and CI make. Extracted means the drawn core extracted by
-Magic with its wiring capacitance (parallel fingers merged), with the bias and
-DAC blocks as schematics. Schematic means the block files with the wire loads
-of the extracted core, for the benches that probe devices by name. Figures on
-ten samples are the worst of the ten fixed mismatch seeds.
+ss_cold is ss, 1.08 V and -40 C with wcs resistors and capacitors, and
+ff_hot is ff, 1.32 V and 85 C with bcs ones. Figures on ten samples are the
+worst of the ten fixed mismatch seeds. Rows marked own are the project's own
+rows in the models configuration. Rows marked stretch are printed and gate
+nothing.
 
 .. list-table::
    :header-rows: 1
@@ -122,49 +134,49 @@ ten samples are the worst of the ten fixed mismatch seeds.
      -
      - 8 or more at tt
      - extracted
-   * - Residual offset after trim (mV)
+   * - Residual offset after trim, 10 samples (mV)
      - 0.699
      -
      -
      - 1 or less
      - extracted
-   * - Offset with the typical code held (mV)
+   * - Offset with the typical code held, 10 samples (mV)
      - 0.699
      - 1.038
      - 1.040
      - 3 or less
      - extracted
-   * - Untrimmed offset at code 32 (mV)
+   * - Untrimmed offset at code 32, 10 samples (mV)
      - 7.13
      -
      -
      - reported
      - extracted
-   * - Trim LSB (mV)
+   * - Trim LSB, 10 samples (mV)
      - 1.717
      - 1.857
      - 1.621
      - 2 or less
      - extracted
-   * - Trim range (mV)
+   * - Trim range, 10 samples (mV)
      - 45.7
      - 47.5
      - 44.4
      - 40 or more
      - extracted
-   * - Worst DNL (LSB)
+   * - Worst DNL, 10 samples (LSB)
      - 0.140
      - 0.164
      - 0.130
      - 0.5 or less
      - extracted
-   * - Least code step (LSB)
+   * - Least code step, 10 samples (LSB)
      - 0.878
      - 0.875
      - 0.883
      - 0 or more
      - extracted
-   * - LO-to-IF feedthrough (dB)
+   * - LO-to-IF feedthrough, 10 samples (dB)
      - -47.5
      - -47.1
      - -47.9
@@ -186,19 +198,49 @@ ten samples are the worst of the ten fixed mismatch seeds.
      - 44.0
      - 18.9
      - 76.1
-     - 0 or more (own row)
+     - 0 or more (own)
      - schematic
    * - Least quad current at -16 dBm (uA)
      - 76.0
      - 78.1
      - 83.3
-     - 0 or more (own row)
+     - 0 or more (own)
      - schematic
    * - Input 1 dB compression point (dBm)
      - -12.54
      - -12.90
      - -12.00
-     - -16 or more (own row)
+     - -16 or more (own)
+     - extracted
+   * - Model gain against the transistors (dB)
+     - 0.549
+     - 0.539
+     - 0.550
+     - 1 or less
+     - model and extracted
+   * - Model input 1 dB compression point (dBm)
+     - -11.81
+     - -12.16
+     - -11.21
+     - -16 or more
+     - model
+   * - Model IIP3 (dBm)
+     - -2.93
+     - -3.21
+     - -2.32
+     - -5 or more (stretch)
+     - model
+   * - Supply current with EN low (uA)
+     - 0.22
+     - 0.057
+     - 3.58
+     - 10 or less (own)
+     - extracted
+   * - Settling of the IF common mode after EN rises (ns)
+     - 243
+     - 268
+     - 229
+     - 500 or less (own)
      - extracted
    * - DSB noise figure, estimate (dB)
      - 11.7
@@ -207,9 +249,8 @@ ten samples are the worst of the ten fixed mismatch seeds.
      - 14 or less (stretch)
      - schematic
 
-ss_cold is ss, 1.08 V and -40 C with wcs resistors and capacitors, and
-ff_hot is ff, 1.32 V and 85 C with bcs ones. The supply row is run at code 63,
-where the DAC dumps every unit to VSS and the supply current is highest.
+The supply row is run at code 63, where the DAC dumps every unit to VSS and
+the supply current is highest.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. The noise bench runs .noise with the quad gates held in each state.
@@ -220,10 +261,231 @@ taken at the 20 MHz IF as they are. The two held states are averaged.
 
 .. image:: rf_sweep.png
 
+The dots are the transistors (gain_typ row, extracted). The line is the model
+at tt in 10 MHz steps from ``make records`` (doc/records/model_rf.csv). The
+model leaves out 2.40 GHz, where the IF falls to DC.
+
 .. image:: lo_sweep.png
 
-Both plots are drawn by doc/plots.py from the values of that run
-(``make plots``). The dotted line marks the chosen LO amplitude.
+The LO sweep gives the conversion gain (extracted) and the least share of its
+source node's current that a quad device carries with its gate held high
+(schematic). The dotted line marks the chosen LO amplitude of 0.35 V.
+
+.. image:: p1db.png
+
+Gain against available input power, transistors from the p1db bench
+(extracted) and the model from the model bench, with each 1 dB point marked.
+
+.. image:: dac.png
+
+The DAC transfer and its DNL at tt on the first mismatch sample (extracted).
+
+All plots are drawn by doc/plots.py from the run folders of the sign-off run
+(``make plots``).
+
+Enable
+------
+
+With EN low the enable inverter pulls VBN to VSS and VBP and the DAC bias to
+VDD, and a switch opens the foot of the VLO divider. Every block is then off,
+and the IF nodes rise to VDD through the loads. The supply current with EN low
+is 0.22 uA at tt and 3.58 uA at ff_hot, from leakage. The reference pin takes
+under 11 nA while EN is low, because the switch at IREF is open, so the
+source that you connect to IREF must tolerate being pulled to VDD. The enable
+bench feeds IREF from a PMOS mirror on its own supply for that reason.
+
+The design has no feedback amplifier, and every bias current is mirrored from
+IREF, so no stability or start-up row applies. Note that the reference's
+cascode takes its gate from VRF, which the reference sets through the bleed
+bias and the VRF replica. With VRF low, the cascode is off and IREF charges
+VBN until that branch starts, so the bias always starts from IREF. The enable
+bench shows the whole transition.
+
+.. image:: enable.png
+
+The plot gives the IF common mode, averaged over one LO period, after EN
+rises with the LO running (extracted). VBN overshoots while VRF is still low,
+so the tail carries more than its current for a few ns and the IF common mode
+dips to 0.33 V at tt (0.44 V at ss_cold, 0.55 V at ff_hot) before it settles.
+It stays within 1 mV of its final level from 243 ns after EN at tt, 268 ns at
+ss_cold and 229 ns at ff_hot. A run of the same deck at tt with more nodes
+saved shows the DAC bias and VLO still moving in the last part of the
+settling, since they charge large gate capacitances from small currents.
+Wait at least 300 ns after EN before you take a trim measurement.
+
+Trim procedure
+--------------
+
+The code is found at production test, with the LO on at its nominal
+amplitude and the RF terminated in 100 ohm.
+
+1. Enable the mixer and wait 300 ns.
+2. Set code 32 and measure the offset: average V(IFP) - V(IFN) over a whole
+   number of LO periods, after the IF has settled for 8 ns. This is the
+   untrimmed offset.
+3. Bisect on the sign of the offset with steps of 16, 8, 4, 2 and 1.
+4. Of the two measured codes that bracket the sign change, keep the one with
+   the smaller offset.
+5. If the search reaches code 0 or 63 without a change of sign, it reports
+   itself saturated and keeps the end code.
+
+The search is ``henmo.trim.search``. It takes the measurement as a function
+of the code, so a tester calls it with its own measurement in place of the
+simulator:
+
+.. code-block:: python
+
+   from henmo import trim
+
+   def measure_offset(code):
+       tester.set_trim(code)              # six static TRIM pins
+       tester.wait(50e-9)
+       return tester.average_if(periods=20)   # V(IFP) - V(IFN), in volts
+
+   result = trim.search(measure_offset)
+   print(result.code, result.residual, result.untrimmed, result.saturated)
+
+It makes at most seven measurements. In simulation the trim bench
+(``henmo.trimbench``) runs the same search at the typical corner on each
+mismatch sample and then holds that code at the run's own corner, as a part
+trimmed at room temperature would be.
+
+Model
+-----
+
+model/henmo_mixer.va is a tanh transconductor, dI = im tanh(v / vm),
+followed by one pole at fp for the capacitance at SP and SN, times a switch of
+finite slope, s = tanh(vLO / vs), into rl and cl on each side. It adds the
+output offset vos and the trim step lsb per code from 32, reads EN and the
+TRIM pins as levels, and loads IREF with riref. model/henmo_model.spice wraps
+it in the coupling capacitors, terminations and LO gate resistors of the
+kit, with the pins of the transistor macro, so you can swap ``henmo`` for
+``henmo_model``. Compile the model with ``make osdi`` (OpenVAF) and load
+build/model/henmo_mixer.osdi with ``osdi`` in your .spiceinit. The model
+card, ``.model henmo_fit henmo_mixer``, is written by the model bench at each
+corner to henmo_fit.inc in its run folder.
+
+The model bench takes the parameters from the transistors at its corner:
+
+- gm at 20 MHz and at 2.42 GHz from an .ac with the quad gates held and the
+  IF nodes held at their operating point, which gives fp and, with vm and
+  vs, im.
+- vm from the 1 dB point of a DC sweep of the gate voltage with the IF held
+  (vm = A1dB / 0.713).
+- vs from sweeps of the held quad gates with a gate offset of each sign.
+- rl and cl from the IF impedance at 20 MHz, checked at 100 MHz.
+- cin and gin from the gate current at 2.42 GHz.
+- vos and lsb from operating points at codes 0, 32 and 63 in both LO states.
+
+.. list-table:: Fitted parameters (model bench)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - im (uA)
+     - 1061
+     - 1113
+     - 1066
+   * - vm (mV)
+     - 161.5
+     - 149.5
+     - 172.0
+   * - fp (GHz)
+     - 5.13
+     - 5.42
+     - 4.96
+   * - vs (mV)
+     - 181.3
+     - 168.4
+     - 196.4
+   * - rl (ohm)
+     - 1020
+     - 1120
+     - 926
+   * - cl (fF)
+     - 272
+     - 230
+     - 282
+   * - idc (uA)
+     - 264.6
+     - 283.3
+     - 258.4
+   * - iq (uA)
+     - 607
+     - 546
+     - 675
+   * - cin (fF)
+     - 109.9
+     - 113.2
+     - 109.3
+   * - gin (uS)
+     - 270
+     - 265
+     - 282
+   * - riref (kohm)
+     - 15.4
+     - 21.1
+     - 11.1
+   * - lsb (mV)
+     - 1.598
+     - 1.705
+     - 1.525
+
+vos is under 0.01 mV at every corner, because the model bench runs without
+mismatch.
+
+.. list-table:: Model against the transistors (model bench)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gain, transistors, extracted (dB)
+     - 10.65
+     - 12.69
+     - 9.15
+   * - Gain, model (dB)
+     - 11.20
+     - 13.23
+     - 9.70
+   * - 1 dB point, transistors, static sweep referred to the source (dBm)
+     - -11.90
+     - -12.24
+     - -11.27
+   * - 1 dB point, model (dBm)
+     - -11.81
+     - -12.16
+     - -11.21
+   * - 1 dB point, transistors, p1db bench (dBm)
+     - -12.54
+     - -12.90
+     - -12.00
+
+The model reads 0.54 to 0.55 dB high at every corner. Its gm and load are
+taken with the quad held, and the model reproduces that held-state gain, so
+the difference is what the transistors lose while the quad switches, which
+the static fit of vs does not see. Over the RF band the difference stays
+between 0.35 and 0.56 dB. The model's 1 dB point is that of the
+transconductor with the IF held, and lies 0.7 to 0.8 dB above the
+transistors' own from the p1db bench, in which the IF is not held.
+
+The model does not capture everything. Its compression and IIP3 do not
+change with the LO amplitude, because the transconductor and the switch are
+separate factors, and at LO amplitudes under 0.2 V its gain reads 1 to 3 dB
+high, because vs comes from a static sweep. Enable timing, noise, LO
+feedthrough and supply dependence are not modelled. The longer records are
+in doc/records.rst.
+
+Crossings
+---------
+
+The corners of the sign-off leave out some combinations that the ranges
+allow. doc/crossings.rst gives the shortest benches at those crossings. The
+stack misses its margin at ff, 85 C and 1.08 V with wcs passives, which is
+listed as open.
 
 Drawn core
 ----------
@@ -237,31 +499,7 @@ interleaved in one n-well, the loads are interdigitated between dummy bodies,
 and the DAC switches sit in a column beside them. The drawn core has zero DRC
 errors, matches its schematic in LVS, and its conversion gain (extracted, with
 the bias and DAC blocks as schematics) meets 6 dB at every corner in the run
-`signoff run signoff/henmo_core.toml`. The project's rule script
+``signoff run signoff/henmo_core.toml``. The project's rule script
 (``make rules``) gives a largest N+ to substrate-tie distance of 12.65 um
 (LU.b, 20 um at most) and a least space beside a wide line of 0.230 um on
 Metal1 (0.220 um needed).
-
-Trim procedure
---------------
-
-At production test you set a code, let the IF settle with the LO on and the
-RF terminated, and average V(IFP) - V(IFN) over whole LO periods. The search
-in ``henmo.trim.search`` takes that measurement as a function of the code.
-It starts at code 32, whose result is the untrimmed offset, and bisects on
-the sign with steps of 16 down to 1. Of the two measured codes that bracket
-the sign change it keeps the one with the smaller offset. A search that
-reaches code 0 or 63 without a change of sign is reported as saturated and
-keeps the end code. It makes at most seven measurements.
-
-In simulation the trim bench (``henmo.trimbench``) runs the same search at
-the typical corner on each mismatch sample and then holds that code at the
-run's own corner, as a part trimmed at room temperature would be.
-
-Crossings
----------
-
-The corners of the sign-off leave out some combinations that the ranges
-allow. doc/crossings.rst gives the shortest benches at those crossings. The
-stack misses its margin at ff, 85 C and 1.08 V with wcs passives, which is
-listed as open.

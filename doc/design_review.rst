@@ -20,8 +20,9 @@ now. Figures are from the schematic unless stated otherwise.
      - The model takes Vm from the transconductor's measured 1 dB point, and
        the pair is budgeted for a 1 dB input of 0.15 V at the gates.
      - The project's p1db row measures the transistors' 1 dB point (-12.9 dBm
-       at worst, extracted core). model_p1db waits for the model and is
-       pending.
+       at worst, extracted core), and model_p1db the model's (-12.16 dBm at
+       worst, with vm from the static 1 dB point of 107 to 123 mV at the
+       gates).
    * - A trim search that keeps the last of the two final codes leaves up to
        1.5 mV when the first code was the nearer one.
      - high
@@ -101,7 +102,7 @@ the cases measured on the first circuit while it was reviewed.
      - high
      - The terminations put 0.53 of the open-circuit voltage on the gates.
      - The project's p1db row on the transistors at every corner (-12.9 dBm
-       at ss_cold), then model_p1db once the model is built.
+       at ss_cold), and model_p1db on the model (-12.16 dBm at ss_cold).
    * - With RL of 1.0 to 1.2 kohm the IF pole takes 1.4 to 2 dB between 20 and
        100 MHz, so the band-edge gain has no room for extraction.
      - high
@@ -113,15 +114,26 @@ the cases measured on the first circuit while it was reviewed.
      - high
      - The model takes gm from an .ac at 2.42 GHz with the quad gates and the
        IF nodes held.
-     - model_gain at every corner. Not covered yet, because the model is not
-       built.
+     - model_gain at every corner: 0.54 to 0.55 dB, model against the
+       extracted core. gm at 2.42 GHz is 0.9 of its 20 MHz value, which the
+       model carries as a pole at 5.0 to 5.4 GHz.
    * - A pair finger slip scales the differential current at constant
        density and moves the fitted 1 dB point by 0.3 dB at most, so it
        cannot serve as the model fault.
      - medium
-     - The model fault doubles the bleed units, so one quad side cuts off
-       at the RF peaks.
-     - The model fault. Not covered yet, because the model is not built.
+     - The model fault doubles the current of every bleed unit, so one quad
+       side cuts off at the RF peaks. The units are drawn in the core, and
+       the models configuration simulates the extracted core, so a slip in
+       the schematic of the units alone would reach no simulation, and the
+       drawn rows cannot take twice the units without being redrawn. The
+       slip is placed in the bleed bias instead: its sink drawn at the 12 um
+       of the VBN mirror devices beside it for its own 6 um. This doubles
+       the current of every unit, and of the tail-level and VRF branches
+       that mirror VBP too.
+     - tests/faults/bleed_bias.patch, fails = spec:model_p1db. Before it was
+       added, ``signoff sim signoff/henmo.toml model`` on a patched copy gave
+       a model 1 dB point of -18.1 to -19.0 dBm at the three corners, and the
+       sign-off run catches it with the same figures.
    * - A .noise read at the IF mis-weights the source and the terminations,
        because the 1 pF coupling capacitor is 66 ohm at 2.42 GHz and 8 kohm at
        20 MHz.
@@ -213,9 +225,14 @@ decks of the bias block alone.
        operating point, and settling about 85 ns after EN at tt, ss_cold and
        ff_hot, with VBN overshooting to 0.59 V for about 40 ns.
      - medium
-     - None yet. An enable bench with a row at every corner is to come with
-       the model work, and it is listed as open.
-     - The reviewer's decks, outside the project. Not covered in CI.
+     - None. With VRF low the reference cascode is off, so IREF charges VBN
+       until the VRF branch has started, and the start-up always comes from
+       IREF.
+     - The enable bench and its enable_settle row at every corner: the IF
+       common mode is within 1 mV from 229 to 268 ns after EN, after VBN
+       overshoots and the IF common mode dips to 0.33 V at tt. The bench
+       settles to one state at every corner. A second state was not looked
+       for beyond that.
    * - The bleed bias mirror has no cascode, and its current rises by 17%
        from 1.08 to 1.32 V at ss and -40 C.
      - low
@@ -229,7 +246,8 @@ decks of the bias block alone.
    * - With EN low, 13 uA still flows through the VLO divider.
      - low
      - A switch at the divider's foot, on EN.
-     - Not covered yet. The enable bench is listed as open.
+     - The enable_off row at every corner: 0.22, 0.057 and 3.58 uA with EN
+       low (tt, ss_cold, ff_hot).
    * - A merged device draws the kit's length and width offsets once where
        16 fingers draw them 16 times, so the merged pair's offset sigma is
        3.3 mV against 1.8 mV, and a seed on the extracted core does not

@@ -197,6 +197,28 @@ trades one for the other. It would take less load drop or less IF swing, and
 both cost the gain at the 2.5 GHz edge of the RF sweep, which is 8.70 dB on the
 extracted core against the 8 dB row. The case is listed as open.
 
+Model gate capacitance of zero
+------------------------------
+
+The first model bench took the current into the pair's gates from the series
+sources that drive them, with the sign of the source's own branch current,
+which flows out of the gate. The fitted capacitance came out negative and was
+clamped to zero, so the model had no gate capacitance, its gates took more
+of the available power, and its 1 dB point read 0.36 dB low at tt (-12.17
+against -11.81 dBm). The sign is now taken into the gate, and the fit gives
+110 fF and 0.27 mS a side.
+
+Switch fit on a straight line
+-----------------------------
+
+The fit of the switch scale normalised the share by its value at the end of
+the sweep, which tanh never reaches, so the fit always settled on a finite
+scale. A straight line gave 0.49 V where it should have failed, and a true
+scale of 0.25 V on a sweep of 0.6 V came back 3% low. The model tests found
+it. The fit now solves the amplitude at each scale and fails unless
+tanh(reach/vs) is 0.99 or more. vs at tt moved from 173 to 181 mV, and the model gain
+error from 0.552 to 0.549 dB.
+
 Simulation time of the extracted core
 -------------------------------------
 

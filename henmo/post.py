@@ -84,8 +84,8 @@ def feedthrough(folder):
     return {"lo_if_db": 20.0 * math.log10(leak / drive)}
 
 
-def p1db(folder):
-    # Read the window levels, then take each window's gain
+def window_gains(folder):
+    # Read the staircase levels, then take each window's gain
     settings = read_values(folder / "p1db.txt", ["frf", "flo", "step", "settle", "p0"])
     count = 0
     while f"p{count}" in settings:
@@ -105,6 +105,11 @@ def p1db(folder):
             raise ValueError(f"window {index} at {start:g} s is not in the record")
         gains.append(measure.conversion_gain_db(time[keep], if_diff[keep], rf_diff[keep],
                                                 f_if, settings["frf"]))
+    return levels, gains
+
+
+def p1db(folder):
+    levels, gains = window_gains(folder)
     for level, gain_db in zip(levels, gains):
         print(f"{level:+.1f} dBm: gain {gain_db:.3f} dB", file=sys.stderr)
     return {"p1db_dbm": measure.compression_point(levels, gains),

@@ -46,9 +46,9 @@ zero DRC errors and matches its schematic in LVS.
 
 ## Results
 
-Every figure below is from the run `signoff run signoff/henmo.toml` of the
-models configuration, made by `make signoff` (the run that CI makes). Source
-gives what was simulated:
+Every figure below is from the sign-off run of the models configuration,
+`signoff run signoff/henmo.toml`, made by `make signoff` and by CI. Its last
+line is SIGNOFF PASS. Source gives what was simulated:
 
 - extracted: the drawn core extracted by Magic with its wiring capacitance,
   its parallel fingers merged by `layout/reduce.py`, with the bias and DAC
@@ -58,8 +58,11 @@ gives what was simulated:
 - schematic: the swing, steer and noise benches, which probe devices by name
   and so build the stack from the block files, with wire loads taken from the
   extracted core (bench/stack.inc).
+- model: the Verilog-A model (model/henmo_mixer.va) with the card that the
+  model bench fitted to the extracted core at the same corner.
 
-A figure on ten samples is the worst of the ten fixed mismatch seeds.
+A figure on ten samples is the worst of the ten fixed mismatch seeds. Rows
+marked own are the project's own rows in signoff/henmo.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -75,23 +78,37 @@ A figure on ten samples is the worst of the ten fixed mismatch seeds.
 | LO-to-IF feedthrough, 10 samples (dB) | -35 or less | -47.5 | -47.1 | -47.9 | extracted | met |
 | Supply current at 1.2 V, code 63 (mA) | 1.3 or less | 1.191 |  |  | extracted | met |
 | Stack headroom at -16 dBm (mV) | 0 or more | 52.7 | 27.4 | 85.0 | schematic | met |
-| Stack headroom at -16 dBm, 10 samples (mV), own row | 0 or more | 44.0 | 18.9 | 76.1 | schematic | met |
-| Least quad current at -16 dBm (uA), own row | 0 or more | 76.0 | 78.1 | 83.3 | schematic | met |
-| Input 1 dB compression point (dBm), own row | -16 or more | -12.54 | -12.90 | -12.00 | extracted | met |
+| Stack headroom at -16 dBm, 10 samples (mV), own | 0 or more | 44.0 | 18.9 | 76.1 | schematic | met |
+| Least quad current at -16 dBm (uA), own | 0 or more | 76.0 | 78.1 | 83.3 | schematic | met |
+| Input 1 dB compression point (dBm), own | -16 or more | -12.54 | -12.90 | -12.00 | extracted | met |
+| Model gain against the transistors (dB) | 1 or less | 0.549 | 0.539 | 0.550 | model and extracted | met |
+| Model input 1 dB compression point (dBm) | -16 or more | -11.81 | -12.16 | -11.21 | model | met |
+| Model IIP3 (dBm) | -5 or more (stretch) | -2.93 | -3.21 | -2.32 | model | met |
+| Supply current with EN low (uA), own | 10 or less | 0.22 | 0.057 | 3.58 | extracted | met |
+| IF common mode within 1 mV after EN rises (ns), own | 500 or less | 243 | 268 | 229 | extracted | met |
 | DSB noise figure, an estimate from .noise (dB) | 14 or less (stretch) | 11.7 | 11.4 | 12.1 | schematic | met |
-| Model gain error, model P1dB, IIP3 | | | | | | not built, pending |
 
-The drawn core's own configuration, `signoff run signoff/henmo_core.toml`,
-passes DRC, LVS, the extraction and its gain row (the conversion gain of the
-extracted core with the bias and DAC blocks as schematics, 6 dB or more at
-every corner), and catches its planted layout fault. Its last line is
-SIGNOFF PASS.
+Both planted circuit faults are caught in that run: the tail mirror slip
+fails the supply row, and the bleed bias slip fails model_p1db (the model
+fitted to it compresses at -18.1 to -19.0 dBm). The drawn core's own
+configuration, `signoff run signoff/henmo_core.toml`, passes DRC, LVS, the
+extraction and its gain row (the conversion gain of the extracted core with
+the bias and DAC blocks as schematics, 6 dB or more at every corner), and
+catches its planted layout fault. Its last line is SIGNOFF PASS too.
+
+One item stays open in `signoff/pending`, outside the sign-off corners: at
+the crossing of ff, 85 C and 1.08 V with wcs passives the stack misses its
+margin (doc/crossings.rst).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the noise bench runs .noise with the quad gates held in each state. The RF
 source, terminations, pair, tail and bleed are taken at 2.42 and 2.38 GHz as
 current into the held IF nodes and scaled by (2/pi)^2, and the loads, the quad
 and the DAC at the 20 MHz IF.
+
+The design has no feedback amplifier, and every bias current is mirrored from
+IREF, so no stability or start-up row applies. The enable bench shows the
+start-up from IREF instead (doc/datasheet.rst, Enable).
 
 ### LO amplitude sweep
 
@@ -124,13 +141,26 @@ Conversion gain (dB) at 2.42 GHz and the least on-device share of the quad
 Each code step raises V(IFP) - V(IFN) by one LSB. There is no on-chip logic,
 so no logic bench, reset test or OpenROAD flow applies.
 
+## Model
+
+`model/henmo_mixer.va` is a tanh transconductor with one pole, times a switch
+of finite slope, into RL and CL, with an output offset and the trim step.
+`model/henmo_model.spice` wraps it in the kit's coupling capacitors and
+terminations with the pins of the macro. `make osdi` compiles it with
+OpenVAF into build/model/henmo_mixer.osdi, which is never committed. The
+model bench (`henmo.modelbench`) fits the card at each corner to the
+extracted core, runs the model and one transistor transient, and writes the
+card to henmo_fit.inc in its run folder. The datasheet gives the fitted
+parameters and what the model leaves out.
+
 ## Running it
 
 You need the `signoff` command, which is the project's sign-off tool and is
-installed on the design machines, together with ngspice 45, KLayout with the
-IHP SG13G2 PDK under `$PDK_ROOT`, and Magic for the extraction that signoff
-runs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list, `signoff/pending`.
+installed on the design machines, together with ngspice 45, OpenVAF,
+KLayout with the IHP SG13G2 PDK under `$PDK_ROOT`, and Magic for the
+extraction that signoff runs. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list, `signoff/pending`.
 
 Set up and run the main job, the typical-corner benches, each printing its
 figures:
@@ -138,19 +168,21 @@ figures:
     make setup typical
 
 The benches simulate the drawn core, so `make typical` first builds and
-extracts it (`make layout`, `make extract`). Every bench runs even when one
+extracts it (`make layout`, `make extract`) and compiles the model
+(`make osdi`). Every bench runs even when one
 misses a row, and make then exits non-zero.
 
 Run the tests:
 
     make test
 
-`make signoff` builds and extracts the core and runs both configurations at
-every corner, as `.ci/run` does. `make rules` measures two of the kit's rules
+`make signoff` builds and extracts the core, compiles the model and runs both
+configurations at every corner, as `.ci/run` does. `make rules` measures two of the kit's rules
 on the drawn core with the project's own script (LU.b, and the space beside a
 wide line). `make plots` redraws the datasheet plots from the models run, and
 `make crossings` runs the shortest benches at the crossings that the sign-off
-corners leave out (doc/crossings.rst).
+corners leave out (doc/crossings.rst). `make records` runs the longer model
+records from the last sign-off run (doc/records.rst).
 
 ## Layout of the project
 
@@ -159,7 +191,8 @@ corners leave out (doc/crossings.rst).
 | circuit/ | One SPICE subcircuit a block |
 | bench/ | ngspice testbenches, the shared stimulus and the crossings configuration |
 | layout/ | The drawn core's script and its groups, the finger reduction, the rule script |
-| henmo/ | Measurements, the trim search and the trim bench |
+| henmo/ | Measurements, the trim search, the trim and model benches, the model fit and records |
+| model/ | The Verilog-A model and its wrapper with the input network |
 | signoff/ | The locked limits, the two configurations and the pending list |
 | tests/ | Unit tests, and the planted faults under tests/faults |
-| doc/ | Datasheet, design review, design failures, crossings and plots |
+| doc/ | Datasheet, design review, design failures, crossings, model records and plots |
