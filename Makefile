@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/henmo.toml
-BENCHES := gain p1db supply dac feedthrough steer swing noise trim model
+BENCHES := gain p1db supply dac feedthrough steer swing noise enable trim model
 
 .PHONY: setup typical test layout extract rules osdi signoff plots records crossings clean $(BENCHES)
 
