@@ -142,9 +142,9 @@ def load(z_side, frequency):
     if not (math.isfinite(z_side.real) and math.isfinite(z_side.imag)) or z_side == 0:
         raise ValueError(f"impedance {z_side!r} is not usable")
     admittance = 1.0 / z_side
-    if not admittance.real > 0.0:
-        raise ValueError(f"load has no positive conductance ({admittance!r})")
-    return 1.0 / admittance.real, max(admittance.imag, 0.0) / (2.0 * math.pi * frequency)
+    if not (admittance.real > 0.0 and admittance.imag >= 0.0):
+        raise ValueError(f"load is not a resistance with a capacitance ({admittance!r})")
+    return 1.0 / admittance.real, admittance.imag / (2.0 * math.pi * frequency)
 
 
 def available_dbm(open_peak, source_ohm=100.0):

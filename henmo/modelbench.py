@@ -1,4 +1,4 @@
-"""Model bench: fit the mixer model to the transistors at one corner, then run both."""
+"""Mixer model fit and comparison bench."""
 
 import math
 import os
@@ -416,12 +416,18 @@ def fit(folder, supply, hold):
     vs = model.switch_scale(u_high, high - low)
     im = gm_low * vm / math.tanh(hold / vs)
 
+    # A gate admittance or rest of supply that is not positive is a broken fit, not a zero
     idc = (supply - common) / rl
+    if not (admittance.real > 0.0 and admittance.imag > 0.0):
+        raise ValueError(f"gate admittance {admittance!r} is not a capacitance with loss")
+    if not (idc > 0.0 and idd - 2.0 * idc > 0.0 and iref > 0.0):
+        raise ValueError(f"supply {idd!r} A, load current {idc!r} A or IREF level {iref!r} V "
+                         "does not fit")
     parameters = {
         "im": im, "vm": vm, "fp": fp, "vs": vs, "rl": rl, "cl": cl, "idc": idc,
-        "iq": max(idd - 2.0 * idc, 0.0),
-        "cin": max(admittance.imag, 0.0) / (2.0 * math.pi * F_RF),
-        "gin": max(admittance.real, 0.0),
+        "iq": idd - 2.0 * idc,
+        "cin": admittance.imag / (2.0 * math.pi * F_RF),
+        "gin": admittance.real,
         "riref": iref / 20e-6,
         "vos": offset(32),
         "lsb": (offset(63) - offset(0)) / 63.0,
@@ -439,7 +445,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     supply = float(os.environ["SIGNOFF_VDD"])
     if not OSDI.is_file():
-        raise ValueError(f"{OSDI} is missing, run make model")
+        raise ValueError(f"{OSDI} is missing, run make osdi")
     spice.write_spiceinit(folder, [OSDI])
     hold = lo_amplitude()
 

@@ -197,7 +197,9 @@ def test_load_gives_resistance_and_capacitance():
     assert fitted == pytest.approx((resistance, capacitance), rel=1e-9)
 
 
-@pytest.mark.parametrize("z_side", [-500 + 50j, 0j, complex(math.nan, 1.0)])
+# The last is 1 kohm with an inductance, which no IF node has
+@pytest.mark.parametrize("z_side", [-500 + 50j, 0j, complex(math.nan, 1.0),
+                                    1.0 / complex(1e-3, -1e-4)])
 def test_load_rejects_unusable_impedance(z_side):
     with pytest.raises(ValueError):
         model.load(z_side, 20e6)

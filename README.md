@@ -98,7 +98,12 @@ catches its planted layout fault. Its last line is SIGNOFF PASS too.
 
 One item stays open in `signoff/pending`, outside the sign-off corners: at
 the crossing of ff, 85 C and 1.08 V with wcs passives the stack misses its
-margin (doc/crossings.rst).
+margin (doc/crossings.rst). Every binding row is met, so the release bars
+were run too. `signoff run signoff/henmo.toml --release` ended in
+`SIGNOFF PASS henmo: 3 passed; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals`, and `signoff run signoff/henmo_core.toml
+--release` in `SIGNOFF PASS henmo_core: 6 passed; not applicable: lef,
+rebuilt, goals`.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the noise bench runs .noise with the quad gates held in each state. The RF
