@@ -449,6 +449,10 @@ def main():
     spice.write_spiceinit(folder, [OSDI])
     hold = lo_amplitude()
 
+    # Clear the records that the decks append to, so a second run in one folder starts clean
+    for name in ("point.txt", "impedance.txt", "rf.txt"):
+        (folder / name).unlink(missing_ok=True)
+
     # Fit the model to the transistors
     spice.run(folder, "point", point_deck(header, netlist, hold))
     points = read_points(folder / "point.txt")
