@@ -1,6 +1,7 @@
 HENMO conversion gain
 .include circuit/henmo.spice
 .include circuit/henmo_bias.spice
+.include circuit/henmo_core.spice
 .include circuit/henmo_dac.spice
 .include bench/stimulus.inc
 .include bench/tone.inc
