@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kit import GATPOLY, METAL1, METAL2, Canvas, write_wrapper  # noqa: E402
+from kit import GATPOLY, METAL1, METAL2, METAL3, VIA, VIA2, Canvas, write_wrapper  # noqa: E402
 
 CELL_NAME = "gm"
 WRAPPER_NAME = "gm_alone"
@@ -34,9 +34,10 @@ PAIR_X = 2.0
 TAIL_X = PAIR_X + 0.15
 ROW1_Y = 1.7
 ROW2_Y = ROW1_Y + TAIL_FINGER + 0.8
-TIE_Y = (ROW2_Y + TAIL_FINGER + 0.6, ROW2_Y + TAIL_FINGER + 1.5)
+TIE_Y = (ROW2_Y + TAIL_FINGER + 0.6, ROW2_Y + TAIL_FINGER + 2.0)
 PAIR_Y = TIE_Y[1] + 3.7
 TOP = PAIR_Y + 8.1
+TOP_TIE = (TOP - 0.75, TOP - 0.15)
 TAIL_RISER = (PAIR_X + 22.0, PAIR_X + 23.4)
 VSS_RISER = (PAIR_X + 23.8, PAIR_X + 25.2)
 WIDTH = VSS_RISER[1]
@@ -96,32 +97,20 @@ def draw_pair(canvas, pins):
             canvas.via1(x, y)
     canvas.box(METAL2, x0, strap[0], TAIL_RISER[1], strap[1])
 
-    # Raise the drains to the SP and SN buses above the row
+    # Raise every drain to the SN bus height, and land each on its own bus
     sp_bus = (top + 0.6, top + 1.4)
     sn_bus = (top + 2.2, top + 3.0)
-    pin_row = (TOP - 0.8, TOP)
-    sp_pin_units = (7, 8, 11, 12)
-    for unit, (x, side) in enumerate(zip(unit_x, sides)):
+    for x, side in zip(unit_x, sides):
         drain = x + STRIP + PAIR_PITCH
         bus = sp_bus if side == "A" else sn_bus
-        height = sum(pin_row) / 2 if unit in sp_pin_units else sum(sn_bus) / 2
-        canvas.box(METAL1, drain - 0.08, top, drain + 0.08, height + 0.145)
+        canvas.box(METAL1, drain - 0.08, top, drain + 0.08, sum(sn_bus) / 2 + 0.145)
         canvas.box(METAL1, drain - 0.105, sum(bus) / 2 - 0.145, drain + 0.105, sum(bus) / 2 + 0.145)
         canvas.via1(drain, sum(bus) / 2)
-        if unit in sp_pin_units:
-            canvas.box(METAL1, drain - 0.105, height - 0.145, drain + 0.105, height + 0.145)
-            canvas.via1(drain, height)
     bus_start = unit_x[0] + STRIP + PAIR_PITCH - 0.3
-    canvas.box(METAL2, bus_start, sp_bus[0], bus_end, sp_bus[1])
-    canvas.box(METAL2, bus_start, sn_bus[0], bus_end, sn_bus[1])
 
-    # Open the SP and SN pins on the top edge
-    pins["SP"] = []
-    for first in (7, 11):
-        pin = canvas.box(METAL2, unit_x[first] + 0.36, pin_row[0], unit_x[first + 1] + 0.96, pin_row[1])
-        pins["SP"].append((METAL2, pin))
-    pin = canvas.box(METAL2, unit_x[9] + 0.36, sn_bus[0], unit_x[10] + 0.96, pin_row[1])
-    pins["SN"] = [(METAL2, db.Box(pin.left, canvas.dbu(pin_row[0]), pin.right, pin.top))]
+    # The buses are the pins, and the risers from above land where they cross them
+    pins["SP"] = [(METAL2, canvas.box(METAL2, bus_start, sp_bus[0], bus_end, sp_bus[1]))]
+    pins["SN"] = [(METAL2, canvas.box(METAL2, bus_start, sn_bus[0], bus_end, sn_bus[1]))]
 
 
 def draw_tail(canvas, pins):
@@ -173,18 +162,34 @@ def draw_ties(canvas, pins, row_width):
         canvas.via1(x, 0.6)
         x += 0.8
 
-    # Tie between the tail and the pair, and beside the pair
+    # Ring the pair with ties, the tie between the tail and the pair its bottom
     left = (PAIR_X - 1.6, PAIR_X - 0.6)
     right_start = PAIR_X + 2 * PAIR_PITCH * (UNITS + 1) + 0.3 + 0.6
     right = (right_start, right_start + 1.0)
-    column_top = PAIR_Y + PAIR_FINGER
+    column_top = TOP_TIE[1]
     canvas.tie(left[0], TIE_Y[0], left[1], column_top)
     canvas.tie(right[0], TIE_Y[0], right[1], column_top)
-    canvas.tie(left[1] + 0.5, TIE_Y[0], right[0] - 0.5, TIE_Y[1])
-    canvas.box(METAL1, left[0] + 0.1, TIE_Y[0] + 0.2, right[1] - 0.1, TIE_Y[1] - 0.2)
+    for low, high in (TIE_Y, TOP_TIE):
+        canvas.tie(left[1] + 0.5, low, right[0] - 0.5, high)
+        canvas.box(METAL1, left[0] + 0.1, low + 0.2, right[1] - 0.1, high - 0.2)
+
+    # Return the upper tail row on a strap of its own, 1.2 um wide, over the tie
+    # It jumps the TAIL riser on Metal3 into the VSS riser, at 0.42 mA/um for its 0.5 mA.
+    strap = (TIE_Y[0] + 0.1, TIE_Y[1] - 0.1)
+    canvas.box(METAL2, left[0] + 0.1, strap[0], TAIL_RISER[0] - 0.3, strap[1])
+    x = left[0] + 0.5
+    while x < TAIL_RISER[0] - 0.6:
+        for y in (strap[0] + 0.3, strap[1] - 0.3):
+            canvas.via1(x, y)
+        x += 0.6
+    jump = (TAIL_RISER[0] - 1.6, VSS_RISER[1])
+    canvas.box(METAL3, jump[0], strap[0], jump[1], strap[1])
+    for x in (jump[0] + 0.3, jump[0] + 0.75, VSS_RISER[0] + 0.35, VSS_RISER[1] - 0.35):
+        for y in (strap[0] + 0.3, strap[1] - 0.3):
+            canvas.square(VIA2, x, y, VIA)
 
     # Join the ties to the VSS riser on the right
-    for y in (TIE_Y, (column_top - 1.0, column_top - 0.3)):
+    for y in (TIE_Y, (PAIR_Y + PAIR_FINGER - 1.0, PAIR_Y + PAIR_FINGER - 0.3), TOP_TIE):
         canvas.box(METAL1, right[0] + 0.1, y[0] + 0.1, VSS_RISER[1] - 0.1, y[1] - 0.1)
         for x in (VSS_RISER[0] + 0.4, VSS_RISER[1] - 0.4):
             canvas.via1(x, sum(y) / 2)

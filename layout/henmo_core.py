@@ -8,10 +8,14 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
+import bleed  # noqa: E402
 import gm  # noqa: E402
 import ifside  # noqa: E402
 import quad  # noqa: E402
-from kit import METAL3, METAL4, PIN, TEXT, VIA, VIA2, VIA3, Canvas, new_layout  # noqa: E402
+from kit import METAL2, METAL3, METAL4, PIN, TEXT, VIA, VIA2, VIA3, Canvas, new_layout  # noqa: E402
+
+METAL5 = (67, 0)
+VIA4 = (66, 0)
 
 TOP = "henmo_core"
 OUTPUT = ROOT / "build" / "gds" / "henmo_core.gds"
@@ -22,9 +26,13 @@ RF_WIRE = 0.6
 WIRE = 0.8
 SUPPLY_VIA_PITCH = 2.0
 
-# Space between the groups, and the height of the SP and SN run over the transconductor
-GAP = 1.0
-RF_ROW = 0.5
+# Space between the groups, and the IF tracks between the quad and the IF side
+GAP = 0.8
+IF_GAP = 3.0
+IFP_PORT_ROW = 0.45
+IFN_ROW = 1.55
+IFP_ROW = 2.45
+VSS_EDGE = 0.9
 
 
 def snap(value):
@@ -44,6 +52,11 @@ class Core(Canvas):
     def stack(self, x, y):
         self.via2(x, y)
         self.via3(x, y)
+
+    def via4(self, x, y):
+        self.square(VIA4, x, y, VIA)
+        self.square(METAL4, x, y, PAD)
+        self.square(METAL5, x, y, PAD)
 
     def vertical(self, x, y1, y2, width=WIRE):
         # Metal3 from pad centre to pad centre
@@ -80,6 +93,14 @@ class Group:
     def height(self):
         return self.cell.dbbox().height()
 
+    @property
+    def bottom(self):
+        return self.y + self.cell.dbbox().bottom
+
+    @property
+    def top(self):
+        return self.y + self.cell.dbbox().top
+
     def local(self, net, index=0):
         # Pins of a net from left to right, then bottom to top
         boxes = sorted((box.to_dtype(self.dbu) for _, box in self.pins[net]), key=lambda box: (box.left, box.bottom))
@@ -97,46 +118,31 @@ class Group:
         core.cell.insert(db.CellInstArray(self.cell.cell_index(), placement))
 
 
-def floor_plan(gm_group, quad_group, if_group):
-    # Set the IF side across so that the SP and SN runs from the pair to the bleed risers are of equal length
-    sp_gm = gm_group.local("SP").center().x
-    sn_gm = gm_group.local("SN").center().x
-    sp_if = if_group.local("SP").center().x
-    sn_if = if_group.local("SN").center().x
-    if_group.x = snap((sp_gm + sn_gm - sp_if - sn_if) / 2)
+def floor_plan(groups):
+    gm_group, bleed_group, quad_group, if_group = (groups[name] for name in ("gm", "bleed", "quad", "ifside"))
 
-    # Put the quad's SP pin under the SP riser
-    quad_group.x = snap(if_group.x + sp_if - quad_group.local("SP").center().x)
+    # Centre the quad over the pair, so that its SP and SN risers fall on the pair's buses as mirror images
+    pair = gm_group.local("SP")
+    quad_group.x = snap((pair.left + pair.right) / 2 - quad.WIDTH / 2)
+    bleed_group.x = snap(quad_group.x + sum(quad.SOURCE_RISER) / 2 - bleed_group.local("SP").center().x)
+    if_group.x = 0.2
 
-    # Stack the groups up with the RF run between the pair and the quad
-    quad_group.y = snap(gm_group.height + GAP)
-    if_group.y = snap(quad_group.y + quad_group.height + GAP)
+    # Stack the groups, the IF tracks between the quad and the IF side
+    bleed_group.y = snap(gm_group.top + 0.5)
+    quad_group.y = snap(bleed_group.top + GAP - quad_group.cell.dbbox().bottom)
+    if_group.y = snap(quad_group.top + IF_GAP)
 
 
-def route_rf(core, gm_group, quad_group, if_group):
-    row = gm_group.height + RF_ROW
+def route_sources(core, gm_group, bleed_group, quad_group):
     for net in ("SP", "SN"):
-        # Take the bleed riser down to the run
-        riser_x, riser_y = if_group.centre(net)
-        core.via2(riser_x, riser_y)
-        core.vertical(riser_x, riser_y, row, RF_WIRE)
-        core.via3(riser_x, row)
-
-        # Join the pair's own pin from below and the quad's pin from above
-        pair_x, pair_y = gm_group.centre(net)
-        core.via2(pair_x, pair_y)
-        core.vertical(pair_x, pair_y, row, RF_WIRE)
-        core.via3(pair_x, row)
-
-        # The SP riser passes over the quad's SP pin and needs no branch there
-        quad_x, quad_y = quad_group.centre(net)
-        core.via2(quad_x, quad_y)
-        if abs(quad_x - riser_x) > 1e-6:
-            core.vertical(quad_x, quad_y, row, RF_WIRE)
-            core.via3(quad_x, row)
-
-        core.horizontal(row, riser_x, pair_x, RF_WIRE)
-        core.label(net, METAL4, (riser_x + pair_x) / 2, row)
+        # Drop each riser from the quad through the bleed link onto the pair's bus
+        x, quad_y = quad_group.centre(net)
+        _, bleed_y = bleed_group.centre(net)
+        bus_y = gm_group.pin(net).center().y
+        for y in (quad_y, bleed_y, bus_y):
+            core.via2(x, y)
+        core.vertical(x, quad_y, bus_y, RF_WIRE)
+        core.label(net, METAL3, x, (quad_y + bleed_y) / 2)
 
     # Mark the tail
     x, y = gm_group.centre("TAIL")
@@ -145,53 +151,72 @@ def route_rf(core, gm_group, quad_group, if_group):
 
 
 def route_if(core, quad_group, if_group, right):
-    # IFP runs along the quad's top pin row and IFN along the IF side's bottom pin row
-    rows = {"IFP": quad_group.pin("IFN").center().y, "IFN": if_group.centre("IFN")[1]}
-    for net, row in rows.items():
-        pins = [quad_group.centre(net, index) for index in range(len(quad_group.pins[net]))]
-        target_x, target_y = if_group.centre(net)
+    base = quad_group.top
+    ifp_port, ifn_row, ifp_row = base + IFP_PORT_ROW, base + IFN_ROW, base + IFP_ROW
 
-        # Raise every quad pin to the track and drop the track to the IF side
-        for x, y in pins:
-            core.via2(x, y)
-            if abs(y - row) > 1e-6:
-                core.vertical(x, y, row)
-            core.via3(x, row)
-        core.via2(target_x, target_y)
-        if abs(target_y - row) > 1e-6:
-            core.vertical(target_x, target_y, row)
-        core.via3(target_x, row)
+    # IFN on Metal3 from the quad's centre pin across to the IF side and out on the right edge
+    x, y = quad_group.centre("IFN")
+    target_x, target_y = if_group.centre("IFN")
+    core.via2(x, y)
+    core.vertical(x, y, ifn_row)
+    core.via2(target_x, target_y)
+    core.vertical(target_x, ifn_row, target_y)
+    core.box(METAL3, target_x - PAD / 2, ifn_row - WIRE / 2, right, ifn_row + WIRE / 2)
+    core.port("IFN", METAL3, right - WIRE, ifn_row - WIRE / 2, right, ifn_row + WIRE / 2)
 
-        # Run the track out to its port on the right edge
-        start = min(x for x, _ in pins)
-        core.horizontal(row, start, target_x)
-        core.box(METAL4, target_x, row - WIRE / 2, right, row + WIRE / 2)
-        core.port(net, METAL4, right - WIRE, row - WIRE / 2, right, row + WIRE / 2)
+    # IFP on Metal4 from both outer quad pins to the IF side
+    pins = [quad_group.centre("IFP", index) for index in range(len(quad_group.pins["IFP"]))]
+    target_x, target_y = if_group.centre("IFP")
+    for x, y in pins:
+        core.stack(x, y)
+        core.box(METAL4, x - WIRE / 2, y, x + WIRE / 2, ifp_row)
+    core.stack(target_x, target_y)
+    core.box(METAL4, target_x - WIRE / 2, ifp_row, target_x + WIRE / 2, target_y)
+    xs = [x for x, _ in pins] + [target_x]
+    core.horizontal(ifp_row, min(xs), max(xs))
+
+    # Take IFP out on the right edge below the IFN track
+    x, y = pins[-1]
+    core.box(METAL3, x - PAD / 2, y, x + PAD / 2, ifp_port + WIRE / 2)
+    core.box(METAL3, x - PAD / 2, ifp_port - WIRE / 2, right, ifp_port + WIRE / 2)
+    core.port("IFP", METAL3, right - WIRE, ifp_port - WIRE / 2, right, ifp_port + WIRE / 2)
 
 
-def route_supplies(core, gm_group, quad_group, if_group, top):
+def route_supplies(core, gm_group, bleed_group, quad_group, if_group, right):
     # Bottom VSS port over the pair's rail
     rail = gm_group.pin("VSS", 0)
     core.port("VSS", METAL3, rail.left, rail.bottom, rail.right, rail.top)
     via_row(core, rail)
 
-    # Join the quad and the IF side to the pair's upper VSS pin on one track
-    spine_x, spine_y = gm_group.centre("VSS", 1)
-    quad_x, row = quad_group.centre("VSS", 2)
-    if_x, if_y = if_group.centre("VSS")
-    core.via2(spine_x, spine_y)
-    core.vertical(spine_x, spine_y, row)
-    core.via3(spine_x, row)
-    core.stack(quad_x, row)
-    core.via2(if_x, if_y)
-    core.vertical(if_x, if_y, row)
-    core.via3(if_x, row)
-    core.horizontal(row, quad_x, if_x)
+    # VSS up the right edge on Metal4, from the pair's riser to the quad and the DAC switches
+    riser = gm_group.pin("VSS", 1)
+    edge = (right - VSS_EDGE, right)
+    x = (edge[0] + edge[1]) / 2
+    core.stack(x, riser.center().y)
+    switch_x, switch_y = if_group.centre("VSS")
+    core.box(METAL4, edge[0], riser.bottom, edge[1], switch_y + PAD / 2)
+    core.port("VSS", METAL4, edge[0], riser.bottom, edge[1], riser.top)
+    core.stack(switch_x, switch_y)
+    core.horizontal(switch_y, switch_x, x)
+    rail = quad_group.pin("VSS")
+    core.stack(rail.right - PAD, rail.center().y)
+    core.horizontal(rail.center().y, rail.right - PAD, x)
 
-    # Top VDD port over the IF side's rail
+    # VDD on the top edge over the IF side's rail
     rail = if_group.pin("VDD")
-    core.port("VDD", METAL3, rail.left, rail.bottom, rail.right, top)
+    core.port("VDD", METAL3, rail.left, rail.bottom, rail.right, rail.top)
     via_row(core, rail)
+
+    # VDD down the right edge on Metal5, over the VSS riser, to the bleed's well tie
+    pad_x, pad_y = bleed_group.centre("VDD")
+    top_x, top_y = rail.right - PAD, rail.center().y
+    for point in ((pad_x, pad_y), (top_x, top_y)):
+        core.stack(*point)
+        core.via4(*point)
+    core.box(METAL5, pad_x - PAD / 2, pad_y - WIRE / 2, right, pad_y + WIRE / 2)
+    core.box(METAL5, edge[0], pad_y - WIRE / 2, right, top_y + PAD / 2)
+    core.box(METAL5, top_x - PAD / 2, top_y - PAD / 2, right, top_y + PAD / 2)
+    core.port("VDD", METAL5, edge[0], pad_y - WIRE / 2, right, pad_y + WIRE / 2)
 
 
 def via_row(core, rail):
@@ -204,7 +229,7 @@ def via_row(core, rail):
 def route_ports(core, groups, right):
     # Left edge: RF, LO and the two bias lines
     left_pins = [("RFPG", groups["gm"]), ("RFNG", groups["gm"]), ("VBN", groups["gm"]),
-                 ("LOPG", groups["quad"]), ("LONG", groups["quad"]), ("VBP", groups["ifside"])]
+                 ("LOPG", groups["quad"]), ("LONG", groups["quad"]), ("VBP", groups["bleed"])]
     for net, group in left_pins:
         x, y = group.centre(net)
         core.stack(x, y)
@@ -224,11 +249,10 @@ def main():
 
     # Draw the groups one after another
     groups = {}
-    for name, module in (("gm", gm), ("quad", quad), ("ifside", ifside)):
+    for name, module in (("gm", gm), ("bleed", bleed), ("quad", quad), ("ifside", ifside)):
         print(f"drawing {name}", flush=True)
         groups[name] = Group(layout, module)
-    gm_group, quad_group, if_group = groups["gm"], groups["quad"], groups["ifside"]
-    floor_plan(gm_group, quad_group, if_group)
+    floor_plan(groups)
 
     # Place them in the top cell
     cell = layout.create_cell(TOP)
@@ -237,12 +261,11 @@ def main():
         group.place(core)
         print(f"placed {name} at ({group.x:.3f}, {group.y:.3f}), {group.width:.2f} x {group.height:.2f} um")
     right = max(group.x + group.width for group in groups.values())
-    top = max(group.y + group.height for group in groups.values())
 
     # Route between the groups and out to the edges
-    route_rf(core, gm_group, quad_group, if_group)
-    route_if(core, quad_group, if_group, right)
-    route_supplies(core, gm_group, quad_group, if_group, top)
+    route_sources(core, groups["gm"], groups["bleed"], groups["quad"])
+    route_if(core, groups["quad"], groups["ifside"], right)
+    route_supplies(core, groups["gm"], groups["bleed"], groups["quad"], groups["ifside"], right)
     route_ports(core, groups, right)
 
     # Write the core

@@ -7,24 +7,13 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kit import ACTIV, GATPOLY, METAL1, METAL2, NWELL, VIA, Canvas, write_wrapper  # noqa: E402
+from kit import ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, VIA, VIA2, Canvas, write_wrapper  # noqa: E402
 
 CELL_NAME = "ifside"
 WRAPPER_NAME = "ifside_check"
 
 # Via1 pitch in a row
 VIA_PITCH = 0.48
-
-# Bleed rows: 19 live fingers and one dummy finger each, 1 um wide, 0.5 um long
-BLEED_FINGERS = 20
-BLEED_TRACKS = ((0.02, 0.22), (0.78, 0.98))
-ROW_X = 2.99
-ROW_BOTTOM = 1.08
-ROW_TOP = 5.92
-DUMMY_X = 1.6
-TIE_Y = 3.0
-SP_LINK = (1.8, 2.6)
-SN_LINK = (19.6, 20.4)
 
 # DAC switches from the bottom up: PMOS width and fingers, NMOS width, gate, drain and source nets
 SWITCHES = [
@@ -38,16 +27,23 @@ SWITCHES = [
 ]
 
 PIN = 0.8
-RISER = (21.05, 21.9)
-STRAP_RIGHT = 20.6
-LOAD_LEFT = 23.0
+
+# Loads: dummy, A, B, B, A, dummy, each load two series segments of 3.865 um
+# Two segments carry one more pair of 17.5 ohm heads than one body of 8 um, so each is
+# 3.865 um long to keep 1.07 kohm.
+LOAD_LENGTH = 3.865
 LOAD_PITCH = 3.0
-LOAD_BOTTOM = 2.5
-DAC_LEFT = 34.8
+LOAD_LEFT = 0.2
+LOAD_BOTTOM = 2.9
+SEGMENTS = ("VDD", "A", "B", "B", "A", "VDD")
+# Nets of the bottom heads; the top heads of each load's pair are joined
+BOTTOM_NETS = ("VDD", "VDD", "IFN", "VDD", "IFP", "VDD")
+VDD_LINE = (2.22, 2.82)
+IFP_RUN = (0.3, 0.8)
+IFN_RUN = (1.2, 1.6)
+DAC_LEFT = LOAD_LEFT + 6 * LOAD_PITCH
 DAC_BOTTOM = 1.4
-WIDTH = 43.4
-IFN_RUN = (0.3, 0.8)
-IFP_RUN = (1.2, 1.6)
+WIDTH = DAC_LEFT + 8.6
 
 
 class SideCanvas(Canvas):
@@ -105,138 +101,56 @@ class Device:
         return self.strips[strip].center().x
 
 
-def draw_bleed(canvas):
-    # Place a left dummy and a 20-finger row on each level, the upper level mirrored
-    rows = []
-    for level, (bottom, mirror) in enumerate(((ROW_BOTTOM, False), (ROW_TOP, True))):
-        params = {"w": f"{BLEED_FINGERS}u", "l": "0.5u", "ng": str(BLEED_FINGERS)}
-        row = canvas.place("pmos", params, ROW_X, bottom, mirror)
-        dummy = canvas.place("pmos", {"w": "1u", "l": "0.5u", "ng": "1"}, DUMMY_X, bottom, mirror)
-        rows.append((level, row, dummy))
-
-    # Share one n-well tie between the rows as their VDD bus
-    canvas.place("ntap1", {"w": "19.3u", "l": "1u"}, DUMMY_X, TIE_Y)
-    tie_bottom, tie_top = TIE_Y + 0.03, TIE_Y + 0.97
-    canvas.box(METAL1, DUMMY_X + 0.07, tie_bottom, RISER[1], tie_top)
-
-    # Pair the drains A B B A, the single finger of each side at the left end
-    def drain_net(level, strip):
-        first, second = ("SP", "SN") if level == 0 else ("SN", "SP")
-        return first if (strip // 2) % 2 == 0 else second
-
-    tracks = {}
-    for level, row, dummy in rows:
-        active = row.active
-        inward = 1 if level == 0 else -1
-        edge_near_tie = active.top if level == 0 else active.bottom
-        edge_far = active.bottom if level == 0 else active.top
-        tie_edge = tie_bottom if level == 0 else tie_top
-
-        # Tie the sources and dummy diffusions to VDD
-        for strip in list(range(1, BLEED_FINGERS, 2)) + [BLEED_FINGERS]:
-            box = row.strips[strip]
-            canvas.box(METAL1, box.left, edge_near_tie, box.right, tie_edge)
-        for box in dummy.strips:
-            canvas.box(METAL1, box.left, edge_near_tie, box.right, tie_edge)
-
-        # Contact the dummy gates on the side of the tie
-        pad_y = edge_near_tie + inward * 0.33
-        for device, gate, left, right in ((row, row.gates[-1], row.strips[-2], row.strips[-1]),
-                                          (dummy, dummy.gates[0], dummy.strips[0], dummy.strips[1])):
-            gate_end = edge_near_tie + inward * 0.18
-            canvas.box(GATPOLY, gate.left, gate_end, gate.right, pad_y + inward * 0.15)
-            canvas.contact(gate.center().x, pad_y)
-            canvas.box(METAL1, left.left, pad_y - 0.15, right.right, pad_y + 0.15)
-
-        # Strap the live gates and run the strap out to the VBP column
-        finger_end = edge_far - inward * 0.18
-        strap_near = edge_far - inward * 0.48
-        strap_far = edge_far - inward * 0.78
-        for gate in row.gates[:-1]:
-            canvas.box(GATPOLY, gate.left, finger_end, gate.right, strap_near)
-        canvas.box(GATPOLY, 0.1, strap_near, STRAP_RIGHT, strap_far)
-        strap_y = (strap_near + strap_far) / 2
-        canvas.poly_contact(0.4, strap_y)
-        canvas.via1(0.4, strap_y)
-
-        # Drop the drains onto two tracks over the row
-        # SP takes the outer track below and the inner one above, so SP and SN see the same surroundings.
-        for index, (low, high) in enumerate(BLEED_TRACKS):
-            if level == 0:
-                y0, y1 = active.bottom + low, active.bottom + high
-            else:
-                y0, y1 = active.top - high, active.top - low
-            net = ("SP", "SN")[index] if level == 0 else ("SN", "SP")[index]
-            tracks[(level, net)] = (y0, y1)
-        for strip in range(0, BLEED_FINGERS - 1, 2):
-            net = drain_net(level, strip)
-            y0, y1 = tracks[(level, net)]
-            canvas.drain_via(row.centre(strip), (y0 + y1) / 2)
-
-        # Run each track from its link to the last drain of its net
-        for net in ("SP", "SN"):
-            y0, y1 = tracks[(level, net)]
-            drains = [row.centre(strip) for strip in range(0, BLEED_FINGERS - 1, 2)
-                      if drain_net(level, strip) == net]
-            if net == "SP":
-                canvas.box(METAL2, SP_LINK[0], y0, max(drains) + 0.145, y1)
-            else:
-                canvas.box(METAL2, min(drains) - 0.145, y0, SN_LINK[1], y1)
-
-    # Join the levels with the SP link on the left and the SN link on the right, ending in the pins
-    upper = 1
-    canvas.box(METAL2, SP_LINK[0], PIN, SP_LINK[1], tracks[(upper, "SP")][1])
-    canvas.pin("SP", SP_LINK[0], 0, SP_LINK[1], PIN)
-    canvas.box(METAL2, SN_LINK[0], PIN, SN_LINK[1], tracks[(upper, "SN")][1])
-    canvas.pin("SN", SN_LINK[0], 0, SN_LINK[1], PIN)
-
-    # Join both straps in the VBP column on the left edge
-    canvas.pin("VBP", 0, 0.3, PIN, 6.9)
-
-    # Cover both rows and the tie with one n-well
-    right = rows[0][1].active.right + 0.31
-    canvas.box(NWELL, DUMMY_X - 0.31, ROW_BOTTOM - 0.31, right, ROW_TOP + 0.31)
-    return tie_bottom
-
-
-def draw_loads(canvas, left):
-    # Place dummy, IFP, IFN and dummy bodies side by side
-    nets = ("VDD", "IFP", "IFN", "VDD")
+def draw_loads(canvas):
     heads = []
-    for index, net in enumerate(nets):
-        body = canvas.place("rppd", {"w": "2u", "l": "8u"}, left + index * LOAD_PITCH, LOAD_BOTTOM)
+    for index, net in enumerate(SEGMENTS):
+        x = LOAD_LEFT + index * LOAD_PITCH
+        body = canvas.place("rppd", {"w": "2u", "l": f"{LOAD_LENGTH:g}u"}, x, LOAD_BOTTOM)
         bottom, top = body.strips[0], body.strips[1]
-        heads.append((net, bottom, top))
+        heads.append((bottom, top))
 
-        # Drop the top heads onto the VDD bar
-        canvas.via_row(top.left + 0.1, top.right - 0.1, top.center().y)
-
-        # Short each dummy across its body
+        # Short each dummy across its body, so that it carries VDD down to the bottom line
         if net == "VDD":
             centre = bottom.center().x
             canvas.box(METAL1, centre - 0.3, bottom.bottom, centre + 0.3, top.top)
 
-    # Draw the VDD bar over the top heads
-    top = heads[0][2]
-    canvas.box(METAL2, left, top.bottom - 0.05, left + 3 * LOAD_PITCH + 2.0, top.top + 0.05)
+    # Join the top heads of each load's two segments
+    canvas.box(METAL1, heads[2][1].left, heads[2][1].bottom, heads[3][1].right, heads[2][1].top)
+    for index in (1, 4):
+        top = heads[index][1]
+        canvas.via_row(top.left + 0.1, top.right - 0.1, top.center().y)
+    link = heads[1][1]
+    canvas.box(METAL2, link.left, link.bottom - 0.05, heads[4][1].right, link.top + 0.05)
 
-    # Drop IFP on Metal2 to its pin
-    _, bottom, _ = heads[1]
-    centre = bottom.center().x
-    canvas.via_row(bottom.left + 0.1, bottom.right - 0.1, bottom.center().y)
-    canvas.box(METAL2, bottom.left, bottom.bottom - 0.05, bottom.right, bottom.top + 0.05)
-    canvas.box(METAL2, centre - PIN / 2, PIN, centre + PIN / 2, bottom.top)
-    canvas.pin("IFP", centre - PIN / 2, 0, centre + PIN / 2, PIN)
-    ifp_x = centre - PIN / 2
+    # Feed VDD to the bottom heads on Metal3
+    for index, net in enumerate(BOTTOM_NETS):
+        if net != "VDD":
+            continue
+        bottom = heads[index][0]
+        y = bottom.center().y
+        for x in (bottom.left + 0.5, bottom.right - 0.5):
+            canvas.via1(x, y)
+            canvas.box(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            canvas.square(VIA2, x, y, VIA)
+    first, last = heads[0][0], heads[-1][0]
+    canvas.box(METAL3, first.left + 0.1, VDD_LINE[0], last.right - 0.1, VDD_LINE[1])
 
-    # Drop IFN on Metal1 under the IFP run, then up to its pin
-    _, bottom, _ = heads[2]
-    centre = bottom.center().x
-    canvas.box(METAL1, centre - PIN / 2, 0.3, centre + PIN / 2, bottom.top)
-    canvas.via_row(centre - PIN / 2, centre + PIN / 2, 0.55)
-    canvas.pin("IFN", centre - PIN / 2, 0, centre + PIN / 2, PIN)
-    ifn_x = centre - PIN / 2
-    return ifp_x, ifn_x, top
+    # Drop IFP and IFN from their bottom heads to the pins on the bottom edge
+    pins = {}
+    for net in ("IFP", "IFN"):
+        bottom = heads[BOTTOM_NETS.index(net)][0]
+        centre = bottom.center().x
+        canvas.via_row(bottom.left + 0.1, bottom.right - 0.1, bottom.center().y)
+        canvas.box(METAL2, bottom.left, bottom.bottom - 0.05, bottom.right, bottom.top + 0.05)
+        canvas.box(METAL2, centre - PIN / 2, PIN, centre + PIN / 2, bottom.top)
+        canvas.pin(net, centre - PIN / 2, 0, centre + PIN / 2, PIN)
+        pins[net] = centre
+
+    # Take the dummies' top heads up for the VDD rail
+    tops = [heads[0][1], heads[-1][1]]
+    for top in tops:
+        canvas.via_row(top.left + 0.1, top.right - 0.1, top.center().y)
+    return pins, tops
 
 
 def draw_switches(canvas, width):
@@ -327,13 +241,15 @@ def draw_switches(canvas, width):
 def draw(layout):
     cell = layout.create_cell(CELL_NAME)
     canvas = SideCanvas(layout, cell)
-    tie_bottom = draw_bleed(canvas)
-    ifp_pin, ifn_pin, load_bar = draw_loads(canvas, LOAD_LEFT)
+    load_pins, tops = draw_loads(canvas)
     ifp_x, ifn_x, tie = draw_switches(canvas, WIDTH)
 
-    # Run IFP and IFN from the load pins into the DAC lines
-    canvas.box(METAL2, ifp_pin, IFP_RUN[0], ifp_x + 0.4, IFP_RUN[1])
-    canvas.box(METAL2, ifn_pin, IFN_RUN[0], ifn_x + 0.4, IFN_RUN[1])
+    # Run IFP on Metal2 and IFN on Metal3 from the load pins into the DAC lines
+    canvas.box(METAL2, load_pins["IFP"] - PIN / 2, IFP_RUN[0], ifp_x + 0.4, IFP_RUN[1])
+    ifn_line = ifn_x + 0.2
+    for x in (load_pins["IFN"], ifn_line):
+        canvas.square(VIA2, x, sum(IFN_RUN) / 2, VIA)
+    canvas.box(METAL3, load_pins["IFN"] - PIN / 2, IFN_RUN[0], ifn_line + 0.3, IFN_RUN[1])
 
     # Lay the VDD rail along the top edge, over the DAC well tie
     tie_metal = tie.strips[0]
@@ -342,10 +258,9 @@ def draw(layout):
     canvas.pin("VDD", 0, rail_bottom, WIDTH, height)
     canvas.via_row(tie_metal.left, tie_metal.right, (rail_bottom + tie_metal.top) / 2)
 
-    # Take the bleed riser, clear of the upper dummy's contact bar, and the load riser up to the rail
-    canvas.box(METAL1, RISER[0], tie_bottom, RISER[1], height - 0.1)
-    canvas.via_row(RISER[0], RISER[1], rail_bottom + 0.5)
-    canvas.box(METAL2, LOAD_LEFT + 3.0, load_bar.bottom - 0.05, LOAD_LEFT + 8.0, rail_bottom)
+    # Take the dummies' stubs up to the rail
+    for top in tops:
+        canvas.box(METAL2, top.left, top.bottom - 0.05, top.right, rail_bottom)
     return cell, canvas.pins
 
 

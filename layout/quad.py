@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kit import CONTACT, GATPOLY, METAL1, METAL2, VIA, VIA1, Canvas, write_wrapper  # noqa: E402
+from kit import CONTACT, GATPOLY, METAL1, METAL2, METAL3, VIA, VIA1, VIA2, Canvas, write_wrapper  # noqa: E402
 
 CELL_NAME = "quad"
 WRAPPER_NAME = "henmo_quad_alone"
@@ -38,10 +38,11 @@ ROWS = {
 }
 
 # Floor plan across, from the left edge, in um
-LO_RISER = (0.2, 0.6)
-SOURCE_RISER = (0.9, 1.6)
-TIE_COLUMN = (1.8, 2.4)
-ROW_X = 2.7
+# The source risers stand outside the substrate ring, so the ring shields them from the LO risers inside it.
+SOURCE_RISER = (0.2, 0.9)
+TIE_COLUMN = (1.3, 1.9)
+LO_RISERS = {"LONG": (2.2, 2.6), "LOPG": (3.0, 3.4)}
+ROW_X = 3.8
 WIDTH = 2 * ROW_X + ROW_WIDTH
 CENTRE = WIDTH / 2
 
@@ -56,9 +57,9 @@ SP_TOP = SP_ROW_Y + FINGER
 SHIELD = (SP_TOP + 1.55, SP_TOP + 1.85)
 IFP_BUS = (SP_TOP + 2.35, SP_TOP + 2.85)
 IFN_BUS = (SP_TOP + 3.15, SP_TOP + 3.65)
-COLUMN_TOP = SHIELD[1] + 0.15
-HEIGHT = IFN_BUS[1] + 0.8
-VSS_STUB = (SN_ROW_Y + 0.2, SN_ROW_Y + 1.0)
+TOP_TIE = (IFN_BUS[1] + 0.45, IFN_BUS[1] + 1.05)
+COLUMN_TOP = TOP_TIE[1]
+HEIGHT = TOP_TIE[1] + 0.8
 PIN = 0.8
 
 # Gate contacts sit 0.35 um outside each row under the near gate line, and the far line lies 0.7 um beyond
@@ -131,7 +132,7 @@ def draw_gates(canvas):
         strap = (edge + side * END_CAP, edge + side * (END_CAP + 0.34))
         contact_y = edge + side * GATE_OFFSET
         far_y = edge + side * FAR_OFFSET
-        near_net = nets["A"][1]
+        near_net = "LOPG"
         spans = {}
 
         # Strap each unit's fingers and drop its interior source positions to a gate line
@@ -177,27 +178,23 @@ def draw_gates(canvas):
 def draw_gate_lines(canvas, lines, pins):
     half = LINE / 2
 
-    # Run each gate line out to its riser, LOPG on the left and LONG on the right, and over every drain strip
-    drains = [centre for centre, (role, _, _) in strips().items() if role == "D"]
-    reach = max(drains) + 0.25
-    for (row, net), (y, low, high) in lines.items():
-        if net == "LOPG":
-            start, end = LO_RISER[0], max(high + LANDING / 2, reach)
-        else:
-            start, end = min(low - LANDING / 2, mirror(reach)), mirror(LO_RISER[0])
+    # Run every gate line between its risers on both sides, over every drain strip
+    # LOPG is the near line of both rows, so SP and SN see the same LO net beside them.
+    for (row, net), (y, _, _) in lines.items():
+        start = LO_RISERS[net][0]
         # Both LO pins are on the left edge, on the lines above the SP row
         if row == "SP":
             start = 0.0
-        canvas.box(METAL2, start, y - half, end, y + half)
+        canvas.box(METAL2, start, y - half, mirror(LO_RISERS[net][0]), y + half)
 
-    # Join the lines above and below on the risers
-    riser_half = (LO_RISER[1] - LO_RISER[0]) / 2
-    for net, x in (("LOPG", sum(LO_RISER) / 2), ("LONG", mirror(sum(LO_RISER) / 2))):
+    # Join the lines above and below on Metal3 risers, mirrored on both sides
+    for net, (left, right) in LO_RISERS.items():
         top = lines[("SP", net)][0]
         bottom = lines[("SN", net)][0]
-        canvas.box(METAL1, x - riser_half, bottom - half, x + riser_half, top + half)
-        canvas.via1(x, top)
-        canvas.via1(x, bottom)
+        for x in ((left + right) / 2, mirror((left + right) / 2)):
+            canvas.box(METAL3, x - (right - left) / 2, bottom - half, x + (right - left) / 2, top + half)
+            for y in (top, bottom):
+                canvas.square(VIA2, x, y, VIA)
 
     # Open the pins on the left edge, the lower one grown down and the upper one up
     lopg = lines[("SP", "LOPG")][0]
@@ -223,21 +220,16 @@ def draw_sources(canvas, pins):
         for x in centres:
             canvas.via1(x, y)
 
-    # Run the buses out to the risers, SP on the left and SN on the right
-    riser_width = SOURCE_RISER[1] - SOURCE_RISER[0]
+    # Run the buses out through the ring to the risers, SP on the left and SN on the right
     first, last = centres[0] - LANDING / 2 - 0.1, centres[-1] + LANDING / 2 + 0.1
     canvas.box(METAL2, SOURCE_RISER[0], SP_BUS[0], last, SP_BUS[1])
     canvas.box(METAL2, first, SN_BUS[0], mirror(SOURCE_RISER[0]), SN_BUS[1])
 
     # Drop both risers to their pins on the bottom edge
-    pin_y = sum(VSS_RAIL) / 2
     for net, left, bus in (("SP", SOURCE_RISER[0], SP_BUS), ("SN", mirror(SOURCE_RISER[1]), SN_BUS)):
-        canvas.box(METAL1, left, pin_y - LANDING / 2, left + riser_width, bus[1])
-        middle = left + riser_width / 2
-        for x in (left + 0.145, left + riser_width - 0.145):
-            canvas.via1(x, sum(bus) / 2)
-            canvas.via1(x, pin_y)
-        pin = canvas.box(METAL2, middle - PIN / 2, VSS_RAIL[0], middle + PIN / 2, VSS_RAIL[1])
+        width = SOURCE_RISER[1] - SOURCE_RISER[0]
+        canvas.box(METAL2, left, 0.0, left + width, bus[1])
+        pin = canvas.box(METAL2, left, 0.0, left + width, PIN)
         pins[net] = [(METAL2, pin)]
 
 
@@ -279,12 +271,13 @@ def draw_ties(canvas, pins):
     columns = [TIE_COLUMN, (mirror(TIE_COLUMN[1]), mirror(TIE_COLUMN[0]))]
     metal = (TIE_COLUMN[0] + 0.08, TIE_COLUMN[1] - 0.08)
 
-    # Tie the substrate beside the rows and below them
+    # Ring the quad with substrate ties, the IF buses inside
     for left, right in columns:
         canvas.tie(left, BOTTOM_TIE[0], right, COLUMN_TOP)
         canvas.box(METAL1, left + 0.08, BOTTOM_TIE[0] + 0.08, right - 0.08, COLUMN_TOP - 0.08)
-    canvas.tie(inner, BOTTOM_TIE[0], mirror(inner), BOTTOM_TIE[1])
-    canvas.box(METAL1, metal[0], BOTTOM_TIE[0] + 0.08, mirror(metal[0]), BOTTOM_TIE[1] - 0.08)
+    for low, high in (BOTTOM_TIE, TOP_TIE):
+        canvas.tie(inner, low, mirror(inner), high)
+        canvas.box(METAL1, metal[0], low + 0.08, mirror(metal[0]), high - 0.08)
 
     # Shield the IF buses from the gate lines below them
     canvas.box(METAL2, metal[0], SHIELD[0], mirror(metal[0]), SHIELD[1])
@@ -299,14 +292,6 @@ def draw_ties(canvas, pins):
         canvas.via1(x, y)
         x += 0.6
     pins["VSS"] = [(METAL2, rail)]
-
-    # Bring VSS out on the left and right edges too
-    centre = sum(metal) / 2
-    for x, edge in ((centre, 0.0), (mirror(centre), WIDTH)):
-        stub = canvas.box(METAL2, edge, VSS_STUB[0], x + (0.3 if edge == 0.0 else -0.3), VSS_STUB[1])
-        for y in (VSS_STUB[0] + 0.15, VSS_STUB[1] - 0.15):
-            canvas.via1(x, y)
-        pins["VSS"].append((METAL2, stub))
 
 
 def draw(layout):
