@@ -13,12 +13,12 @@ XSW vdd 0 ifp ifn t5 t4 t3 t2 t1 t0 cs5 cs4 cs3 cs2 cs1 cs0 csr henmo_dacsw
 XDAC vdd vbd cs5 cs4 cs3 cs2 cs1 cs0 csr henmo_dac
 
 * wire loads, from the extracted core
-CWSP sp 0 36f
-CWSN sn 0 35f
-CWTAIL tail 0 73f
-CWIFP ifp 0 21f
-CWIFN ifn 0 23f
-CWRFP rfpg 0 10f
-CWRFN rfng 0 11f
+CWSP sp 0 33f
+CWSN sn 0 33f
+CWTAIL tail 0 74f
+CWIFP ifp 0 26f
+CWIFN ifn 0 28f
+CWRFP rfpg 0 11f
+CWRFN rfng 0 13f
 CWLOP lopg 0 14f
-CWLON long 0 15f
+CWLON long 0 20f
