@@ -49,13 +49,15 @@ XRTN RFNG VRF VSS rsil w=1u l=9.5u
 * The divider puts SR near 0.4 of the replica IF level, so VLO follows a part of the
 * IF common mode over supply and resistor corner while keeping room for the pair.
 * The foot switch stops the divider current while EN is low.
-XRLR VDD IFR VSS rppd w=0.5u l=21.2u
+* XRLR, XRD1, XRD2 and XRQ are drawn bent, so l is one leg. The legs with their bends
+* (0.727 um each) give 21.2, 116.3, 72.3 and 173 um of rppd within 0.015%.
+XRLR VDD IFR VSS rppd w=0.5u l=10.235u b=1
 XNLR DLR VBN VSS VSS sg13_lv_nmos w=6u l=0.5u
 XCLR IFR VRF DLR VSS sg13_lv_nmos w=1.65u l=0.13u
-XRD1 IFR SR VSS rppd w=0.5u l=116.3u
-XRD2 SR FOOT VSS rppd w=0.5u l=72.3u
+XRD1 IFR SR VSS rppd w=0.5u l=28.53u b=3
+XRD2 SR FOOT VSS rppd w=0.5u l=17.53u b=3
 XSLO FOOT EN VSS VSS sg13_lv_nmos w=4u l=0.13u
-XRQ VDD VLO VSS rppd w=0.5u l=173u
+XRQ VDD VLO VSS rppd w=0.5u l=28.23u b=5
 XNQ VLO VLO SR VSS sg13_lv_nmos w=0.8u l=0.13u
 XNS DS VBN VSS VSS sg13_lv_nmos w=1.2u l=0.5u
 XCS SR VRF DS VSS sg13_lv_nmos w=0.4u l=0.13u
