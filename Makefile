@@ -2,9 +2,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/henmo.toml
-BENCHES := gain p1db supply dac feedthrough steer swing noise enable trim model
+BENCHES := gain p1db supply dac feedthrough offset steer swing noise enable trim model
 
-.PHONY: setup typical test layout extract rules osdi signoff plots records crossings clean $(BENCHES)
+.PHONY: setup typical test layout extract rules pictures osdi signoff plots records crossings clean $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,21 +20,29 @@ $(BENCHES): extract osdi
 test:
 	$(PYTHON) -m pytest -q tests
 
-# drawn core, built and never committed
+# drawn leaves, built and never committed
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+CELLS := henmo_core henmo_bias henmo_dac
 layout:
 	mkdir -p build/gds
-	klayout -zz -r layout/henmo_core.py
+	for cell in $(CELLS); do klayout -zz -r layout/$$cell.py || exit 1; done
 
 # extracted core with its parallel fingers merged, for the simulations
 extract: layout
 	signoff extract layout/extract.toml henmo_core
 	$(PYTHON) layout/reduce.py build/extracted/henmo_core.spice build/extracted/henmo_core.reduced.spice
 
-# own measure of two of the kit's rules on the drawn core
+# own measure of two of the kit's rules on each drawn leaf
+# The DAC sources are PMOS in one well, so LU.b has no N+ area to measure there.
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/henmo_core.gds --top henmo_core
+	$(PYTHON) layout/rules.py build/gds/henmo_bias.gds --top henmo_bias
+	$(PYTHON) layout/rules.py build/gds/henmo_dac.gds --top henmo_dac --pmos-only
+
+# datasheet pictures of the drawn leaves
+pictures: layout
+	for cell in $(CELLS); do $(PYTHON) layout/png.py $$cell || exit 1; done
 
 # compiled mixer model, built and never committed
 osdi: build/model/henmo_mixer.osdi
@@ -43,9 +51,10 @@ build/model/henmo_mixer.osdi: model/henmo_mixer.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# every configuration in signoff/, each run even when one before it fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: extract osdi
-	signoff run $(CONFIG)
-	signoff run signoff/henmo_core.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -234,10 +234,18 @@ def plural(number, noun):
     return f"{number} {noun}" + ("" if number == 1 else "s")
 
 
-def report_latchup(result):
+def report_latchup(result, pmos_only=False):
+    if pmos_only:
+        # A cell of PMOS in one well has nothing for LU.b, and an N+ area there is a drawing error
+        if result.areas:
+            print(f"LU.b: FAIL, {plural(result.areas, 'N+ area')} outside NWell in a cell given as PMOS only")
+            return "fail"
+        print("LU.b: no N+ Activ outside NWell, as given for this PMOS-only cell")
+        print("lu_b_max_um = none (PMOS only, nothing to measure)")
+        return "pass"
     if result.areas == 0:
         print("LU.b: no N+ Activ outside NWell, nothing to measure")
-        print("lu_b_max_um = none (the core has NMOS, so an N+ area is required)")
+        print("lu_b_max_um = none (the cell has NMOS, so an N+ area is required)")
         return "error"
     print(f"LU.b: {plural(result.areas, 'N+ area')} outside NWell, "
           f"{plural(result.ties, 'substrate tie')}")
@@ -283,6 +291,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Check LU.b and the wide-metal space rules.")
     parser.add_argument("gds", nargs="?", default=str(DEFAULT_GDS), help="layout file")
     parser.add_argument("--top", default=DEFAULT_TOP, help="top cell")
+    parser.add_argument("--pmos-only", action="store_true",
+                        help="the cell holds no N+ area outside NWell, which LU.b then requires")
     arguments = parser.parse_args(argv)
 
     # Load and flatten
@@ -298,7 +308,7 @@ def main(argv=None):
     # Measure LU.b
     print(f"LU.b: searching the tie distance to {LU_B_RESOLUTION} um", flush=True)
     try:
-        latchup_status = report_latchup(latchup(layout, cell))
+        latchup_status = report_latchup(latchup(layout, cell), arguments.pmos_only)
     except RulesError as error:
         print(f"error: {error}", file=sys.stderr)
         latchup_status = "error"

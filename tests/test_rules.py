@@ -120,6 +120,18 @@ def test_latchup_without_nplus_is_an_error(tmp_path, capsys):
     assert "lu_b_max_um = none" in output
 
 
+def test_pmos_only_cell_without_nplus_passes(tmp_path, capsys):
+    path = write(tmp_path, lines(M1, 0.5, 0.5, 2))
+    assert rules.main([str(path), "--pmos-only"]) == 0
+    assert "PMOS only, nothing to measure" in capsys.readouterr().out
+
+
+def test_pmos_only_cell_with_nplus_fails(tmp_path, capsys):
+    path = write(tmp_path, tie(0, 0, 1, 1) + nplus(3, 3, 5, 5))
+    assert rules.main([str(path), "--pmos-only"]) == 1
+    assert "given as PMOS only" in capsys.readouterr().out
+
+
 # Space beside wide lines
 
 @pytest.mark.parametrize("space, passed", [(0.21, False), (0.22, True), (0.23, True)])
