@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 import bias_lo  # noqa: E402
 import bias_reference  # noqa: E402
 import bias_rf  # noqa: E402
-from kit import METAL3, METAL4, new_layout  # noqa: E402
-from wiring import METAL5, RISER, TOPMETAL1, Drawing, Placed  # noqa: E402
+from kit import METAL3, METAL4, METAL5, TOPMETAL1, Group, new_layout, write_top  # noqa: E402
+from wiring import RISER, Drawing  # noqa: E402
 
 TOP = "henmo_bias"
 OUTPUT = ROOT / "build" / "gds" / "henmo_bias.gds"
@@ -149,7 +149,7 @@ def main():
     groups = {}
     for name, module in (("rf", bias_rf), ("lo", bias_lo), ("reference", bias_reference)):
         print(f"drawing {name}", flush=True)
-        groups[name] = Placed(layout, module)
+        groups[name] = Group(layout, module)
     rf, lo, reference = groups["rf"], groups["lo"], groups["reference"]
     right, top = floor_plan(rf, lo, reference)
 
@@ -168,10 +168,7 @@ def main():
     route_inputs(bias, rf, lo)
 
     # Write the block
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    size = cell.dbbox()
-    print(f"wrote {OUTPUT}: {TOP} {size.width():.3f} x {size.height():.3f} um")
+    write_top(layout, cell, OUTPUT)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
@@ -12,10 +11,7 @@ import bleed  # noqa: E402
 import gm  # noqa: E402
 import ifside  # noqa: E402
 import quad  # noqa: E402
-from kit import METAL2, METAL3, METAL4, PIN, TEXT, VIA, VIA2, VIA3, Canvas, new_layout  # noqa: E402
-
-METAL5 = (67, 0)
-VIA4 = (66, 0)
+from kit import METAL3, METAL4, METAL5, VIA, VIA2, VIA3, VIA4, Canvas, Group, new_layout, write_top  # noqa: E402
 
 TOP = "henmo_core"
 OUTPUT = ROOT / "build" / "gds" / "henmo_core.gds"
@@ -67,55 +63,6 @@ class Core(Canvas):
         # Metal4 from pad centre to pad centre
         low, high = min(x1, x2), max(x1, x2)
         self.box(METAL4, low - PAD / 2, y - width / 2, high + PAD / 2, y + width / 2)
-
-    def label(self, net, layer, x, y):
-        text = db.Text(net, db.Trans(db.Vector(self.dbu(x), self.dbu(y))))
-        self.cell.shapes(self.layout.layer(layer[0], TEXT)).insert(text)
-
-    def port(self, net, layer, x1, y1, x2, y2):
-        self.box(layer, x1, y1, x2, y2)
-        self.box((layer[0], PIN), x1, y1, x2, y2)
-        self.label(net, layer, (x1 + x2) / 2, (y1 + y2) / 2)
-
-
-class Group:
-    def __init__(self, layout, module):
-        self.cell, self.pins = module.draw(layout)
-        self.dbu = layout.dbu
-        self.x = 0.0
-        self.y = 0.0
-
-    @property
-    def width(self):
-        return self.cell.dbbox().width()
-
-    @property
-    def height(self):
-        return self.cell.dbbox().height()
-
-    @property
-    def bottom(self):
-        return self.y + self.cell.dbbox().bottom
-
-    @property
-    def top(self):
-        return self.y + self.cell.dbbox().top
-
-    def local(self, net, index=0):
-        # Pins of a net from left to right, then bottom to top
-        boxes = sorted((box.to_dtype(self.dbu) for _, box in self.pins[net]), key=lambda box: (box.left, box.bottom))
-        return boxes[index]
-
-    def pin(self, net, index=0):
-        return self.local(net, index).moved(db.DVector(self.x, self.y))
-
-    def centre(self, net, index=0):
-        point = self.pin(net, index).center()
-        return point.x, point.y
-
-    def place(self, core):
-        placement = db.Trans(db.Vector(core.dbu(self.x), core.dbu(self.y)))
-        core.cell.insert(db.CellInstArray(self.cell.cell_index(), placement))
 
 
 def floor_plan(groups):
@@ -269,10 +216,7 @@ def main():
     route_ports(core, groups, right)
 
     # Write the core
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    size = cell.dbbox()
-    print(f"wrote {OUTPUT}: {TOP} {size.width():.3f} x {size.height():.3f} um")
+    write_top(layout, cell, OUTPUT)
 
 
 if __name__ == "__main__":

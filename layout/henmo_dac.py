@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
 import dacarray  # noqa: E402
-from kit import PIN, TEXT, new_layout  # noqa: E402
+from kit import PIN, TEXT, new_layout, write_top  # noqa: E402
 
 TOP = "henmo_dac"
 OUTPUT = ROOT / "build" / "gds" / "henmo_dac.gds"
@@ -35,10 +35,7 @@ def main():
             print(f"pin {net:4} {layer[0]}/{layer[1]} {box.to_dtype(layout.dbu)}")
 
     # Write the cell
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    size = cell.dbbox()
-    print(f"wrote {OUTPUT}: {TOP} {size.width():.3f} x {size.height():.3f} um")
+    write_top(layout, cell, OUTPUT)
 
 
 if __name__ == "__main__":

@@ -3,11 +3,9 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kit import ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, VIA, VIA2, Canvas, write_wrapper  # noqa: E402
+from kit import GATPOLY, METAL1, METAL2, METAL3, NWELL, VIA, VIA2, Canvas, Device, write_wrapper  # noqa: E402
 
 CELL_NAME = "ifside"
 WRAPPER_NAME = "ifside_check"
@@ -76,29 +74,6 @@ class SideCanvas(Canvas):
     def pin(self, net, x0, y0, x1, y1):
         box = self.box(METAL2, x0, y0, x1, y1)
         self.pins.setdefault(net, []).append((METAL2, box))
-
-
-class Device:
-    def __init__(self, layout, cell, transform):
-        self.transform = transform
-        self.strips = self.boxes(layout, cell, METAL1)
-        self.gates = self.boxes(layout, cell, GATPOLY)
-        active = db.DBox()
-        for box in self.boxes(layout, cell, ACTIV):
-            active += box
-        self.active = active
-
-    def boxes(self, layout, cell, pair):
-        index = layout.find_layer(*pair)
-        found = set()
-        if index is not None:
-            for shape in cell.shapes(index).each():
-                if not shape.is_text():
-                    found.add(self.transform * shape.dbbox())
-        return sorted(found, key=lambda box: (box.left, box.bottom))
-
-    def centre(self, strip):
-        return self.strips[strip].center().x
 
 
 def draw_loads(canvas):

@@ -18,6 +18,10 @@ METAL3 = (30, 0)
 NWELL = (31, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 
 # Magic takes port names from the text datatype, the pin datatype marks the port for other tools
 TEXT = 25
@@ -66,6 +70,100 @@ class Canvas:
 
     def tie(self, x1, y1, x2, y2):
         self.place("ptap1", {"w": f"{x2 - x1:g}u", "l": f"{y2 - y1:g}u"}, x1, y1)
+
+    def label(self, net, layer, x, y):
+        text = db.Text(net, db.Trans(db.Vector(self.dbu(x), self.dbu(y))))
+        self.cell.shapes(self.layout.layer(layer[0], TEXT)).insert(text)
+
+    def port(self, net, layer, x1, y1, x2, y2):
+        # Drawn shape, pin shape and label, for the top cell
+        self.box(layer, x1, y1, x2, y2)
+        self.box((layer[0], PIN), x1, y1, x2, y2)
+        self.label(net, layer, (x1 + x2) / 2, (y1 + y2) / 2)
+
+
+class Device:
+    # Strips, gates and active area of a placed PCell, in the parent's coordinates
+    def __init__(self, layout, cell, transform):
+        self.transform = transform
+        self.strips = self.boxes(layout, cell, METAL1)
+        self.gates = self.boxes(layout, cell, GATPOLY)
+        active = db.DBox()
+        for box in self.boxes(layout, cell, ACTIV):
+            active += box
+        self.active = active
+        self.bbox = transform * cell.dbbox()
+
+    def boxes(self, layout, cell, pair):
+        index = layout.find_layer(*pair)
+        found = set()
+        if index is not None:
+            for shape in cell.shapes(index).each():
+                if not shape.is_text():
+                    found.add(self.transform * shape.dbbox())
+        return sorted(found, key=lambda box: (round(box.left, 3), round(box.bottom, 3)))
+
+    def centre(self, strip):
+        return self.strips[strip].center().x
+
+
+class Group:
+    # A drawn group placed at an offset in a top cell
+    def __init__(self, layout, module):
+        self.cell, self.pins = module.draw(layout)
+        self.dbu = layout.dbu
+        self.x = 0.0
+        self.y = 0.0
+
+    @property
+    def width(self):
+        return self.cell.dbbox().width()
+
+    @property
+    def height(self):
+        return self.cell.dbbox().height()
+
+    @property
+    def bottom(self):
+        return self.y + self.cell.dbbox().bottom
+
+    @property
+    def top(self):
+        return self.y + self.cell.dbbox().top
+
+    @property
+    def right(self):
+        return self.x + self.cell.dbbox().right
+
+    @property
+    def bbox(self):
+        return self.cell.dbbox().moved(db.DVector(self.x, self.y))
+
+    def local(self, net, index=0):
+        # Pins of a net from left to right, then bottom to top, in the group's own cell
+        boxes = sorted((box.to_dtype(self.dbu) for _, box in self.pins[net]), key=lambda box: (box.left, box.bottom))
+        return boxes[index]
+
+    def boxes(self, net):
+        return [self.local(net, index).moved(db.DVector(self.x, self.y)) for index in range(len(self.pins[net]))]
+
+    def pin(self, net, index=0):
+        return self.local(net, index).moved(db.DVector(self.x, self.y))
+
+    def centre(self, net, index=0):
+        point = self.pin(net, index).center()
+        return point.x, point.y
+
+    def place(self, canvas):
+        placement = db.Trans(db.Vector(canvas.dbu(self.x), canvas.dbu(self.y)))
+        canvas.cell.insert(db.CellInstArray(self.cell.cell_index(), placement))
+
+
+def write_top(layout, cell, output):
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    size = cell.dbbox()
+    print(f"wrote {output}: {cell.name} {size.width():.3f} x {size.height():.3f} um")
 
 
 def write_wrapper(draw, name, pin_shapes=False):

@@ -2,12 +2,8 @@
 
 import klayout.db as db
 
-from kit import ACTIV, GATPOLY, LIBRARY, METAL1, METAL2, METAL3, METAL4, PIN, TEXT, VIA, VIA1, VIA2, VIA3, Canvas
-
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
+from kit import (GATPOLY, LIBRARY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA, VIA1,  # noqa: F401
+                 VIA2, VIA3, VIA4, Canvas, Device)
 
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
 CUTS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1]
@@ -29,27 +25,6 @@ STRAP_NEAR = 0.18
 STRAP_FAR = 0.53
 GATE_CONTACT = 0.38
 POLY_PAD = 0.3
-
-
-class Device:
-    def __init__(self, layout, cell, transform):
-        self.transform = transform
-        self.strips = self.boxes(layout, cell, METAL1)
-        self.gates = self.boxes(layout, cell, GATPOLY)
-        active = db.DBox()
-        for box in self.boxes(layout, cell, ACTIV):
-            active += box
-        self.active = active
-        self.bbox = transform * cell.dbbox()
-
-    def boxes(self, layout, cell, pair):
-        index = layout.find_layer(*pair)
-        found = set()
-        if index is not None:
-            for shape in cell.shapes(index).each():
-                if not shape.is_text():
-                    found.add(self.transform * shape.dbbox())
-        return sorted(found, key=lambda box: (round(box.left, 3), round(box.bottom, 3)))
 
 
 class Drawing(Canvas):
@@ -155,54 +130,3 @@ class Drawing(Canvas):
         low, high = min(y, edge), max(y, edge)
         return self.pin(net, layer, x - LEAD / 2, low - (RISER / 2 if y < edge else 0), x + LEAD / 2,
                         high + (RISER / 2 if y > edge else 0))
-
-    def label(self, net, layer, x, y):
-        text = db.Text(net, db.Trans(db.Vector(self.dbu(x), self.dbu(y))))
-        self.cell.shapes(self.layout.layer(layer[0], TEXT)).insert(text)
-
-    def port(self, net, layer, x1, y1, x2, y2):
-        # Drawn shape, pin shape and label, for the top cell
-        self.box(layer, x1, y1, x2, y2)
-        self.box((layer[0], PIN), x1, y1, x2, y2)
-        self.label(net, layer, (x1 + x2) / 2, (y1 + y2) / 2)
-
-
-class Placed:
-    # A drawn group placed at an offset in the top cell
-    def __init__(self, layout, module):
-        self.cell, self.pins = module.draw(layout)
-        self.dbu = layout.dbu
-        self.x = 0.0
-        self.y = 0.0
-
-    @property
-    def width(self):
-        return self.cell.dbbox().width()
-
-    @property
-    def height(self):
-        return self.cell.dbbox().height()
-
-    @property
-    def right(self):
-        return self.x + self.cell.dbbox().right
-
-    @property
-    def top(self):
-        return self.y + self.cell.dbbox().top
-
-    @property
-    def bbox(self):
-        return self.cell.dbbox().moved(db.DVector(self.x, self.y))
-
-    def boxes(self, net):
-        # Pins of a net from left to right, then bottom to top, in the top cell
-        boxes = sorted((box.to_dtype(self.dbu) for _, box in self.pins[net]), key=lambda box: (box.left, box.bottom))
-        return [box.moved(db.DVector(self.x, self.y)) for box in boxes]
-
-    def pin(self, net, index=0):
-        return self.boxes(net)[index]
-
-    def place(self, drawing):
-        transform = db.Trans(db.Vector(drawing.dbu(self.x), drawing.dbu(self.y)))
-        drawing.cell.insert(db.CellInstArray(self.cell.cell_index(), transform))
