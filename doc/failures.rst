@@ -229,3 +229,73 @@ eight cores. layout/reduce.py merges the fingers that share every net, the
 model and the length into one device with their summed width, finger count
 and junction areas, and keeps every capacitor. signoff checks that the merged
 netlist matches the schematic. The run now takes 8 minutes.
+
+LO coupling into SP and SN in the first drawn core
+--------------------------------------------------
+
+With no mismatch, the LO running and code 32, the first drawn core gave
++2.25 mV at the IF at tt (extracted) against 0.003 mV for the schematic.
+Each LO edge puts a charge on SP and SN through the wiring, and the quad
+steers it to one IF side, so the offset follows the difference
+C(LOPG, SP) - C(LONG, SP) - C(LOPG, SN) + C(LONG, SN), 1.96 fF there, at
+about 1.1 mV per fF. The first mend made LOPG the near gate line of both quad
+rows, so that both rows see the same LO net beside their sources. The
+difference fell to 1.32 fF and the offset to 1.51 mV, because the LOPG riser
+still ran 0.3 um beside the SP source riser (and LONG beside SN). The quad
+now has both LO risers on both sides inside its substrate ring, on Metal3,
+and the source risers outside the ring. The difference is 0.09 fF and the
+core alone gives 0.11 mV at tt with the bias and DAC as schematics.
+
+Metal3 space between the IF tracks
+----------------------------------
+
+The first routing of the redrawn core ran the IFP port track and the IFN
+track 0.1 um apart on Metal3, which the kit's DRC (M3.b) and the project's
+rule script (M3.e) both refused. The tracks are now 1.1 um apart on
+centres.
+
+LO self-mixing in the drawn bias block
+--------------------------------------
+
+With the drawn bias block extracted, the nominal offset rose to -0.82 mV at
+tt, -0.96 mV at ss_cold and -0.71 mV at ff_hot (models configuration, all
+three leaves extracted), while the DAC extracted alone moved it by 0.004 mV.
+The LO coupling capacitor sat 1 um above the RF one, and their bottom
+plates, LOPG and RFPG, coupled by 1.47 fF, while LONG and RFNG saw nothing.
+That put about 0.5 mV of LO on one pair gate, which the quad mixed down to
+DC. A grounded Metal5 strip now lies between the two capacitors, 3 um apart.
+LOPG to RFPG is 0.004 fF, and the offset is under 0.01 mV at every corner.
+
+Drawing the bias block
+----------------------
+
+The bias block took several rounds of DRC and LVS. Its RF gate stacks
+stopped at Metal4, so the coupling capacitors' bottom plates floated, and
+now reach the Metal5 tab. The VLO diode's gate sat on a Metal2 segment of its
+own, and a Metal3 riser now closes it. Resistor heads dropped on Metal1 ran
+into the divider's strips, and 0.3 um tracks under 0.38 um pads left notches
+(M1.b, M2.b, M3.b); the heads now drop on Metal3 and the tracks are as wide
+as the pads. A reused loop variable stacked the bent resistors on one
+another. Small PMOS 0.5 um apart left 0.14 um gaps in pSD, now one box. The
+reference's enable switch reached VSS only through the substrate, because
+the Metal1 join to the tie column stopped 0.015 um short. The right-edge
+pins stopped 0.27 um short of the cell edge, because the reference group's
+box starts at x = 0.27 and its width had been taken as its right edge.
+
+Loading of the DAC's output nets
+--------------------------------
+
+The first drawing of the DAC array ran its drain tracks 0.5 um wide on
+Metal2 with buses on Metal3, which put 102 fF on CS5 and 94 fF on CSR,
+mostly to the neighbouring tracks and VDD. CSR is seen at IFP through the
+mid-scale switch, so it takes from the band-edge gain. The tracks are now
+0.3 um wide on Metal3 with buses on Metal4, and CS5 and CSR carry 78 and
+71 fF.
+
+Rule script on a PMOS-only cell
+-------------------------------
+
+The rule script failed LU.b on the DAC sources, because it requires an N+
+area outside the n-well to measure and that cell holds only PMOS in one well.
+It now takes ``--pmos-only`` for such a cell, and then fails if it finds any
+N+ area outside a well.
