@@ -9,6 +9,7 @@ HENMO LO to IF feedthrough
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 henmo
 
 .csparam flo={flo}
+.csparam vlo={vlo}
 .control
 save v(ifp) v(ifn) v(xdut.lopg) v(xdut.long)
 
@@ -18,6 +19,7 @@ linearize v(ifp) v(ifn) v(xdut.lopg) v(xdut.long)
 set wr_singlescale
 wrdata feedthrough.dat v(ifp)-v(ifn) v(xdut.lopg)-v(xdut.long)
 echo "flo = $&flo" > feedthrough.txt
+echo "vlo = $&vlo" >> feedthrough.txt
 echo "start = 5e-9" >> feedthrough.txt
 .endc
 .end

@@ -10,6 +10,7 @@ XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 henmo
 
 .csparam frf={frf}
 .csparam flo={flo}
+.csparam prf={prf}
 .control
 save v(ifp) v(ifn) v(xdut.rfpg) v(xdut.rfng)
 
@@ -20,6 +21,7 @@ set wr_singlescale
 wrdata gain.dat v(ifp)-v(ifn) v(xdut.rfpg)-v(xdut.rfng)
 echo "frf = $&frf" > gain.txt
 echo "flo = $&flo" >> gain.txt
+echo "prf = $&prf" >> gain.txt
 echo "start = 5e-9" >> gain.txt
 .endc
 .end

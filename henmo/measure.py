@@ -104,10 +104,7 @@ def window(time, values_list, start):
     return time[keep], [np.asarray(values, dtype=float)[keep] for values in values_list]
 
 
-def tone_amplitude(time, values, frequency):
-    frequency = _positive("frequency", frequency)
-    time, values = _record(time, values, MIN_SAMPLES)
-
+def _whole_periods(time, frequency):
     # Check uniform sampling and Nyquist
     step = (time[-1] - time[0]) / (time.size - 1)
     spread = np.ptp(np.diff(time)) / step
@@ -127,6 +124,13 @@ def tone_amplitude(time, values, frequency):
     cycles = closed if use_closed else open_
     if round(cycles) < 1 or min(closed_error, open_error) > PERIOD_TOLERANCE:
         raise ValueError(f"record covers {cycles:.6g} periods, not a whole number")
+    return use_closed, round(cycles)
+
+
+def tone_amplitude(time, values, frequency):
+    frequency = _positive("frequency", frequency)
+    time, values = _record(time, values, MIN_SAMPLES)
+    use_closed, _ = _whole_periods(time, frequency)
 
     # Correlate with the tone
     product = values * np.exp(-2j * np.pi * frequency * time)
@@ -135,6 +139,25 @@ def tone_amplitude(time, values, frequency):
     else:
         mean = np.mean(product)
     return float(2.0 * abs(mean))
+
+
+def largest_line(time, values, frequency, span):
+    # Compare the record's own lines, spaced by one over its length, within span of frequency
+    frequency = _positive("frequency", frequency)
+    span = float(span)
+    if not (math.isfinite(span) and span >= 0.0):
+        raise ValueError(f"span must be zero or positive, got {span!r}")
+    time, values = _record(time, values, MIN_SAMPLES)
+    _, cycles = _whole_periods(time, frequency)
+    spacing = frequency / cycles
+    reach = math.floor(span / spacing + 1e-9)
+    lines = [frequency + index * spacing for index in range(-reach, reach + 1)
+             if frequency + index * spacing > 0.0]
+
+    # Keep the first of equal lines, the lowest
+    amplitudes = [tone_amplitude(time, values, line) for line in lines]
+    largest = int(np.argmax(amplitudes))
+    return lines[largest], amplitudes[largest]
 
 
 def conversion_gain_db(time, if_diff, rf_diff, f_if, f_rf):

@@ -219,6 +219,7 @@ XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 {dut}
 
 .csparam frf={{frf}}
 .csparam flo={{flo}}
+.csparam prf={{prf}}
 .control
 save v(ifp) v(ifn) v(xdut.rfpg) v(xdut.rfng)
 tran 2.5p {stop:.6g} 5n 2.5p
@@ -227,6 +228,7 @@ set wr_singlescale
 wrdata gain.dat v(ifp)-v(ifn) v(xdut.rfpg)-v(xdut.rfng)
 echo "frf = $&frf" > gain.txt
 echo "flo = $&flo" >> gain.txt
+echo "prf = $&prf" >> gain.txt
 echo "start = 5e-9" >> gain.txt
 .endc
 .end

@@ -15,6 +15,20 @@ CONVERSION = 2.0 / math.pi
 SOURCE = ("rrfp", "rrfn")
 IF_SIDE = ("n.xload.", "n.xquad.", "n.xsw.", "n.xdac.")
 
+# stimulus levels at the gates
+# The RF network (50 ohm a side, 1 pF, 74 ohm to VRF) puts 0.53 of the open-circuit peak on the
+# pair's gates at 2.42 GHz. Simulation gave 0.48 to 0.51 over the sign-off corners and the band
+# from 2.3 to 2.5 GHz, the terminations' 14% alone could take it to about 0.45 or 0.57, and the
+# I/Q pair's gates in parallel take 0.4 dB off. A window of 3 dB about 0.53 holds all of these and
+# still fails a missing tone or one a factor of 2 off.
+RF_SHARE = 0.53
+# The LO reaches the quad gates nearly whole (0.91 to 0.94 of it at the corners), a square wave
+# whose fundamental is 4/pi of its peak.
+LO_SHARE = 4.0 / math.pi
+LEVEL_WINDOW_DB = 3.0
+# A stimulus must also be the largest line within this distance of its frequency.
+NEAR_HZ = 100e6
+
 
 def read_text(path):
     path = Path(path)
@@ -64,23 +78,47 @@ def read_levels(path, count=measure.DAC_CODES):
     return [levels[code] for code in range(count)]
 
 
+def check_stimulus(time, values, frequency, expected, name):
+    # Hold the tone within the window about its expected peak, then against its neighbours
+    expected = measure._positive("expected peak", expected)
+    amplitude = measure.tone_amplitude(time, values, frequency)
+    low, high = (expected * 10.0 ** (sign * LEVEL_WINDOW_DB / 20.0) for sign in (-1, 1))
+    print(f"{name}: {1e3 * amplitude:.4g} mV at {frequency / 1e9:g} GHz, "
+          f"{amplitude / expected:.3f} of the expected {1e3 * expected:.4g} mV", file=sys.stderr)
+    if not low <= amplitude <= high:
+        raise ValueError(f"{name} is {1e3 * amplitude:.4g} mV at {frequency:g} Hz, outside "
+                         f"{1e3 * low:.4g} to {1e3 * high:.4g} mV for the level that the deck states")
+    line, size = measure.largest_line(time, values, frequency, NEAR_HZ)
+    if not math.isclose(line, frequency, rel_tol=1e-9):
+        raise ValueError(f"{name}: the line at {line:g} Hz ({1e3 * size:.4g} mV) is larger than "
+                         f"the tone at {frequency:g} Hz")
+    return amplitude
+
+
+def rf_expected(level_dbm):
+    return RF_SHARE * model.open_peak(level_dbm)
+
+
 def gain(folder):
-    settings = read_values(folder / "gain.txt", ["frf", "flo", "start"])
+    settings = read_values(folder / "gain.txt", ["frf", "flo", "prf", "start"])
     time, (if_diff, rf_diff) = measure.read_wrdata(folder / "gain.dat", 2)
     time, (if_diff, rf_diff) = measure.window(time, [if_diff, rf_diff], settings["start"])
+    check_stimulus(time, rf_diff, settings["frf"], rf_expected(settings["prf"]),
+                   "RF at the pair's gates")
     f_if = abs(settings["frf"] - settings["flo"])
     value = measure.conversion_gain_db(time, if_diff, rf_diff, f_if, settings["frf"])
     return {"gain_db": value}
 
 
 def feedthrough(folder):
-    settings = read_values(folder / "feedthrough.txt", ["flo", "start"])
+    settings = read_values(folder / "feedthrough.txt", ["flo", "vlo", "start"])
     time, (if_diff, lo_diff) = measure.read_wrdata(folder / "feedthrough.dat", 2)
     time, (if_diff, lo_diff) = measure.window(time, [if_diff, lo_diff], settings["start"])
+    drive = check_stimulus(time, lo_diff, settings["flo"], LO_SHARE * settings["vlo"],
+                           "LO at the quad gates")
     leak = measure.tone_amplitude(time, if_diff, settings["flo"])
-    drive = measure.tone_amplitude(time, lo_diff, settings["flo"])
-    if leak == 0.0 or drive == 0.0:
-        raise ValueError("no tone at the LO frequency")
+    if leak == 0.0:
+        raise ValueError("no tone at the LO frequency at the IF")
     return {"lo_if_db": 20.0 * math.log10(leak / drive)}
 
 
@@ -103,6 +141,8 @@ def window_gains(folder):
         keep = (time >= start - 1e-15) & (time <= start + 1.0 / f_if + 1e-15)
         if np.count_nonzero(keep) < measure.MIN_SAMPLES or time[-1] < start + 1.0 / f_if - 1e-15:
             raise ValueError(f"window {index} at {start:g} s is not in the record")
+        check_stimulus(time[keep], rf_diff[keep], settings["frf"], rf_expected(levels[index]),
+                       f"RF at the pair's gates in window {index}")
         gains.append(measure.conversion_gain_db(time[keep], if_diff[keep], rf_diff[keep],
                                                 f_if, settings["frf"]))
     return levels, gains

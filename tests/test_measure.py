@@ -9,6 +9,7 @@ from henmo import measure
 from henmo.measure import (
     conversion_gain_db,
     dac_linearity,
+    largest_line,
     period_average,
     read_wrdata,
     tone_amplitude,
@@ -157,6 +158,67 @@ def test_tone_amplitude_rejects_nan():
 def test_tone_amplitude_rejects_short_record():
     with pytest.raises(ValueError):
         tone_amplitude(np.arange(5.0), np.zeros(5), 0.25)
+
+
+# largest_line
+
+def lines_record(*lines, periods=10):
+    # Lines of (multiple of the record's spacing, amplitude) about ten periods of FREQUENCY
+    time = np.linspace(0.0, periods / FREQUENCY, periods * 40 + 1)
+    values = np.full(time.shape, 0.2)
+    for multiple, amplitude in lines:
+        values += amplitude * np.cos(2 * np.pi * multiple * FREQUENCY / periods * time + 0.5)
+    return time, values
+
+
+def test_largest_line_is_tone_above_smaller_neighbours():
+    time, values = lines_record((10, 0.37), (9, 0.2), (12, 0.3))
+    line, amplitude = largest_line(time, values, FREQUENCY, 0.3 * FREQUENCY)
+    assert line == pytest.approx(FREQUENCY, rel=1e-9)
+    assert amplitude == pytest.approx(0.37, rel=1e-6)
+
+
+@pytest.mark.parametrize("multiple", [8, 12])
+def test_largest_line_finds_larger_neighbour_either_side(multiple):
+    time, values = lines_record((10, 0.37), (multiple, 0.5), (20 - multiple, 0.4))
+    line, amplitude = largest_line(time, values, FREQUENCY, 0.2 * FREQUENCY)
+    assert line == pytest.approx(multiple * FREQUENCY / 10, rel=1e-9)
+    assert amplitude == pytest.approx(0.5, rel=1e-6)
+
+
+def test_largest_line_keeps_to_span():
+    time, values = lines_record((10, 0.37), (13, 0.5))
+    line, _ = largest_line(time, values, FREQUENCY, 0.2 * FREQUENCY)
+    assert line == pytest.approx(FREQUENCY, rel=1e-9)
+    line, _ = largest_line(time, values, FREQUENCY, 0.3 * FREQUENCY)
+    assert line == pytest.approx(1.3 * FREQUENCY, rel=1e-9)
+
+
+def test_largest_line_without_closing_sample():
+    time, values = lines_record((10, 0.37), (11, 0.5))
+    line, amplitude = largest_line(time[:-1], values[:-1], FREQUENCY, 0.1 * FREQUENCY)
+    assert line == pytest.approx(1.1 * FREQUENCY, rel=1e-9)
+    assert amplitude == pytest.approx(0.5, rel=1e-6)
+
+
+def test_largest_line_rejects_partial_period():
+    time, values = lines_record((10, 0.37))
+    with pytest.raises(ValueError, match="whole"):
+        largest_line(time[:-15], values[:-15], FREQUENCY, 0.2 * FREQUENCY)
+
+
+@pytest.mark.parametrize("span", [-1.0, math.nan])
+def test_largest_line_rejects_bad_span(span):
+    time, values = lines_record((10, 0.37))
+    with pytest.raises(ValueError, match="span"):
+        largest_line(time, values, FREQUENCY, span)
+
+
+def test_largest_line_rejects_nan():
+    time, values = lines_record((10, 0.37))
+    values[7] = math.nan
+    with pytest.raises(ValueError):
+        largest_line(time, values, FREQUENCY, 0.2 * FREQUENCY)
 
 
 # conversion_gain_db

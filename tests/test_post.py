@@ -1,6 +1,7 @@
 """Bench post-processing tests."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -14,6 +15,24 @@ FIF = 20e6
 START = 5e-9
 LSB = 1.6e-3
 
+# stimulus as the benches give it at tt
+PRF = -50.0
+# 0.505 of the open-circuit peak reaches the pair's gates
+GATE_SHARE = 0.505
+LO_LEAK = 20e-6
+VLO = 0.35
+# LO square wave at the quad gates, 20 ps edges, and its fundamental over its peak
+LO_PEAK_SHARE = 0.94
+LO_EDGE = 20e-12
+LO_FUNDAMENTAL = 4 / math.pi * math.sin(math.pi * LO_EDGE * FLO) / (math.pi * LO_EDGE * FLO)
+
+
+def open_peak(dbm):
+    return math.sqrt(0.8 * 10 ** (dbm / 10))
+
+
+GATE = GATE_SHARE * open_peak(PRF)
+
 
 def write_record(path, time, *columns):
     rows = np.column_stack([time, *columns])
@@ -24,12 +43,17 @@ def sample_times(stop):
     return np.arange(round(stop / STEP) + 1) * STEP
 
 
-def write_gain(folder, if_amplitude=0.01, rf_amplitude=0.005, settling=0.0):
-    (folder / "gain.txt").write_text(f"frf = {FRF:g}\nflo = {FLO:g}\nstart = {START:g}\n")
+def write_gain(folder, if_amplitude=2 * GATE, rf_amplitude=GATE, settling=0.0, lines=(),
+               stated=f"prf = {PRF:g}"):
+    (folder / "gain.txt").write_text(
+        f"frf = {FRF:g}\nflo = {FLO:g}\n{stated}\nstart = {START:g}\n")
     time = sample_times(55e-9)
     if_diff = (if_amplitude * np.sin(2 * np.pi * FIF * time) + 2e-3
                + 5e-3 * np.sin(2 * np.pi * FLO * time))
-    rf_diff = rf_amplitude * np.sin(2 * np.pi * FRF * time)
+    rf_diff = (rf_amplitude * np.sin(2 * np.pi * FRF * time)
+               + LO_LEAK * np.sin(2 * np.pi * FLO * time + 0.2))
+    for frequency, amplitude in lines:
+        rf_diff += amplitude * np.sin(2 * np.pi * frequency * time + 1.3)
 
     # Add a start-up step that ends before the window
     early = time < 4e-9
@@ -38,10 +62,20 @@ def write_gain(folder, if_amplitude=0.01, rf_amplitude=0.005, settling=0.0):
     write_record(folder / "gain.dat", time, if_diff, rf_diff)
 
 
-def write_feedthrough(folder, drive=0.3, ratio=0.01):
-    (folder / "feedthrough.txt").write_text(f"flo = {FLO:g}\nstart = {START:g}\n")
+def lo_square(time, peak):
+    # Trapezoid of the stimulus, each period starting at mid-swing
+    phase = (time * FLO) % 1.0
+    rise = LO_EDGE * FLO / 2
+    wave = np.interp(phase, [0.0, rise, 0.5 - rise, 0.5 + rise, 1.0 - rise, 1.0],
+                     [0.0, 1.0, 1.0, -1.0, -1.0, 0.0])
+    return peak * wave
+
+
+def write_feedthrough(folder, peak=LO_PEAK_SHARE * VLO, ratio=0.01, stated=f"vlo = {VLO:g}"):
+    (folder / "feedthrough.txt").write_text(f"flo = {FLO:g}\n{stated}\nstart = {START:g}\n")
     time = sample_times(15e-9)
-    lo_diff = drive * np.sin(2 * np.pi * FLO * time)
+    lo_diff = lo_square(time, peak) + 1e-9 * np.sin(2 * np.pi * FLO * time)
+    drive = LO_FUNDAMENTAL * LO_PEAK_SHARE * VLO
     if_diff = ratio * drive * np.sin(2 * np.pi * FLO * time + 0.7) + 1e-3
     write_record(folder / "feedthrough.dat", time, if_diff, lo_diff)
 
@@ -137,7 +171,7 @@ def test_gain_ignores_offset_and_lo_leak(tmp_path):
 
 
 def test_gain_swapped_amplitudes_negate(tmp_path):
-    write_gain(tmp_path, if_amplitude=0.005, rf_amplitude=0.01)
+    write_gain(tmp_path, if_amplitude=GATE / 2)
     assert post.gain(tmp_path)["gain_db"] == pytest.approx(-20 * math.log10(2), abs=1e-3)
 
 
@@ -155,6 +189,53 @@ def test_gain_rejects_missing_record(tmp_path):
         post.gain(tmp_path)
 
 
+# Every corner, the band and the I/Q pair's shared network lie between these shares.
+@pytest.mark.parametrize("share", [0.43, 0.57])
+def test_gain_accepts_share_of_every_corner(tmp_path, share):
+    write_gain(tmp_path, if_amplitude=2 * share * open_peak(PRF),
+               rf_amplitude=share * open_peak(PRF))
+    assert post.gain(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+
+
+def test_gain_rejects_record_without_tone(tmp_path):
+    # The deck without its tone gives 5 uV of IF over 35 nV of residue beside the LO leak
+    write_gain(tmp_path, if_amplitude=5e-6, rf_amplitude=35e-9)
+    with pytest.raises(ValueError, match="RF at the pair's gates is .* outside"):
+        post.gain(tmp_path)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_gain_rejects_tone_off_by_factor_2(tmp_path, factor):
+    write_gain(tmp_path, if_amplitude=2 * factor * GATE, rf_amplitude=factor * GATE)
+    with pytest.raises(ValueError, match="outside"):
+        post.gain(tmp_path)
+
+
+@pytest.mark.parametrize("stated", [PRF - 6.0, PRF + 6.0])
+def test_gain_rejects_level_unlike_stated(tmp_path, stated):
+    write_gain(tmp_path, stated=f"prf = {stated:g}")
+    with pytest.raises(ValueError, match="outside"):
+        post.gain(tmp_path)
+
+
+@pytest.mark.parametrize("offset", [-40e6, 40e6], ids=["below", "above"])
+def test_gain_rejects_larger_line_near_tone(tmp_path, offset):
+    write_gain(tmp_path, lines=[(FRF + offset, 1.5 * GATE)])
+    with pytest.raises(ValueError, match=re.escape(f"line at {FRF + offset:g} Hz (")):
+        post.gain(tmp_path)
+
+
+def test_gain_ignores_larger_line_far_from_tone(tmp_path):
+    write_gain(tmp_path, lines=[(FRF + 200e6, 2 * GATE)])
+    assert post.gain(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+
+
+def test_gain_rejects_missing_level(tmp_path):
+    write_gain(tmp_path, stated="")
+    with pytest.raises(ValueError, match="missing prf"):
+        post.gain(tmp_path)
+
+
 # feedthrough
 
 def test_feedthrough_gives_leak_ratio(tmp_path):
@@ -163,8 +244,28 @@ def test_feedthrough_gives_leak_ratio(tmp_path):
 
 
 def test_feedthrough_rejects_dead_lo(tmp_path):
-    write_feedthrough(tmp_path, drive=0.0)
-    with pytest.raises(ValueError, match="no tone"):
+    write_feedthrough(tmp_path, peak=0.0)
+    with pytest.raises(ValueError, match="LO at the quad gates is .* outside"):
+        post.feedthrough(tmp_path)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_feedthrough_rejects_lo_off_by_factor_2(tmp_path, factor):
+    write_feedthrough(tmp_path, peak=factor * LO_PEAK_SHARE * VLO)
+    with pytest.raises(ValueError, match="outside"):
+        post.feedthrough(tmp_path)
+
+
+@pytest.mark.parametrize("stated", [VLO / 2, 2 * VLO])
+def test_feedthrough_rejects_lo_unlike_stated(tmp_path, stated):
+    write_feedthrough(tmp_path, stated=f"vlo = {stated:g}")
+    with pytest.raises(ValueError, match="outside"):
+        post.feedthrough(tmp_path)
+
+
+def test_feedthrough_rejects_missing_amplitude(tmp_path):
+    write_feedthrough(tmp_path, stated="")
+    with pytest.raises(ValueError, match="missing vlo"):
         post.feedthrough(tmp_path)
 
 
@@ -337,6 +438,15 @@ def test_main_prints_gain(tmp_path, monkeypatch, capsys):
     assert float(value) == pytest.approx(20 * math.log10(2), abs=1e-3)
 
 
+def test_main_fails_without_tone(tmp_path, monkeypatch, capsys):
+    write_gain(tmp_path, if_amplitude=5e-6, rf_amplitude=35e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "gain"]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "outside" in output.err
+
+
 def test_main_garbled_file_prints_nothing(tmp_path, monkeypatch, capsys):
     write_gain(tmp_path)
     (tmp_path / "gain.txt").write_text("frf = 2.42e9\nflo = oops\nstart = 5e-9\n")
@@ -375,17 +485,24 @@ P1DB_SETTLE = 10e-9
 P1DB_LEVELS = [-40.0, -24.0, -20.0, -17.0, -15.0, -13.0, -11.0, -9.0, -7.0]
 
 
-def write_p1db(folder, gains_db, levels=P1DB_LEVELS, stop=None):
+def write_p1db(folder, gains_db, levels=P1DB_LEVELS, stop=None, shares=None, line=None):
+    # Each window's gate tone is its share of the level's open-circuit peak
     lines = [f"frf = {FRF:g}", f"flo = {FLO:g}", f"step = {P1DB_STEP:g}",
              f"settle = {P1DB_SETTLE:g}"]
     lines += [f"p{index} = {level:g}" for index, level in enumerate(levels)]
     (folder / "p1db.txt").write_text("\n".join(lines) + "\n")
     stop = stop if stop is not None else len(levels) * P1DB_STEP
+    shares = shares if shares is not None else [GATE_SHARE] * len(levels)
     time = np.arange(round(stop / 10e-12) + 1) * 10e-12
     window = np.minimum((time // P1DB_STEP).astype(int), len(levels) - 1)
-    rf_amplitude = 1e-3 * 10.0 ** ((np.asarray(levels)[window] + 40.0) / 20.0)
-    if_amplitude = rf_amplitude * 10.0 ** (np.asarray(gains_db)[window] / 20.0)
-    rf_diff = rf_amplitude * np.sin(2 * np.pi * FRF * time)
+    peaks = np.array([open_peak(level) for level in levels])
+    rf_amplitude = np.asarray(shares)[window] * peaks[window]
+    if_amplitude = GATE_SHARE * peaks[window] * 10.0 ** (np.asarray(gains_db)[window] / 20.0)
+    rf_diff = rf_amplitude * np.sin(2 * np.pi * FRF * time) + 1e-9 * np.sin(2 * np.pi * FLO * time)
+    if line is not None:
+        index, frequency, share = line
+        rf_diff += np.where(window == index, share * peaks[index], 0.0) * np.sin(
+            2 * np.pi * frequency * time)
     if_diff = if_amplitude * np.sin(2 * np.pi * FIF * time + 0.4) + 3e-3
     write_record(folder / "p1db.dat", time, if_diff, rf_diff)
 
@@ -405,6 +522,40 @@ def test_p1db_earlier_compression_gives_lower_point(tmp_path):
 def test_p1db_rejects_no_compression(tmp_path):
     write_p1db(tmp_path, [11.0] * 9)
     with pytest.raises(ValueError, match="never falls"):
+        post.p1db(tmp_path)
+
+
+P1DB_GAINS = [11.0, 11.0, 10.9, 10.8, 10.6, 10.3, 9.8, 9.1, 8.1]
+
+
+@pytest.mark.parametrize("window", [0, 8])
+def test_p1db_rejects_window_without_tone(tmp_path, window):
+    shares = [GATE_SHARE] * 9
+    shares[window] = 0.0
+    write_p1db(tmp_path, P1DB_GAINS, shares=shares)
+    with pytest.raises(ValueError, match=f"window {window} is .* outside"):
+        post.p1db(tmp_path)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_p1db_rejects_window_off_by_factor_2(tmp_path, factor):
+    shares = [GATE_SHARE] * 9
+    shares[5] *= factor
+    write_p1db(tmp_path, P1DB_GAINS, shares=shares)
+    with pytest.raises(ValueError, match="window 5 is .* outside"):
+        post.p1db(tmp_path)
+
+
+def test_p1db_rejects_levels_unlike_stated(tmp_path):
+    # The staircase runs 6 dB under the levels that the deck states
+    write_p1db(tmp_path, P1DB_GAINS, shares=[GATE_SHARE / 2] * 9)
+    with pytest.raises(ValueError, match="window 0 is .* outside"):
+        post.p1db(tmp_path)
+
+
+def test_p1db_rejects_larger_line_near_tone(tmp_path):
+    write_p1db(tmp_path, P1DB_GAINS, line=(3, FRF - 60e6, 2 * GATE_SHARE))
+    with pytest.raises(ValueError, match=re.escape("window 3: the line at 2.36e+09 Hz")):
         post.p1db(tmp_path)
 
 
