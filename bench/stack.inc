@@ -5,12 +5,13 @@
 .include circuit/henmo_quad.spice
 .include circuit/henmo_load.spice
 .include circuit/henmo_dacsw.spice
+.include bench/stack_dac.inc
 
 XGM vdd 0 rfpg rfng sp sn tail vbn vbp henmo_gm
 XQUAD 0 lopg long sp sn ifp ifn henmo_quad
 XLOAD vdd 0 ifp ifn henmo_load
 XSW vdd 0 ifp ifn t5 t4 t3 t2 t1 t0 cs5 cs4 cs3 cs2 cs1 cs0 csr henmo_dacsw
-XDAC vdd vbd cs5 cs4 cs3 cs2 cs1 cs0 csr henmo_dac
+XDAC vdd vbd cs5 cs4 cs3 cs2 cs1 cs0 csr stack_dac
 
 * wire loads, from the extracted core
 CWSP sp 0 33f

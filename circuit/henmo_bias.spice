@@ -30,8 +30,10 @@ XOFFD VBD EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * tail level, the Vgs difference of two devices at about 1:20 density
 * It rises with temperature like the tail's Vdsat, which a resistor drop would not.
 XPA XA VBP VDD VDD sg13_lv_pmos w=1u l=0.5u
-XNA XA XA VSS VSS sg13_lv_nmos w=2.15u l=1u
-XNB VDD XA TRF VSS sg13_lv_nmos w=48u l=1u
+* XNB is drawn as four 12 um fingers, whose Vth sits 36 mV above one 48 um finger's in the kit's
+* model, so XNA is narrowed from 2.15 um to keep the tail level, a little higher at ss_cold.
+XNA XA XA VSS VSS sg13_lv_nmos w=1.5u l=1u
+XNB VDD XA TRF VSS sg13_lv_nmos w=48u l=1u ng=4
 XNT TRF VBN VSS VSS sg13_lv_nmos w=12u l=0.5u
 
 * rf gate level, 10 uA through a pair device at half its density

@@ -2,7 +2,11 @@
 
 from pathlib import Path
 
-OUTPUT = Path(__file__).resolve().parent / "henmo_dac.spice"
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "circuit" / "henmo_dac.spice"
+# The stack benches probe the units by name, so they keep this copy of the schematic under its own name
+# where the drawn DAC stands in for henmo_dac.
+STACK_COPY = ROOT / "bench" / "stack_dac.inc"
 UNIT = "sg13_lv_pmos w=8u l=2u"
 MID_SCALE = 31
 
@@ -14,11 +18,11 @@ def unit(name, drain):
     return f"{name} {drain} VBD VDD VDD {UNIT}"
 
 
-def main():
+def netlist(title, name):
     lines = [
-        "* HENMO trim DAC bit sources",
+        f"* {title}",
         "* Written by circuit/henmo_dac.py",
-        ".subckt henmo_dac VDD VBD CS5 CS4 CS3 CS2 CS1 CS0 CSR",
+        f".subckt {name} VDD VBD CS5 CS4 CS3 CS2 CS1 CS0 CSR",
         "",
         "* binary-weighted 1.54 uA PMOS units, W 8u L 2u, one instance a unit so that each has its own mismatch draw",
         "* 16 um2 a unit keeps the unit current sigma near 1%, and W/L of 4 keeps Vdsat near 0.13 V",
@@ -39,11 +43,16 @@ def main():
     lines.append("")
     lines.append("* dummies of the array, gate, drain and source on VDD")
     lines += [f"XD_{index} VDD VDD VDD VDD {UNIT}" for index in range(DUMMIES)]
-    lines.append(".ends henmo_dac")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
 
-    OUTPUT.write_text("\n".join(lines) + "\n", encoding="ascii")
+
+def main():
     units = sum(2 ** bit for bit in range(6)) + MID_SCALE
-    print(f"wrote {OUTPUT}: {units} live units, {DUMMIES} dummies")
+    for path, title, name in ((OUTPUT, "HENMO trim DAC bit sources", "henmo_dac"),
+                              (STACK_COPY, "HENMO trim DAC schematic for the stack benches", "stack_dac")):
+        path.write_text(netlist(title, name), encoding="ascii")
+        print(f"wrote {path}: {units} live units, {DUMMIES} dummies")
 
 
 if __name__ == "__main__":

@@ -257,3 +257,72 @@ decks of the bias block alone.
        pessimistic netlist. The junction perimeters are summed with the
        areas.
      - tests/test_reduce.py (areas and perimeters in both orientations).
+
+The drawn leaves
+----------------
+
+A review of the first drawn core and its records, with mismatch seeds and
+decks of its own, found the two cases below. The core was redrawn, and the
+bias block and the DAC sources were drawn, with them in view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - With no mismatch, the LO running and code 32, the extracted core gives
+       +2.24 mV at the IF at tt, against +0.003 mV for the schematic. LOPG
+       couples 1.74 fF into SP and LONG 0.61 fF, mirrored on SN, because the
+       LO risers run beside the source risers, and the SP and SN risers take
+       different routes. The loads are four single bodies with their
+       centroids 3 um apart.
+     - high
+     - Both LO risers stand on both sides of the quad inside its substrate
+       ring, LOPG is the near gate line of both rows, and the SP and SN
+       risers stand outside the ring as mirror images. Each load is two
+       series segments, interdigitated A B B A between dummies. The pair and
+       the quad each have a substrate ring.
+     - The project's offset_systematic row (nominal, LO running, code 32,
+       0.3 mV at most) at every corner in the models configuration, with
+       all three leaves extracted: FIGURES_OFFSET. The extracted coupling
+       is in the table below.
+   * - A gain record with no RF tone at all, the gain deck without its tone
+       include, gave 56.3 dB from 5 uV of IF over 35 nV of residue at the
+       gates, and the gain post accepted it.
+     - medium
+     - The gain, 1 dB and feedthrough posts check that the stimulus is
+       there, at the level that their deck states, and fail otherwise.
+     - FIGURES_POSTS
+
+The wiring capacitance between the LO gate nets and the pair's drains, from
+Magic's netlist of the drawn core alone (fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - First drawing
+     - Redrawn core
+   * - LOPG to SP
+     - 1.74
+     - 0.98
+   * - LONG to SP
+     - 0.61
+     - 0.46
+   * - LOPG to SN
+     - 0.39
+     - 0.90
+   * - LONG to SN
+     - 1.23
+     - 0.47
+   * - (LOPG - LONG) to SP less (LOPG - LONG) to SN
+     - 1.96
+     - 0.09
+   * - SP and SN in total
+     - 36.4 and 35.4
+     - 32.6 and 32.8
+
+Each LO net now couples about equally to SP and SN, which is what the
+offset follows. The drawn bias block added its own case when it was first
+extracted: its LO coupling capacitor sat 1 um above the RF one, and LOPG
+coupled 1.47 fF into RFPG, which gave -0.82 mV of offset at tt. A grounded
+Metal5 strip between them takes it to 0.004 fF (see the design failures).

@@ -20,7 +20,7 @@ MIRRORS = [
     ("XNBD XREF", "nmos", {"w": "24u", "l": "0.5u", "ng": "2"}, 4.98, ("DBD", "VSS", "DREF"), ("VBN", "VBN")),
     ("XNT dummy", "nmos", {"w": "24u", "l": "0.5u", "ng": "2"}, 7.54, ("TRF", "VSS", "VSS"), ("VBN", "VSS")),
     ("XNB", "nmos", {"w": "48u", "l": "1u", "ng": "4"}, 10.1, ("TRF", "VDD", "TRF", "VDD", "TRF"), ("XA",) * 4),
-    ("XNA", "nmos", {"w": "2.15u", "l": "1u", "ng": "1"}, 16.42, ("XA", "VSS"), ("XA",)),
+    ("XNA", "nmos", {"w": "1.5u", "l": "1u", "ng": "1"}, 16.42, ("XA", "VSS"), ("XA",)),
 ]
 
 # Drains that run straight up into their cascodes

@@ -38,9 +38,17 @@ load drop instead of adding to it.
    bias, 4 kohm LO gate resistors, 1 pF coupling capacitors, enable inverter
 ```
 
-The core (pair, tail, bleed, quad, loads and DAC output switches) is drawn
-from the kit's PCells by `layout/henmo_core.py`. It is 44.1 by 74.6 um, has
-zero DRC errors and matches its schematic in LVS.
+Every leaf of the macro is drawn from the kit's PCells by a short script:
+the core (pair, tail, bleed, quad, loads and DAC output switches) by
+`layout/henmo_core.py`, the bias block by `layout/henmo_bias.py` and the DAC
+sources by `layout/henmo_dac.py`. Each has zero DRC errors, matches its
+schematic in LVS and is signed off in its own configuration.
+
+| Leaf | Size (um) | Configuration | Locked row |
+|---|---|---|---|
+| henmo_core | 27.2 x 85.0 | signoff/henmo_core.toml | gain at every corner |
+| henmo_bias | 79.4 x 85.0 | signoff/henmo_bias.toml | gain at every corner |
+| henmo_dac | 76.6 x 75.0 | signoff/henmo_dac.toml | DNL on ten samples at every corner |
 
 ![Drawn core](doc/henmo_core.png)
 
@@ -50,14 +58,14 @@ Every figure below is from the sign-off run of the models configuration,
 `signoff run signoff/henmo.toml`, made by `make signoff` and by CI. Its last
 line is SIGNOFF PASS. Source gives what was simulated:
 
-- extracted: the drawn core extracted by Magic with its wiring capacitance,
-  its parallel fingers merged by `layout/reduce.py`, with the bias and DAC
-  blocks as schematics. signoff's table marks these rows "on the schematic",
-  because the bias and DAC blocks are not drawn, but each run's cells.spice
-  holds the extracted core.
+- extracted: all three drawn leaves (core, bias block and DAC sources)
+  extracted by Magic with their wiring capacitance, the core's parallel
+  fingers merged by `layout/reduce.py` and every DAC unit kept as its own
+  device. The wiring between the leaves is not drawn yet, so it stays
+  schematic until the macro is assembled.
 - schematic: the swing, steer and noise benches, which probe devices by name
   and so build the stack from the block files, with wire loads taken from the
-  extracted core (bench/stack.inc).
+  extracted core (bench/stack.inc), and the extracted bias block.
 - model: the Verilog-A model (model/henmo_mixer.va) with the card that the
   model bench fitted to the extracted core at the same corner.
 
