@@ -28,10 +28,12 @@ layout:
 	mkdir -p build/gds
 	for cell in $(CELLS); do klayout -zz -r layout/$$cell.py || exit 1; done
 
-# extracted core with its parallel fingers merged, for the simulations
+# extracted leaves with their parallel devices merged, for the models configuration
 extract: layout
-	signoff extract layout/extract.toml henmo_core
-	$(PYTHON) layout/reduce.py build/extracted/henmo_core.spice build/extracted/henmo_core.reduced.spice
+	for cell in $(CELLS); do \
+		signoff extract layout/extract.toml $$cell || exit 1; \
+		$(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; \
+	done
 
 # own measure of two of the kit's rules on each drawn leaf
 # The DAC sources are PMOS in one well, so LU.b has no N+ area to measure there.
