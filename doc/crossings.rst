@@ -8,6 +8,11 @@ shortest benches once at four of them, from a configuration of the project's
 own, bench/crossings.toml, and the swing bench at DAC codes 0 and 63 at the
 sign-off corners. It writes build/crossings.log. Nothing here runs in CI.
 
+The figures below are from the first drawing of the core, with the bias block
+and the DAC as schematics. The crossings were not run again after the core
+was redrawn and the bias block and DAC were drawn, so they stay listed as
+open.
+
 .. list-table::
    :header-rows: 1
 

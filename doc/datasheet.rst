@@ -7,15 +7,18 @@ are terminated to VRF by 74 ohm a side. The pair, with a mirrored tail, drives
 an LO switching quad into two rppd loads, and PMOS bleed sources take part of
 the pair current off the quad and the loads. A 6-bit trim DAC of PMOS current
 sources injects into the loads and cancels the offset that mismatch leaves.
-The core is drawn and extracted, and a Verilog-A model fitted at each corner
+Every leaf is drawn and extracted, and a Verilog-A model fitted at each corner
 can stand in for the transistors in a system simulation.
 
 Every figure in this datasheet names its source:
 
-- extracted: the drawn core extracted by Magic with its wiring capacitance,
-  parallel fingers merged, with the bias and DAC blocks as schematics.
-- schematic: the block files with the wire loads of the extracted core, for
-  the benches that probe devices by name (swing, steer, noise).
+- extracted: the three drawn leaves (core, bias block and DAC sources)
+  extracted by Magic with their wiring capacitance, the core's parallel
+  fingers merged. The wiring between the leaves stays schematic until the
+  macro is assembled (Layout, below).
+- schematic: the block files of the core and the DAC with the wire loads of
+  the extracted core and the extracted bias block, for the benches that probe
+  devices by name (swing, steer, noise).
 - model: the Verilog-A model with the fitted card of its corner, driven
   through the kit's coupling capacitors and terminations.
 
@@ -123,129 +126,135 @@ nothing.
      - Limit
      - Source
    * - Conversion gain at 2.42 GHz, -50 dBm (dB)
-     - 10.65
-     - 12.69
-     - 9.15
+     - 10.74
+     - 12.78
+     - 9.26
      - 6 or more
      - extracted
    * - Least gain over 2.30 to 2.50 GHz (dB)
-     - 8.70
+     - 8.73
      -
      -
      - 8 or more at tt
      - extracted
    * - Residual offset after trim, 10 samples (mV)
-     - 0.699
+     - 0.597
      -
      -
      - 1 or less
      - extracted
    * - Offset with the typical code held, 10 samples (mV)
-     - 0.699
-     - 1.038
-     - 1.040
+     - 0.597
+     - 0.728
+     - 1.071
      - 3 or less
      - extracted
    * - Untrimmed offset at code 32, 10 samples (mV)
-     - 7.13
+     - 5.86
      -
      -
      - reported
      - extracted
+   * - Systematic offset, nominal, code 32 (mV)
+     - 0.0031
+     - 0.0049
+     - 0.0062
+     - 0.3 or less (own)
+     - extracted
    * - Trim LSB, 10 samples (mV)
-     - 1.717
-     - 1.857
-     - 1.621
+     - 1.732
+     - 1.872
+     - 1.647
      - 2 or less
      - extracted
    * - Trim range, 10 samples (mV)
-     - 45.7
-     - 47.5
-     - 44.4
+     - 47.0
+     - 49.3
+     - 45.8
      - 40 or more
      - extracted
    * - Worst DNL, 10 samples (LSB)
-     - 0.140
-     - 0.164
-     - 0.130
+     - 0.151
+     - 0.177
+     - 0.144
      - 0.5 or less
      - extracted
    * - Least code step, 10 samples (LSB)
-     - 0.878
-     - 0.875
-     - 0.883
+     - 0.852
+     - 0.823
+     - 0.873
      - 0 or more
      - extracted
    * - LO-to-IF feedthrough, 10 samples (dB)
-     - -47.5
-     - -47.1
-     - -47.9
+     - -45.9
+     - -44.9
+     - -46.2
      - -35 or less
      - extracted
    * - Supply current at 1.2 V, code 63 (mA)
-     - 1.191
+     - 1.190
      -
      -
      - 1.3 or less
      - extracted
    * - Stack headroom at -16 dBm (mV)
-     - 52.7
-     - 27.4
-     - 85.0
+     - 55.7
+     - 25.8
+     - 83.7
      - 0 or more
      - schematic
    * - Stack headroom at -16 dBm, 10 samples (mV)
-     - 44.0
-     - 18.9
-     - 76.1
+     - 33.4
+     - 7.9
+     - 54.5
      - 0 or more (own)
      - schematic
    * - Least quad current at -16 dBm (uA)
-     - 76.0
      - 78.1
-     - 83.3
+     - 79.0
+     - 87.2
      - 0 or more (own)
      - schematic
    * - Input 1 dB compression point (dBm)
-     - -12.54
-     - -12.90
-     - -12.00
+     - -12.49
+     - -12.84
+     - -11.92
      - -16 or more (own)
      - extracted
    * - Model gain against the transistors (dB)
-     - 0.549
      - 0.539
-     - 0.550
+     - 0.521
+     - 0.554
      - 1 or less
      - model and extracted
    * - Model input 1 dB compression point (dBm)
-     - -11.81
+     - -11.80
      - -12.16
-     - -11.21
+     - -11.16
      - -16 or more
      - model
    * - Model IIP3 (dBm)
-     - -2.93
-     - -3.21
-     - -2.32
+     - -2.91
+     - -3.20
+     - -2.28
      - -5 or more (stretch)
      - model
    * - Supply current with EN low (uA)
-     - 0.22
-     - 0.057
-     - 3.58
+     - 0.19
+     - 0.050
+     - 2.64
      - 10 or less (own)
      - extracted
    * - Settling of the IF common mode after EN rises (ns)
-     - 243
-     - 268
-     - 229
+     - 239
+     - 265
+     - 225
      - 500 or less (own)
      - extracted
    * - DSB noise figure, estimate (dB)
-     - 11.7
-     - 11.4
-     - 12.1
+     - 11.8
+     - 11.5
+     - 12.2
      - 14 or less (stretch)
      - schematic
 
@@ -487,19 +496,97 @@ allow. doc/crossings.rst gives the shortest benches at those crossings. The
 stack misses its margin at ff, 85 C and 1.08 V with wcs passives, which is
 listed as open.
 
-Drawn core
-----------
+Layout
+------
+
+Every leaf of the macro is drawn from the kit's PCells by a short KLayout
+script and signed off in a configuration of its own, with zero DRC errors, an
+LVS match and its locked row on the extracted netlist. The wiring between the
+leaves is not drawn yet, so every extracted figure in this datasheet has the
+three leaves drawn and extracted and the nets between them as the schematic
+gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size (um)
+     - Contents
+   * - henmo_core
+     - 27.2 x 85.3
+     - Tail and pair, the bleed units, the quad, the loads and the DAC switches
+   * - henmo_bias
+     - 79.4 x 85.0
+     - Reference and mirrors, the RF and LO input networks, the VLO replica
+   * - henmo_dac
+     - 76.6 x 75.0
+     - The 94 unit sources and 53 dummies in one common-centroid array
 
 .. image:: henmo_core.png
 
-The core is 44.1 by 74.6 um. The pair is one row in A B B A order with a
-dummy at each end, over two rows of tail units. The quad is two rows, M1 M2 M2
-M1 over M4 M3 M3 M4, with dummies at the row ends. The bleed units are
-interleaved in one n-well, the loads are interdigitated between dummy bodies,
-and the DAC switches sit in a column beside them. The drawn core has zero DRC
-errors, matches its schematic in LVS, and its conversion gain (extracted, with
-the bias and DAC blocks as schematics) meets 6 dB at every corner in the run
-``signoff run signoff/henmo_core.toml``. The project's rule script
-(``make rules``) gives a largest N+ to substrate-tie distance of 12.65 um
-(LU.b, 20 um at most) and a least space beside a wide line of 0.230 um on
-Metal1 (0.220 um needed).
+The core is stacked from the bottom up. Two rows of tail units sit under
+the pair, which is one row in A B B A order with a dummy at each end. The
+upper tail row returns its 0.5 mA on a Metal2 strap of its own, 1.2 um wide.
+The bleed units sit between the pair and the quad, so that SP and SN rise from
+the pair through the bleed to the quad on two Metal3 risers that are mirror
+images. The quad is two rows, M1 M2 M2 M1 over M4 M3 M3 M4, with dummies at
+the row ends. Both of its LO risers stand on both sides inside its substrate
+ring, and LOPG is the near gate line of both rows, so that each LO net couples
+about equally to SP and SN. Each load is two series segments, interdigitated
+A B B A between dummy bodies, and the DAC switches sit in a column beside the
+loads. The pair and the quad each have a substrate ring. VDD enters on the
+top and right edges, VSS on the bottom and right edges. About 300 um2 of the
+core stays empty, most of it above the loads, because the switch column sets
+the height of the IF side.
+
+With no mismatch, the LO running and code 32, the extracted leaves give
+0.0031, 0.0049 and 0.0062 mV of IF offset at tt, ss_cold and ff_hot
+(offset_systematic row), against +2.25 mV for the
+first drawing of the core.
+
+.. image:: henmo_bias.png
+
+In the bias block the two RF coupling capacitors and VRF's decoupling
+capacitor sit in one row along the bottom, mirrored about the RF axis, with
+the terminations across the axis. The LO capacitors and gate resistors stand
+on the left, mirrored about the LO axis, with the VLO replica and divider
+beside them. A grounded Metal5 strip lies between the RF and LO capacitors,
+so that the LO does not reach a pair gate. The reference group on the right
+holds the reference device in the orientation and finger size of the tail
+units, the mirrors, their cascodes and the enable switches.
+
+.. image:: henmo_dac.png
+
+The DAC array is 7 rows of 21 units at a pitch of 3.0 by 10.6 um, the outer
+ring of dummies. Bit 0 sits at the centre, and every other bit is placed
+point-symmetric about it, with bit 5 and the mid-scale source in alternate
+places. The mid-scale source has an odd count, so one of its units sits one
+place right of the centre and a dummy mirrors it. Every unit is its own
+device, so that each has its own mismatch draw in simulation.
+
+The project's rule script (``make rules``) measures two of the kit's rules on
+each leaf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Largest N+ to tie distance (LU.b, 20 um at most)
+     - Least space beside a wide line
+   * - henmo_core
+     - 12.65 um
+     - 0.300 um on Metal2 (0.240 um needed)
+   * - henmo_bias
+     - 11.30 um
+     - 0.400 um on Metal4 (0.240 um needed)
+   * - henmo_dac
+     - none, PMOS only in one well
+     - 0.400 um on Metal3 (0.240 um needed)
+
+Magic gives a dummy finger whose source and drain are one net the whole
+junction area of that net on both terminals. On the redrawn core SP and SN
+carry 45.6 um2 each and TAIL 205.9 um2 in the extracted netlist, of which the
+dummies carry 19.1 and 66.1 um2. The silicon does not have that junction, so
+the extracted figures carry about 20 fF on each of SP and SN and about 80 fF
+on TAIL that the silicon will not have, and are pessimistic by that much. The
+netlist is simulated as Magic writes it.

@@ -283,7 +283,8 @@ bias block and the DAC sources were drawn, with them in view.
        the quad each have a substrate ring.
      - The project's offset_systematic row (nominal, LO running, code 32,
        0.3 mV at most) at every corner in the models configuration, with
-       all three leaves extracted: FIGURES_OFFSET. The extracted coupling
+       all three leaves extracted: 0.0031, 0.0049 and 0.0062 mV at tt,
+       ss_cold and ff_hot. The extracted coupling
        is in the table below.
    * - A gain record with no RF tone at all, the gain deck without its tone
        include, gave 56.3 dB from 5 uV of IF over 35 nV of residue at the
@@ -291,7 +292,13 @@ bias block and the DAC sources were drawn, with them in view.
      - medium
      - The gain, 1 dB and feedthrough posts check that the stimulus is
        there, at the level that their deck states, and fail otherwise.
-     - FIGURES_POSTS
+     - tests/test_post.py gives each of the three posts a record without
+       its tone, a tone a factor of 2 off the stated level and, for the gain
+       and 1 dB posts, a larger line within 100 MHz; every one fails. The
+       gain deck with its tone include removed, run through a scratch
+       configuration outside the project, now fails in its post (29.5 nV of
+       RF at the gates against 1.06 to 2.12 mV for -50 dBm), where the
+       earlier post printed 41.3 dB.
 
 The wiring capacitance between the LO gate nets and the pair's drains, from
 Magic's netlist of the drawn core alone (fF):

@@ -299,3 +299,29 @@ The rule script failed LU.b on the DAC sources, because it requires an N+
 area outside the n-well to measure and that cell holds only PMOS in one well.
 It now takes ``--pmos-only`` for such a cell, and then fails if it finds any
 N+ area outside a well.
+
+Tail level with the drawn bias block
+------------------------------------
+
+The schematic gave the tail-level device XNB as one finger of 48 um, and the
+drawing made it four fingers of 12 um, as the mirror row is drawn. LVS sums
+the widths, so it matched, but in the kit's model a 12 um finger has a
+threshold about 36 mV above a 48 um one at the same current. With the bias
+block extracted, the tail level fell 28 mV and VRF 29 mV, and the stack
+margin at ss_cold fell from 27.4 to 1.5 mV, set by the tail (swing bench,
+nominal). The schematic now gives XNB as drawn (ng=4), and its partner XNA is
+narrowed from 2.15 to 1.5 um, which raises the tail level back by a little
+more at ss_cold than at tt. The nominal margins are 55.7, 25.8 and 83.7 mV
+(tt, ss_cold, ff_hot), and the worst of ten samples 10.2 mV at ss_cold.
+
+Simulation time of the drawn DAC
+--------------------------------
+
+The drawn DAC has 147 devices (94 units and 53 dummies) where its schematic
+had 7, and every transient that holds it ran about four times slower: one
+trim point took 35 to 50 s against about 10 s, and the trim bench alone would
+have taken about 25 minutes of CI on eight cores. The models configuration now
+simulates the DAC with each bit's units merged by layout/reduce.py (and the
+bias block's parallel devices likewise). A merged bit draws the mismatch of
+its summed area, which is the statistics of the bit's current. The DAC's own
+configuration keeps every unit as its own device for its DNL row.

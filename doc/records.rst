@@ -8,7 +8,9 @@ the same run, and writes doc/records/model_lo.csv and
 doc/records/model_rf.csv with ``python3 -m henmo.records``. The tables below
 are those files as written from the sign-off run of the models configuration.
 Each model point is one transient on the model with the kit's coupling
-capacitors and terminations, at the typical corner.
+capacitors and terminations, at the typical corner. The tables below are from
+the sign-off run of the first drawing of the core, with the bias block and the
+DAC as schematics, and were not run again on the redrawn leaves.
 
 LO amplitude
 ------------

@@ -46,7 +46,7 @@ schematic in LVS and is signed off in its own configuration.
 
 | Leaf | Size (um) | Configuration | Locked row |
 |---|---|---|---|
-| henmo_core | 27.2 x 85.0 | signoff/henmo_core.toml | gain at every corner |
+| henmo_core | 27.2 x 85.3 | signoff/henmo_core.toml | gain at every corner |
 | henmo_bias | 79.4 x 85.0 | signoff/henmo_bias.toml | gain at every corner |
 | henmo_dac | 76.6 x 75.0 | signoff/henmo_dac.toml | DNL on ten samples at every corner |
 
@@ -74,44 +74,52 @@ marked own are the project's own rows in signoff/henmo.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain at 2.42 GHz, -50 dBm (dB) | 6 or more | 10.65 | 12.69 | 9.15 | extracted | met |
-| Conversion gain at tt, 2.30 to 2.50 GHz (dB) | 8 or more at tt | 8.70 (at 2.50 GHz) |  |  | extracted | met |
-| Residual offset after trim, 10 samples (mV) | 1 or less | 0.699 |  |  | extracted | met |
-| Offset with the typical code held, 10 samples (mV) | 3 or less | 0.699 | 1.038 | 1.040 | extracted | met |
-| Untrimmed offset at code 32, 10 samples (mV) | reported | 7.13 |  |  | extracted |  |
-| DAC LSB, 10 samples (mV) | 2 or less | 1.717 | 1.857 | 1.621 | extracted | met |
-| DAC range, 10 samples (mV) | 40 or more | 45.7 | 47.5 | 44.4 | extracted | met |
-| DAC DNL, 10 samples (LSB) | 0.5 or less | 0.140 | 0.164 | 0.130 | extracted | met |
-| DAC least step, 10 samples (LSB) | 0 or more | 0.878 | 0.875 | 0.883 | extracted | met |
-| LO-to-IF feedthrough, 10 samples (dB) | -35 or less | -47.5 | -47.1 | -47.9 | extracted | met |
-| Supply current at 1.2 V, code 63 (mA) | 1.3 or less | 1.191 |  |  | extracted | met |
-| Stack headroom at -16 dBm (mV) | 0 or more | 52.7 | 27.4 | 85.0 | schematic | met |
-| Stack headroom at -16 dBm, 10 samples (mV), own | 0 or more | 44.0 | 18.9 | 76.1 | schematic | met |
-| Least quad current at -16 dBm (uA), own | 0 or more | 76.0 | 78.1 | 83.3 | schematic | met |
-| Input 1 dB compression point (dBm), own | -16 or more | -12.54 | -12.90 | -12.00 | extracted | met |
-| Model gain against the transistors (dB) | 1 or less | 0.549 | 0.539 | 0.550 | model and extracted | met |
-| Model input 1 dB compression point (dBm) | -16 or more | -11.81 | -12.16 | -11.21 | model | met |
-| Model IIP3 (dBm) | -5 or more (stretch) | -2.93 | -3.21 | -2.32 | model | met |
-| Supply current with EN low (uA), own | 10 or less | 0.22 | 0.057 | 3.58 | extracted | met |
-| IF common mode within 1 mV after EN rises (ns), own | 500 or less | 243 | 268 | 229 | extracted | met |
-| DSB noise figure, an estimate from .noise (dB) | 14 or less (stretch) | 11.7 | 11.4 | 12.1 | schematic | met |
+| Conversion gain at 2.42 GHz, -50 dBm (dB) | 6 or more | 10.74 | 12.78 | 9.26 | extracted | met |
+| Conversion gain at tt, 2.30 to 2.50 GHz (dB) | 8 or more at tt | 8.73 (least of six) |  |  | extracted | met |
+| Residual offset after trim, 10 samples (mV) | 1 or less | 0.597 |  |  | extracted | met |
+| Offset with the typical code held, 10 samples (mV) | 3 or less | 0.597 | 0.728 | 1.071 | extracted | met |
+| Untrimmed offset at code 32, 10 samples (mV) | reported | 5.86 |  |  | extracted |  |
+| Systematic offset, nominal, code 32 (mV), own | 0.3 or less | 0.0031 | 0.0049 | 0.0062 | extracted | met |
+| DAC LSB, 10 samples (mV) | 2 or less | 1.732 | 1.872 | 1.647 | extracted | met |
+| DAC range, 10 samples (mV) | 40 or more | 47.0 | 49.3 | 45.8 | extracted | met |
+| DAC DNL, 10 samples (LSB) | 0.5 or less | 0.151 | 0.177 | 0.144 | extracted | met |
+| DAC least step, 10 samples (LSB) | 0 or more | 0.852 | 0.823 | 0.873 | extracted | met |
+| LO-to-IF feedthrough, 10 samples (dB) | -35 or less | -45.9 | -44.9 | -46.2 | extracted | met |
+| Supply current at 1.2 V, code 63 (mA) | 1.3 or less | 1.190 |  |  | extracted | met |
+| Stack headroom at -16 dBm (mV) | 0 or more | 55.7 | 25.8 | 83.7 | schematic | met |
+| Stack headroom at -16 dBm, 10 samples (mV), own | 0 or more | 33.4 | 7.9 | 54.5 | schematic | met |
+| Least quad current at -16 dBm (uA), own | 0 or more | 78.1 | 79.0 | 87.2 | schematic | met |
+| Input 1 dB compression point (dBm), own | -16 or more | -12.49 | -12.84 | -11.92 | extracted | met |
+| Model gain against the transistors (dB) | 1 or less | 0.539 | 0.521 | 0.554 | model and extracted | met |
+| Model input 1 dB compression point (dBm) | -16 or more | -11.80 | -12.16 | -11.16 | model | met |
+| Model IIP3 (dBm) | -5 or more (stretch) | -2.91 | -3.20 | -2.28 | model | met |
+| Supply current with EN low (uA), own | 10 or less | 0.19 | 0.050 | 2.64 | extracted | met |
+| IF common mode within 1 mV after EN rises (ns), own | 500 or less | 239 | 265 | 225 | extracted | met |
+| DSB noise figure, an estimate from .noise (dB) | 14 or less (stretch) | 11.8 | 11.5 | 12.2 | schematic | met |
 
-Both planted circuit faults are caught in that run: the tail mirror slip
-fails the supply row, and the bleed bias slip fails model_p1db (the model
-fitted to it compresses at -18.1 to -19.0 dBm). The drawn core's own
-configuration, `signoff run signoff/henmo_core.toml`, passes DRC, LVS, the
-extraction and its gain row (the conversion gain of the extracted core with
-the bias and DAC blocks as schematics, 6 dB or more at every corner), and
-catches its planted layout fault. Its last line is SIGNOFF PASS too.
+Both planted circuit faults are slips drawn in the bias block and its
+schematic alike, so the fault check builds and extracts the leaves again in
+its copy. The tail mirror slip fails the supply row, and the bleed bias slip
+fails model_p1db. FAULT_FIGURES
 
-One item stays open in `signoff/pending`, outside the sign-off corners: at
-the crossing of ff, 85 C and 1.08 V with wcs passives the stack misses its
-margin (doc/crossings.rst). Every binding row is met, so the release bars
-were run too. `signoff run signoff/henmo.toml --release` ended in
-`SIGNOFF PASS henmo: 3 passed; not applicable: logic, liberty, arcs,
-reference, rebuilt, goals`, and `signoff run signoff/henmo_core.toml
---release` in `SIGNOFF PASS henmo_core: 6 passed; not applicable: lef,
-rebuilt, goals`.
+Each drawn leaf's own configuration passes DRC, LVS, the extraction and its
+locked row, and its last line is SIGNOFF PASS. Each simulates its own leaf
+extracted and the other two as schematics:
+
+| Configuration | Locked row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| henmo_core | gain (dB), 6 or more | 10.76 | 12.79 | 9.29 |
+| henmo_bias | gain (dB), 6 or more | 11.22 | 13.22 | 9.75 |
+| henmo_dac | DNL on ten samples (LSB), 0.5 or less | 0.105 | 0.127 | 0.095 |
+
+The core's configuration also catches its planted layout fault, a quad drain
+strapped to the wrong IF net, in LVS.
+
+Three items stay open in `signoff/pending`. At the crossing of ff, 85 C and
+1.08 V with wcs passives the stack of the first drawing missed its margin,
+and the crossings were not run again on the redrawn leaves
+(doc/crossings.rst). The whole macro drawn as one cell, and the I/Q pair,
+are not built yet. The release bars were not run on the redrawn leaves.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the noise bench runs .noise with the quad gates held in each state. The RF
@@ -162,7 +170,7 @@ of finite slope, into RL and CL, with an output offset and the trim step.
 terminations with the pins of the macro. `make osdi` compiles it with
 OpenVAF into build/model/henmo_mixer.osdi, which is never committed. The
 model bench (`henmo.modelbench`) fits the card at each corner to the
-extracted core, runs the model and one transistor transient, and writes the
+extracted leaves, runs the model and one transistor transient, and writes the
 card to henmo_fit.inc in its run folder. The datasheet gives the fitted
 parameters and what the model leaves out.
 
@@ -180,19 +188,21 @@ figures:
 
     make setup typical
 
-The benches simulate the drawn core, so `make typical` first builds and
-extracts it (`make layout`, `make extract`) and compiles the model
-(`make osdi`). Every bench runs even when one
-misses a row, and make then exits non-zero.
+The benches simulate the drawn leaves, so `make typical` first builds them
+and extracts the core (`make layout`, `make extract`) and compiles the model
+(`make osdi`). Every bench runs even when one misses a row, and make then
+exits non-zero.
 
 Run the tests:
 
     make test
 
-`make signoff` builds and extracts the core, compiles the model and runs both
-configurations at every corner, as `.ci/run` does. `make rules` measures two of the kit's rules
-on the drawn core with the project's own script (LU.b, and the space beside a
-wide line). `make plots` redraws the datasheet plots from the models run, and
+`make signoff` builds the leaves, extracts the core, compiles the model and
+runs every configuration in signoff/ at every corner, as `.ci/run` does.
+`make rules` measures two of the kit's rules on each drawn leaf with the
+project's own script (LU.b, and the space beside a wide line), and `make
+pictures` redraws the layout pictures in doc/. `make plots` redraws the
+datasheet plots from the models run, and
 `make crossings` runs the shortest benches at the crossings that the sign-off
 corners leave out (doc/crossings.rst). `make records` runs the longer model
 records from the last sign-off run (doc/records.rst).
@@ -201,11 +211,11 @@ records from the last sign-off run (doc/records.rst).
 
 | Path | Contents |
 |---|---|
-| circuit/ | One SPICE subcircuit a block |
+| circuit/ | One SPICE subcircuit a block, and the script that types out the DAC's units |
 | bench/ | ngspice testbenches, the shared stimulus and the crossings configuration |
-| layout/ | The drawn core's script and its groups, the finger reduction, the rule script |
+| layout/ | The scripts of the three drawn leaves and their groups, the finger reduction, the rule script, the pictures |
 | henmo/ | Measurements, the trim search, the trim and model benches, the model fit and records |
 | model/ | The Verilog-A model and its wrapper with the input network |
-| signoff/ | The locked limits, the two configurations and the pending list |
+| signoff/ | The locked limits, the models configuration, one configuration for each drawn leaf, and the pending list |
 | tests/ | Unit tests, and the planted faults under tests/faults |
 | doc/ | Datasheet, design review, design failures, crossings, model records and plots |
