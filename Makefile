@@ -21,12 +21,16 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # drawn leaves, built and never committed
+# The kit's PCell library writes its preprocessed modules under one fixed name in the
+# temporary folder, so every KLayout run gets a folder of its own, for fault copies that build at once.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 CELLS := henmo_core henmo_bias henmo_dac
 layout:
 	mkdir -p build/gds
-	for cell in $(CELLS); do klayout -zz -r layout/$$cell.py || exit 1; done
+	for cell in $(CELLS); do \
+		scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r layout/$$cell.py && rm -rf $$scratch || exit 1; \
+	done
 
 # extracted leaves with their parallel devices merged, for the models configuration
 extract: layout

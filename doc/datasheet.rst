@@ -68,7 +68,7 @@ Pins
      - LO, AC-coupled on chip
    * - IFP, IFN
      - output
-     - IF, 0.936 V common mode at tt
+     - IF, 0.935 V common mode at tt
    * - IREF
      - input
      - 20 uA sunk into the pin from VDD
@@ -97,15 +97,15 @@ supply current from the supply bench (extracted).
    * - Tail current
      - 0.974 mA, 48 units of the reference device
    * - Bleed, each side
-     - 0.191 mA
+     - 0.190 mA
    * - IF common mode at code 32
-     - 0.936 V
+     - 0.935 V
    * - SP and SN, tail node
-     - 0.400 V, 0.177 V
+     - 0.400 V, 0.180 V
    * - VRF, VLO
-     - 0.710 V, 0.957 V
+     - 0.713 V, 0.957 V
    * - Supply current at code 63, reference included
-     - 1.191 mA
+     - 1.190 mA
 
 Characteristics
 ---------------
@@ -271,8 +271,9 @@ taken at the 20 MHz IF as they are. The two held states are averaged.
 .. image:: rf_sweep.png
 
 The dots are the transistors (gain_typ row, extracted). The line is the model
-at tt in 10 MHz steps from ``make records`` (doc/records/model_rf.csv). The
-model leaves out 2.40 GHz, where the IF falls to DC.
+at tt in 10 MHz steps from ``make records`` (doc/records/model_rf.csv), which
+was fitted to the first drawing of the core and not run again. The model
+leaves out 2.40 GHz, where the IF falls to DC.
 
 .. image:: lo_sweep.png
 
@@ -298,7 +299,7 @@ Enable
 With EN low the enable inverter pulls VBN to VSS and VBP and the DAC bias to
 VDD, and a switch opens the foot of the VLO divider. Every block is then off,
 and the IF nodes rise to VDD through the loads. The supply current with EN low
-is 0.22 uA at tt and 3.58 uA at ff_hot, from leakage. The reference pin takes
+is 0.19 uA at tt and 2.64 uA at ff_hot, from leakage. The reference pin takes
 under 11 nA while EN is low, because the switch at IREF is open, so the
 source that you connect to IREF must tolerate being pulled to VDD. The enable
 bench feeds IREF from a PMOS mirror on its own supply for that reason.
@@ -315,9 +316,9 @@ bench shows the whole transition.
 The plot gives the IF common mode, averaged over one LO period, after EN
 rises with the LO running (extracted). VBN overshoots while VRF is still low,
 so the tail carries more than its current for a few ns and the IF common mode
-dips to 0.33 V at tt (0.44 V at ss_cold, 0.55 V at ff_hot) before it settles.
-It stays within 1 mV of its final level from 243 ns after EN at tt, 268 ns at
-ss_cold and 229 ns at ff_hot. A run of the same deck at tt with more nodes
+dips to 0.31 V at tt (0.45 V at ss_cold, 0.53 V at ff_hot) before it settles.
+It stays within 1 mV of its final level from 239 ns after EN at tt, 265 ns at
+ss_cold and 225 ns at ff_hot. A run of the same deck at tt with more nodes
 saved shows the DAC bias and VLO still moving in the last part of the
 settling, since they charge large gate capacitances from small currents.
 Wait at least 300 ns after EN before you take a trim measurement.
@@ -394,53 +395,53 @@ The model bench takes the parameters from the transistors at its corner:
      - ss_cold
      - ff_hot
    * - im (uA)
-     - 1061
+     - 1062
      - 1113
-     - 1066
+     - 1073
    * - vm (mV)
-     - 161.5
+     - 161.7
      - 149.5
-     - 172.0
+     - 172.8
    * - fp (GHz)
-     - 5.13
-     - 5.42
-     - 4.96
+     - 5.43
+     - 5.71
+     - 5.27
    * - vs (mV)
-     - 181.3
-     - 168.4
-     - 196.4
+     - 181.5
+     - 168.2
+     - 197.1
    * - rl (ohm)
      - 1020
-     - 1120
-     - 926
+     - 1119
+     - 927
    * - cl (fF)
-     - 272
-     - 230
-     - 282
+     - 292
+     - 247
+     - 302
    * - idc (uA)
-     - 264.6
-     - 283.3
-     - 258.4
+     - 265.3
+     - 283.1
+     - 260.9
    * - iq (uA)
-     - 607
+     - 605
      - 546
-     - 675
+     - 674
    * - cin (fF)
-     - 109.9
-     - 113.2
-     - 109.3
+     - 111.9
+     - 115.1
+     - 111.5
    * - gin (uS)
-     - 270
-     - 265
-     - 282
+     - 262
+     - 257
+     - 272
    * - riref (kohm)
      - 15.4
      - 21.1
      - 11.1
    * - lsb (mV)
      - 1.598
-     - 1.705
-     - 1.525
+     - 1.704
+     - 1.533
 
 vos is under 0.01 mV at every corner, because the model bench runs without
 mismatch.
@@ -453,31 +454,31 @@ mismatch.
      - ss_cold
      - ff_hot
    * - Gain, transistors, extracted (dB)
-     - 10.65
-     - 12.69
-     - 9.15
+     - 10.74
+     - 12.78
+     - 9.26
    * - Gain, model (dB)
-     - 11.20
-     - 13.23
-     - 9.70
+     - 11.28
+     - 13.30
+     - 9.81
    * - 1 dB point, transistors, static sweep referred to the source (dBm)
-     - -11.90
-     - -12.24
-     - -11.27
+     - -11.80
+     - -12.18
+     - -11.14
    * - 1 dB point, model (dBm)
-     - -11.81
+     - -11.80
      - -12.16
-     - -11.21
+     - -11.16
    * - 1 dB point, transistors, p1db bench (dBm)
-     - -12.54
-     - -12.90
-     - -12.00
+     - -12.49
+     - -12.84
+     - -11.92
 
-The model reads 0.54 to 0.55 dB high at every corner. Its gm and load are
+The model reads 0.52 to 0.55 dB high at every corner. Its gm and load are
 taken with the quad held, and the model reproduces that held-state gain, so
 the difference is what the transistors lose while the quad switches, which
-the static fit of vs does not see. Over the RF band the difference stays
-between 0.35 and 0.56 dB. The model's 1 dB point is that of the
+the static fit of vs does not see. Over the RF band the difference stayed
+between 0.35 and 0.56 dB in the records of the first drawing of the core. The model's 1 dB point is that of the
 transconductor with the IF held, and lies 0.7 to 0.8 dB above the
 transistors' own from the p1db bench, in which the IF is not held.
 
@@ -493,8 +494,9 @@ Crossings
 
 The corners of the sign-off leave out some combinations that the ranges
 allow. doc/crossings.rst gives the shortest benches at those crossings. The
-stack misses its margin at ff, 85 C and 1.08 V with wcs passives, which is
-listed as open.
+stack missed its margin at ff, 85 C and 1.08 V with wcs passives in the first
+drawing of the core, and the crossings were not run again on the redrawn
+leaves, so they stay listed as open.
 
 Layout
 ------

@@ -132,8 +132,10 @@ the cases measured on the first circuit while it was reviewed.
        that mirror VBP too.
      - tests/faults/bleed_bias.patch, fails = spec:model_p1db. Before it was
        added, ``signoff sim signoff/henmo.toml model`` on a patched copy gave
-       a model 1 dB point of -18.1 to -19.0 dBm at the three corners, and the
-       sign-off run catches it with the same figures.
+       a model 1 dB point of -18.1 to -19.0 dBm at the three corners (first
+       drawing of the core, bias block as schematic). Since the bias block is
+       drawn, the slip is drawn in its layout too and the fault's copy builds
+       and extracts the leaves again.
    * - A .noise read at the IF mis-weights the source and the terminations,
        because the 1 pF coupling capacitor is 66 ohm at 2.42 GHz and 8 kohm at
        20 MHz.

@@ -100,7 +100,7 @@ marked own are the project's own rows in signoff/henmo.toml.
 Both planted circuit faults are slips drawn in the bias block and its
 schematic alike, so the fault check builds and extracts the leaves again in
 its copy. The tail mirror slip fails the supply row, and the bleed bias slip
-fails model_p1db. FAULT_FIGURES
+fails model_p1db. In the run the tail slip draws 2.62 mA at tt.
 
 Each drawn leaf's own configuration passes DRC, LVS, the extraction and its
 locked row, and its last line is SIGNOFF PASS. Each simulates its own leaf
@@ -138,12 +138,12 @@ Conversion gain (dB) at 2.42 GHz and the least on-device share of the quad
 
 | LO (V) | 0.05 | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 | 0.50 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Gain tt | -3.50 | 2.62 | 6.33 | 8.78 | 10.03 | 10.50 | 10.65 | 10.71 | 10.73 | 10.74 |
-| Gain ss_cold | -0.91 | 5.24 | 8.89 | 11.28 | 12.34 | 12.62 | 12.69 | 12.71 | 12.72 | 12.71 |
-| Gain ff_hot | -5.61 | 0.63 | 4.42 | 6.91 | 8.29 | 8.90 | 9.15 | 9.25 | 9.30 | 9.33 |
+| Gain tt | -3.66 | 2.46 | 6.17 | 8.68 | 10.03 | 10.56 | 10.74 | 10.81 | 10.83 | 10.84 |
+| Gain ss_cold | -1.04 | 5.11 | 8.77 | 11.21 | 12.37 | 12.69 | 12.78 | 12.80 | 12.81 | 12.81 |
+| Gain ff_hot | -5.78 | 0.45 | 4.25 | 6.80 | 8.28 | 8.97 | 9.26 | 9.38 | 9.44 | 9.47 |
 | Share tt | 66.5 | 80.9 | 91.4 | 97.1 | 99.20 | 99.80 | 99.951 | 99.988 | 99.9971 | 99.9993 |
 | Share ss_cold | 68.2 | 83.4 | 93.7 | 98.5 | 99.76 | 99.964 | 99.9948 | 99.9993 | 99.9999 | 100.0000 |
-| Share ff_hot | 65.6 | 79.4 | 89.8 | 95.9 | 98.6 | 99.56 | 99.86 | 99.959 | 99.988 | 99.9962 |
+| Share ff_hot | 65.5 | 79.3 | 89.7 | 95.9 | 98.6 | 99.55 | 99.86 | 99.958 | 99.987 | 99.9962 |
 
 ![LO sweep](doc/lo_sweep.png)
 
