@@ -325,3 +325,14 @@ simulates the DAC with each bit's units merged by layout/reduce.py (and the
 bias block's parallel devices likewise). A merged bit draws the mismatch of
 its summed area, which is the statistics of the bit's current. The DAC's own
 configuration keeps every unit as its own device for its DNL row.
+
+Fault copies building at once
+-----------------------------
+
+With the bias block drawn, each planted bias slip is drawn too, so the fault
+check builds and extracts the leaves in each fault's copy, and two copies
+built at once. The kit's PCell library writes its preprocessed modules under
+one fixed name in the temporary folder, and one copy removed the file that the
+other was reading, so the bleed bias fault's build failed and the check
+counted no catch. Every KLayout run of ``make layout`` now has a temporary
+folder of its own.
