@@ -135,7 +135,8 @@ the cases measured on the first circuit while it was reviewed.
        a model 1 dB point of -18.1 to -19.0 dBm at the three corners (first
        drawing of the core, bias block as schematic). Since the bias block is
        drawn, the slip is drawn in its layout too and the fault's copy builds
-       and extracts the leaves again.
+       and extracts the leaves again; the sign-off run of the drawn leaves
+       gives -17.8 to -18.9 dBm.
    * - A .noise read at the IF mis-weights the source and the terminations,
        because the 1 pF coupling capacitor is 66 ohm at 2.42 GHz and 8 kohm at
        20 MHz.

@@ -100,7 +100,8 @@ marked own are the project's own rows in signoff/henmo.toml.
 Both planted circuit faults are slips drawn in the bias block and its
 schematic alike, so the fault check builds and extracts the leaves again in
 its copy. The tail mirror slip fails the supply row, and the bleed bias slip
-fails model_p1db. In the run the tail slip draws 2.62 mA at tt.
+fails model_p1db. In the run the tail slip draws 2.62 mA at tt, and the model
+fitted to the bleed slip compresses at -17.8 to -18.9 dBm.
 
 Each drawn leaf's own configuration passes DRC, LVS, the extraction and its
 locked row, and its last line is SIGNOFF PASS. Each simulates its own leaf
