@@ -9,6 +9,9 @@ import numpy as np
 UNIFORM_TOLERANCE = 1e-6
 PERIOD_TOLERANCE = 1e-3
 MIN_SAMPLES = 8
+# averaging window, in LO periods: how late a record may begin or early end, its widest step
+WINDOW_SLACK = 0.01
+MAX_GAP = 0.1
 DAC_CODES = 64
 
 
@@ -168,22 +171,40 @@ def conversion_gain_db(time, if_diff, rf_diff, f_if, f_rf):
     return float(20.0 * math.log10(if_amplitude / rf_amplitude))
 
 
-def period_average(time, values, period):
+def period_average(time, values, period, start, stop, periods):
     period = _positive("period", period)
     time, values = _record(time, values, 2)
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
+        raise ValueError(f"periods must be a positive integer, got {periods!r}")
+    start, stop = float(start), float(stop)
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise ValueError(f"window {start!r} to {stop!r} s is not a span of time")
 
-    # Find the whole periods ending the record
-    whole = math.floor((time[-1] - time[0]) / period + 1e-9)
-    if whole < 1:
-        raise ValueError(f"record shorter than one period of {period:g} s")
-    start = max(time[-1] - whole * period, time[0])
+    # Hold the window to the deck's whole LO periods
+    held = (stop - start) / period
+    if abs(held - periods) > PERIOD_TOLERANCE:
+        raise ValueError(f"window of {stop - start:g} s holds {held:.6g} LO periods, "
+                         f"not the {periods} expected")
 
-    # Integrate from an interpolated start sample
-    first = int(np.searchsorted(time, start, side="right"))
-    span = np.concatenate(([start], time[first:]))
-    level = np.concatenate(([np.interp(start, time, values)], values[first:]))
+    # Check that the record covers the window
+    # ngspice saves from the first step at or after the transient's start, up to one maximum
+    # step late, so the ends may miss the window by a small share of a period.
+    slack = WINDOW_SLACK * period
+    if time[0] > start + slack:
+        raise ValueError(f"record starts at {time[0]:g} s, after the window's start at {start:g} s")
+    if time[-1] < stop - slack:
+        raise ValueError(f"record ends at {time[-1]:g} s, before the window's end at {stop:g} s")
+    inside = (time > start) & (time < stop)
+    gaps = np.diff(np.concatenate(([start], time[inside], [stop])))
+    if np.max(gaps) > MAX_GAP * period:
+        raise ValueError(f"record has a gap of {np.max(gaps):g} s in the window, "
+                         f"over {MAX_GAP:g} of a period")
+
+    # Integrate over the window, the ends interpolated or held
+    span = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(span, time, values)
     area = np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(span))
-    return float(area / (span[-1] - span[0]))
+    return float(area / (stop - start))
 
 
 def dac_linearity(levels):

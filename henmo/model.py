@@ -123,14 +123,15 @@ def switch_scale(u, share):
     return scale
 
 
-def pole_frequency(gm_low, gm_rf, f_rf, none=1e15):
+def pole_frequency(gm_low, gm_rf, f_rf):
     # One pole that takes gm from its low-frequency value to the one at f_rf
     for name, value in (("low-frequency gm", gm_low), ("RF gm", gm_rf), ("RF", f_rf)):
         if not (math.isfinite(value) and value > 0.0):
             raise ValueError(f"{name} must be positive, got {value!r}")
     ratio = gm_low / gm_rf
     if ratio <= 1.0:
-        return none
+        raise ValueError(f"RF gm {gm_rf:g} S is not below the low-frequency gm {gm_low:g} S, "
+                         "so no pole fits")
     return f_rf / math.sqrt(ratio * ratio - 1.0)
 
 

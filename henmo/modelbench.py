@@ -18,6 +18,8 @@ STIMULUS = ROOT / "bench" / "stimulus.inc"
 F_LOW = 20e6
 F_RF = 2.42e9
 F_CHECK = 100e6
+# share by which the load at F_CHECK may differ from the fitted one
+LOAD_TOLERANCE = 0.1
 SWEEP = 0.6
 SWEEP_STEP = 0.005
 OFFSET = 0.01
@@ -72,11 +74,11 @@ RLOP lop 0 50
 RLON lon 0 50
 
 * listed blocks, the pair gates reached through series sources
-XBIAS vdd 0 iref en rfp rfn lop lon rfpg_b rfng_b lopg_b long_b vbn vbp vbd henmo_bias
+XBIAS vdd 0 iref en rfp rfn lop lon rfpg_b rfng_b lopg_b long_b vbn vbp vbd dref henmo_bias
 EGP rfpg rfpg_b vd 0 0.5
 EGN rfng rfng_b vd 0 -0.5
 VD vd 0 0
-XCORE vdd 0 rfpg rfng lopg long ifp ifn vbn vbp t5 t4 t3 t2 t1 t0 cs5 cs4 cs3 cs2 cs1 cs0 csr
+XCORE vdd 0 rfpg rfng lopg long ifp ifn vbn vbp dref t5 t4 t3 t2 t1 t0 cs5 cs4 cs3 cs2 cs1 cs0 csr
 + henmo_core
 XDAC vdd vbd cs5 cs4 cs3 cs2 cs1 cs0 csr henmo_dac
 
@@ -393,12 +395,25 @@ def fit(folder, supply, hold):
     ifp, ifn, idd, iref, gate = points[(32, "high")]
     common = 0.5 * (ifp + ifn)
 
+    # Check the trim step's sign
+    # The trim search and the DAC rows take the offset as rising with the code.
+    lsb = (offset(63) - offset(0)) / 63.0
+    if not lsb > 0.0:
+        raise ValueError(f"trim step {1e3 * lsb:.4g} mV a code is not positive, "
+                         "so the offset falls as the code rises")
+
     # IF load of one side
     impedance = read_complex(folder / "impedance.txt", 3)
     rl, cl = model.load(at(impedance, F_LOW, "impedance.txt")[0], F_LOW)
     rl_check, cl_check = model.load(at(impedance, F_CHECK, "impedance.txt")[0], F_CHECK)
     print(f"load at {F_LOW / 1e6:g} MHz: {rl:.1f} ohm, {1e15 * cl:.1f} fF; "
           f"at {F_CHECK / 1e6:g} MHz: {rl_check:.1f} ohm, {1e15 * cl_check:.1f} fF")
+
+    # Hold the load at 100 MHz to the fitted one
+    for name, fitted, checked in (("resistance", rl, rl_check), ("capacitance", cl, cl_check)):
+        if abs(checked - fitted) > LOAD_TOLERANCE * fitted:
+            raise ValueError(f"load {name} at {F_CHECK / 1e6:g} MHz is {checked:.4g}, more than "
+                             f"{LOAD_TOLERANCE:.0%} from the {fitted:.4g} at {F_LOW / 1e6:g} MHz")
 
     # Transconductance, pole and gate admittance
     rf = read_complex(folder / "rf.txt", 7)
@@ -432,7 +447,7 @@ def fit(folder, supply, hold):
         "gin": admittance.real,
         "riref": iref / 20e-6,
         "vos": offset(32),
-        "lsb": (offset(63) - offset(0)) / 63.0,
+        "lsb": lsb,
     }
     static_gm = model.slope_at_zero(sweep, current)
     print(f"gm {1e3 * gm_low:.3f} mS at {F_LOW / 1e6:g} MHz, {1e3 * gm_rf:.3f} mS at "

@@ -11,9 +11,11 @@ from henmo import measure, model
 
 # fundamental conversion of a hard-switched quad
 CONVERSION = 2.0 / math.pi
-# noise sources of the bench: the RF source resistors, and the blocks that act at the IF
+# noise sources of the bench: the RF source resistors, the blocks converted from RF, and the
+# blocks that act at the IF, by their instance names in the noise deck
 SOURCE = ("rrfp", "rrfn")
-IF_SIDE = ("n.xload.", "n.xquad.", "n.xsw.", "n.xdac.")
+RF_BLOCKS = ("xbias", "xgm")
+IF_BLOCKS = ("xload", "xquad", "xsw", "xdac")
 
 # stimulus levels at the gates
 # The RF network (50 ohm a side, 1 pF, 74 ohm to VRF) puts 0.53 of the open-circuit peak on the
@@ -263,8 +265,22 @@ def read_noise(path):
     return densities["frequency"], totals
 
 
+def block(device):
+    # ngspice names a device in a subcircuit as type.block.device
+    fields = device.split(".")
+    return fields[1] if len(fields) > 1 else device
+
+
 def is_if_side(device):
-    return device.startswith(IF_SIDE)
+    return block(device) in IF_BLOCKS
+
+
+def check_blocks(path, totals, blocks):
+    # A block that makes no noise in its run was left out of the netlist or renamed
+    quiet = [name for name in blocks
+             if not any(value > 0.0 for device, value in totals.items() if block(device) == name)]
+    if quiet:
+        raise ValueError(f"{path}: no noise from {', '.join(quiet)}")
 
 
 def noise_figure_db(states):
@@ -293,8 +309,11 @@ def noise(folder):
     states = []
     for state in ("high", "low"):
         runs = []
-        for run, key in (("rf", "frf"), ("image", "fimage"), ("if", "fif")):
-            frequency, totals = read_noise(folder / f"noise_{state}_{run}.txt")
+        for run, key, blocks in (("rf", "frf", RF_BLOCKS), ("image", "fimage", RF_BLOCKS),
+                                 ("if", "fif", IF_BLOCKS)):
+            path = folder / f"noise_{state}_{run}.txt"
+            frequency, totals = read_noise(path)
+            check_blocks(path, totals, blocks)
             if not math.isclose(frequency, settings[key], rel_tol=1e-6):
                 raise ValueError(f"noise_{state}_{run}.txt is at {frequency:g} Hz, "
                                  f"not {settings[key]:g} Hz")

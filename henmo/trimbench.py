@@ -14,6 +14,8 @@ LIMITS = ROOT / "signoff" / "henmo.limits.toml"
 # The gate bias settles with 4 kohm and 1 pF, and 8 ns leaves under 0.1 uV of drift at the IF.
 SETTLE = 8e-9
 STOP = 13e-9
+# 5 ns at 2.4 GHz, the window of the offset bench
+PERIODS = 12
 
 
 def typical_corner():
@@ -51,7 +53,7 @@ def typical_header(header, corner):
 
 
 def offset_at(folder, header, netlist, label, code):
-    # Run one transient with the RF terminated, then average over whole LO periods
+    # Run one transient with the RF terminated, then average over the window's LO periods
     name = f"{label}_{code:02d}"
     record = folder / f"{name}.dat"
     text = f"""HENMO trim point {label} code {code}
@@ -74,7 +76,7 @@ echo "flo = $&flo" > {name}.txt
     spice.run(folder, name, text)
     period = 1.0 / read_flo(folder / f"{name}.txt")
     time, (offset,) = measure.read_wrdata(record, 1)
-    value = measure.period_average(time, offset, period)
+    value = measure.period_average(time, offset, period, SETTLE, STOP, PERIODS)
     print(f"{label} code {code}: offset {1e3 * value:+.4f} mV", flush=True)
     return value
 

@@ -240,31 +240,86 @@ def test_conversion_gain_rejects_missing_tone():
 
 # period_average
 
-def period_record(offset):
-    period = 1e-6
-    time = np.linspace(0.0, 3.5 * period, 701)
-    return time, offset + 0.2 * np.sin(2 * np.pi * time / period + 0.7), period
+LO = 2.4e9
+SETTLE = 8e-9
+STOP = 13e-9
+OFFSET = 0.4e-3
 
 
-def test_period_average_uses_whole_periods():
-    time, values, period = period_record(0.01)
-    assert period_average(time, values, period) == pytest.approx(0.01, abs=1e-9)
+def offset_record(offset=OFFSET, begin=SETTLE, end=STOP, step=2e-12):
+    # Settled offset under a decaying start-up step and LO ripple with its second harmonic
+    time = np.arange(round(begin / step), round(end / step) + 1) * step
+    values = (offset + 3e-3 * np.exp(-time / 0.5e-9) + 5e-3 * np.sin(2 * np.pi * LO * time + 0.4)
+              + 2e-3 * np.cos(4 * np.pi * LO * time))
+    return time, values
 
 
-def test_period_average_keeps_negative_sign():
-    time, values, period = period_record(-0.01)
-    assert period_average(time, values, period) == pytest.approx(-0.01, abs=1e-9)
+def window_average(time, values, period=1 / LO, start=SETTLE, stop=STOP, periods=12):
+    return period_average(time, values, period, start, stop, periods)
+
+
+@pytest.mark.parametrize("offset", [OFFSET, -OFFSET])
+def test_period_average_of_settled_window(offset):
+    assert window_average(*offset_record(offset)) == pytest.approx(offset, abs=1e-9)
+
+
+def test_period_average_ignores_record_before_window():
+    assert window_average(*offset_record(begin=0.0)) == pytest.approx(OFFSET, abs=1e-9)
+
+
+def test_period_average_accepts_start_one_step_late():
+    # ngspice saves from its first step at or after the start, here 1.7 ps late
+    time, values = offset_record()
+    time[0] += 1.7e-12
+    assert window_average(time, values) == pytest.approx(OFFSET, abs=2e-6)
 
 
 def test_period_average_accepts_non_uniform_sampling():
     time = np.unique(np.concatenate((np.linspace(0.0, 2.0, 51), np.linspace(0.3, 0.9, 37))))
-    assert period_average(time, time, 0.8) == pytest.approx(1.2, abs=1e-12)
+    assert period_average(time, time, 0.8, 0.4, 2.0, 2) == pytest.approx(1.2, abs=1e-12)
 
 
 def test_period_average_rejects_short_record():
-    time = np.linspace(0.0, 0.9e-6, 100)
-    with pytest.raises(ValueError, match="shorter"):
-        period_average(time, np.zeros_like(time), 1e-6)
+    time, values = offset_record(end=8.9e-9)
+    with pytest.raises(ValueError, match="ends at"):
+        window_average(time, values)
+
+
+def test_period_average_rejects_late_record():
+    time, values = offset_record(begin=9e-9)
+    with pytest.raises(ValueError, match="starts at"):
+        window_average(time, values)
+
+
+@pytest.mark.parametrize("period, stop", [(1 / 2.0e9, STOP), (1 / LO, 12.5e-9)],
+                         ids=["slower LO", "shorter window"])
+def test_period_average_rejects_too_few_periods(period, stop):
+    with pytest.raises(ValueError, match="LO periods"):
+        window_average(*offset_record(), period=period, stop=stop)
+
+
+def test_period_average_rejects_sparse_record():
+    with pytest.raises(ValueError, match="gap"):
+        window_average(*offset_record(step=0.125e-9))
+
+
+@pytest.mark.parametrize("change", [
+    lambda time, values: (time, np.where(time > 10e-9, math.nan, values)),
+    lambda time, values: (time[::-1], values),
+    lambda time, values: (time[:1], values[:1]),
+    lambda time, values: (time, values[:-1]),
+], ids=["nan", "reversed", "one sample", "unequal lengths"])
+def test_period_average_rejects_garbled_record(change):
+    with pytest.raises(ValueError):
+        window_average(*change(*offset_record()))
+
+
+@pytest.mark.parametrize("window", [
+    {"periods": 12.0}, {"periods": 0}, {"stop": SETTLE}, {"start": math.nan}, {"period": -1 / LO},
+], ids=["float periods", "no periods", "empty window", "nan start", "negative period"])
+def test_period_average_rejects_garbled_window(window):
+    with pytest.raises(ValueError):
+        window_average(*offset_record(), **window)
 
 
 # dac_linearity

@@ -177,8 +177,9 @@ def test_pole_recovered_from_rf_gm():
 
 
 @pytest.mark.parametrize("gm_rf", [5e-3, 5.2e-3])
-def test_pole_none_without_roll_off(gm_rf):
-    assert model.pole_frequency(5e-3, gm_rf, 2.42e9) == 1e15
+def test_pole_rejects_fallback_without_roll_off(gm_rf):
+    with pytest.raises(ValueError, match="no pole"):
+        model.pole_frequency(5e-3, gm_rf, 2.42e9)
 
 
 @pytest.mark.parametrize("arguments", [(0.0, 4e-3, 2.42e9), (5e-3, -4e-3, 2.42e9),
@@ -372,3 +373,100 @@ def test_lo_amplitude_rejects_missing_default(tmp_path, monkeypatch, line):
     monkeypatch.setattr(modelbench, "STIMULUS", write_lines(tmp_path, [line], name="stimulus.inc"))
     with pytest.raises(ValueError, match="no vlo"):
         modelbench.lo_amplitude()
+
+
+# model fit from the bench records
+
+FIT = {"rl": 1020.0, "cl": 292e-15, "fp": 5.4e9, "vm": 0.16, "vs": 0.18, "vos": 0.3e-3,
+       "lsb": 1.6e-3}
+GM_LOW = 6e-3
+SUPPLY = 1.2
+HOLD = 0.35
+
+
+def side_impedance(resistance, capacitance, frequency):
+    return resistance / (1.0 + 2j * math.pi * frequency * resistance * capacitance)
+
+
+def write_fit(folder, lsb=FIT["lsb"], gm_rf=None, check_rl=FIT["rl"], check_cl=FIT["cl"]):
+    # Records of the point and RF decks for a card of known parameters
+    lines = []
+    for code in (0, 32, 63):
+        offset = FIT["vos"] + lsb * (code - 32)
+        for state in ("high", "low"):
+            levels = (0.9 + offset / 2, 0.9 - offset / 2, 1.2e-3, 0.31, 0.45)
+            lines.append(f"{code} {state} " + " ".join(repr(level) for level in levels))
+    write_lines(folder, lines, "point.txt")
+
+    rows = []
+    for frequency, resistance, capacitance in ((modelbench.F_LOW, FIT["rl"], FIT["cl"]),
+                                               (modelbench.F_CHECK, check_rl, check_cl)):
+        z_side = side_impedance(resistance, capacitance, frequency)
+        rows.append(f"{frequency:g} {z_side.real!r} {z_side.imag!r}")
+    write_lines(folder, rows, "impedance.txt")
+
+    if gm_rf is None:
+        gm_rf = GM_LOW / complex(1.0, modelbench.F_RF / FIT["fp"])
+    rows = []
+    for frequency, gm in ((modelbench.F_LOW, complex(GM_LOW, 0.0)), (modelbench.F_RF, gm_rf)):
+        admittance = complex(262e-6, 2 * math.pi * frequency * 112e-15)
+        rows.append(f"{frequency:g} {gm.real!r} {gm.imag!r} {admittance.real!r} "
+                    f"{admittance.imag!r} 0.48 0.02")
+    write_lines(folder, rows, "rf.txt")
+
+    v = sweep()
+    np.savetxt(folder / "sweep_gm.dat", np.column_stack([v, 1e-3 * np.tanh(v / FIT["vm"])]))
+    share = 1e-4 * np.tanh(v / FIT["vs"])
+    np.savetxt(folder / "sweep_high.dat", np.column_stack([v, 5e-4 + share]))
+    np.savetxt(folder / "sweep_low.dat", np.column_stack([v, 5e-4 - share]))
+
+
+def test_fit_gives_known_card(tmp_path):
+    write_fit(tmp_path)
+    parameters, _, gate_gain = modelbench.fit(tmp_path, SUPPLY, HOLD)
+    for name in ("rl", "cl", "fp", "vos", "lsb"):
+        assert parameters[name] == pytest.approx(FIT[name], rel=1e-6), name
+    for name in ("vm", "vs"):
+        assert parameters[name] == pytest.approx(FIT[name], rel=0.01), name
+    assert parameters["idc"] == pytest.approx(0.3 / FIT["rl"], rel=1e-6)
+    assert gate_gain == pytest.approx(abs(0.48 + 0.02j), rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 1.05])
+def test_fit_rejects_pole_at_fallback(tmp_path, ratio):
+    write_fit(tmp_path, gm_rf=complex(ratio * GM_LOW, 0.0))
+    with pytest.raises(ValueError, match="no pole"):
+        modelbench.fit(tmp_path, SUPPLY, HOLD)
+
+
+@pytest.mark.parametrize("change", [{"check_rl": 1.12 * FIT["rl"]}, {"check_rl": 0.88 * FIT["rl"]},
+                                    {"check_cl": 1.12 * FIT["cl"]}, {"check_cl": 0.88 * FIT["cl"]}],
+                         ids=["resistance high", "resistance low", "capacitance high",
+                              "capacitance low"])
+def test_fit_rejects_load_unlike_at_100_mhz(tmp_path, change):
+    write_fit(tmp_path, **change)
+    with pytest.raises(ValueError, match="at 100 MHz"):
+        modelbench.fit(tmp_path, SUPPLY, HOLD)
+
+
+@pytest.mark.parametrize("change", [{"check_rl": 1.08 * FIT["rl"]}, {"check_cl": 0.92 * FIT["cl"]}],
+                         ids=["resistance", "capacitance"])
+def test_fit_keeps_load_within_10_percent(tmp_path, change):
+    write_fit(tmp_path, **change)
+    parameters, _, _ = modelbench.fit(tmp_path, SUPPLY, HOLD)
+    assert (parameters["rl"], parameters["cl"]) == pytest.approx((FIT["rl"], FIT["cl"]), rel=1e-6)
+
+
+def test_fit_rejects_reversed_trim_step(tmp_path):
+    write_fit(tmp_path, lsb=-FIT["lsb"])
+    with pytest.raises(ValueError, match="trim step -1.6 mV"):
+        modelbench.fit(tmp_path, SUPPLY, HOLD)
+
+
+@pytest.mark.parametrize("name", ["point.txt", "impedance.txt", "rf.txt", "sweep_gm.dat",
+                                  "sweep_high.dat"])
+def test_fit_rejects_missing_record(tmp_path, name):
+    write_fit(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(ValueError):
+        modelbench.fit(tmp_path, SUPPLY, HOLD)

@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -309,18 +310,31 @@ def noise_text(frequency, densities, parts=True):
     return "\n".join(lines) + "\n"
 
 
+# a device of each block, as ngspice names them in the noise deck
+DEVICES = {
+    "xbias": "n.xbias.xrtp.nr1",
+    "xgm": "n.xgm.xmp.nsg13_lv_nmos",
+    "xload": "n.xload.xrp1.nr1",
+    "xquad": "n.xquad.xm1.nsg13_lv_nmos",
+    "xsw": "n.xsw.xp5.nsg13_lv_pmos",
+    "xdac": "n.xdac.xb5_0.nsg13_lv_pmos",
+}
+# too little noise to move a figure by 1e-6 dB
+TRACE = 1e-15
+
+
 def rf_side(extra=0.0):
-    densities = {"rrfp": SOURCE_DENSITY, "rrfn": SOURCE_DENSITY,
-                 "n.xload.xrp.nr1": 5e-12, "n.xdac.xmr.nsg13_lv_pmos": 7e-12}
-    if extra:
-        densities["n.xgm.xmp.nsg13_lv_nmos"] = extra
+    # Source and RF blocks, with IF blocks that the RF runs must leave out
+    densities = {"rrfp": SOURCE_DENSITY, "rrfn": SOURCE_DENSITY, DEVICES["xbias"]: TRACE,
+                 DEVICES["xgm"]: extra or TRACE, DEVICES["xload"]: 5e-12, DEVICES["xdac"]: 7e-12}
     return densities
 
 
-def if_side(density=0.0):
-    densities = {"rrfp": 1e-9, "n.xgm.xmp.nsg13_lv_nmos": 9e-9}
-    if density:
-        densities["n.xload.xrp.nr1"] = density
+def if_side(density=TRACE, blocks=post.IF_BLOCKS):
+    # IF blocks sharing density, with RF devices that the IF run must leave out
+    densities = {"rrfp": 1e-9, DEVICES["xgm"]: 9e-9, DEVICES["xbias"]: 2e-9}
+    for block in post.IF_BLOCKS:
+        densities[DEVICES[block]] = density / math.sqrt(len(blocks)) if block in blocks else TRACE
     return densities
 
 
@@ -331,7 +345,7 @@ def write_noise(folder, rf=None, image=None, at_if=None, impedance=IMPEDANCE):
     for state in ("high", "low"):
         (folder / f"noise_{state}_rf.txt").write_text(noise_text(2.42e9, rf or rf_side()))
         (folder / f"noise_{state}_image.txt").write_text(noise_text(2.38e9, image or rf_side()))
-        (folder / f"noise_{state}_if.txt").write_text(noise_text(2e7, at_if or if_side(1e-15)))
+        (folder / f"noise_{state}_if.txt").write_text(noise_text(2e7, at_if or if_side()))
 
 
 def test_noise_of_source_alone_is_0db(tmp_path):
@@ -364,6 +378,62 @@ def test_noise_if_side_scales_with_impedance(tmp_path):
     converted = 2 * (2 / math.pi) ** 2 * IMPEDANCE ** 2 * 2 * SOURCE_DENSITY ** 2
     write_noise(tmp_path, at_if=if_side(math.sqrt(converted)), impedance=2 * IMPEDANCE)
     assert post.noise(tmp_path)["nf_dsb_db"] == pytest.approx(10 * math.log10(1.25), abs=1e-6)
+
+
+def test_noise_counts_quad_and_dac_at_if(tmp_path):
+    converted = 2 * (2 / math.pi) ** 2 * IMPEDANCE ** 2 * 2 * SOURCE_DENSITY ** 2
+    write_noise(tmp_path, at_if=if_side(math.sqrt(converted), blocks=("xquad", "xdac")))
+    assert post.noise(tmp_path)["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def without(densities, *blocks):
+    return {name: value for name, value in densities.items() if post.block(name) not in blocks}
+
+
+@pytest.mark.parametrize("state", ["high", "low"])
+def test_noise_rejects_if_run_missing_block(tmp_path, state):
+    write_noise(tmp_path)
+    path = tmp_path / f"noise_{state}_if.txt"
+    path.write_text(noise_text(2e7, without(if_side(), "xquad", "xdac")))
+    with pytest.raises(ValueError, match=f"noise_{state}_if.txt: no noise from xquad, xdac"):
+        post.noise(tmp_path)
+
+
+@pytest.mark.parametrize("block", post.IF_BLOCKS)
+def test_noise_rejects_if_run_missing_any_block(tmp_path, block):
+    write_noise(tmp_path, at_if=without(if_side(), block))
+    with pytest.raises(ValueError, match=f"no noise from {block}$"):
+        post.noise(tmp_path)
+
+
+@pytest.mark.parametrize("run, frequency", [("rf", 2.42e9), ("image", 2.38e9)])
+@pytest.mark.parametrize("block", post.RF_BLOCKS)
+def test_noise_rejects_rf_run_missing_block(tmp_path, run, frequency, block):
+    write_noise(tmp_path)
+    path = tmp_path / f"noise_low_{run}.txt"
+    path.write_text(noise_text(frequency, without(rf_side(), block)))
+    with pytest.raises(ValueError, match=f"noise_low_{run}.txt: no noise from {block}$"):
+        post.noise(tmp_path)
+
+
+def test_noise_rejects_block_without_noise(tmp_path):
+    densities = if_side()
+    densities[DEVICES["xload"]] = 0.0
+    write_noise(tmp_path, at_if=densities)
+    with pytest.raises(ValueError, match="no noise from xload$"):
+        post.noise(tmp_path)
+
+
+def test_noise_blocks_of_real_record():
+    # ngspice 45 noise of a kit rppd and sg13_lv_nmos in subcircuit xload, with rs and rl outside
+    path = Path(__file__).resolve().parent / "cases" / "ngspice_noise_subcircuit.txt"
+    frequency, totals = post.read_noise(path)
+    assert frequency == 1e6
+    assert sorted(totals) == ["n.xload.xm.nsg13_lv_nmos", "n.xload.xr.nr1", "rl", "rs"]
+    assert {post.block(name) for name in totals} == {"xload", "rl", "rs"}
+    post.check_blocks(path, totals, ["xload"])
+    with pytest.raises(ValueError, match="no noise from xquad$"):
+        post.check_blocks(path, totals, ["xload", "xquad"])
 
 
 def test_noise_rejects_wrong_frequency(tmp_path):

@@ -1,7 +1,11 @@
 """Trim bench helper tests."""
 
+import re
+
+import numpy as np
 import pytest
 
+from henmo import trimbench
 from henmo.trimbench import read_flo, typical_corner, typical_header
 
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
@@ -93,3 +97,43 @@ def test_flo_rejects_unusable_frequency(tmp_path, value):
     path.write_text(f"flo = {value}\n")
     with pytest.raises(ValueError):
         read_flo(path)
+
+
+# offset_at
+
+def fake_run(begin, end, offset):
+    # Write the record and LO echo that the deck would leave, from begin to end
+    def run(folder, name, text):
+        assert f"tran 2p {trimbench.STOP} {trimbench.SETTLE} 2p" in text
+        time = np.arange(round(begin / 2e-12), round(end / 2e-12) + 1) * 2e-12
+        values = offset + 4e-3 * np.sin(2 * np.pi * 2.4e9 * time + 0.4)
+        np.savetxt(folder / f"{name}.dat", np.column_stack([time, values]), fmt="%.12e")
+        (folder / f"{name}.txt").write_text("flo = 2.400000000e+09\n")
+        return folder / f"{name}.log"
+    return run
+
+
+@pytest.mark.parametrize("offset", [0.4e-3, -0.4e-3])
+def test_offset_at_averages_deck_window(tmp_path, monkeypatch, offset):
+    monkeypatch.setattr(trimbench.spice, "run", fake_run(8.0016666667e-9, 13e-9, offset))
+    value = trimbench.offset_at(tmp_path, "header.spice", "netlist.spice", "typical", 32)
+    assert value == pytest.approx(offset, abs=2e-6)
+
+
+@pytest.mark.parametrize("begin, end, message", [(8e-9, 8.9e-9, "ends at"),
+                                                  (9e-9, 13e-9, "starts at")],
+                         ids=["short", "late"])
+def test_offset_at_rejects_record_off_window(tmp_path, monkeypatch, begin, end, message):
+    monkeypatch.setattr(trimbench.spice, "run", fake_run(begin, end, 0.4e-3))
+    with pytest.raises(ValueError, match=message):
+        trimbench.offset_at(tmp_path, "header.spice", "netlist.spice", "typical", 32)
+
+
+def test_window_is_offset_bench_window():
+    # The trim search averages what the offset bench averages, whole LO periods from 8 to 13 ns
+    deck = (trimbench.ROOT / "bench" / "offset.sp").read_text()
+    stimulus = (trimbench.ROOT / "bench" / "stimulus.inc").read_text()
+    assert "tran 2p 13n 8n 2p" in deck and "from=8n to=13n" in deck
+    assert (trimbench.SETTLE, trimbench.STOP) == (8e-9, 13e-9)
+    flo = float(re.search(r"\bflo=([0-9.eE+-]+)", stimulus).group(1))
+    assert (trimbench.STOP - trimbench.SETTLE) * flo == pytest.approx(trimbench.PERIODS, abs=1e-9)
