@@ -6,8 +6,8 @@ HENMO trim DAC transfer
 .include bench/tone.inc
 
 * listed cells, the quad gates forced
-XBIAS vdd 0 iref en rfp rfn lop lon rfpg rfng lopg_bias long_bias vbn vbp vbd henmo_bias
-XCORE vdd 0 rfpg rfng lopg long ifp ifn vbn vbp t5 t4 t3 t2 t1 t0 cs5 cs4 cs3 cs2 cs1 cs0 csr henmo_core
+XBIAS vdd 0 iref en rfp rfn lop lon rfpg rfng lopg_bias long_bias vbn vbp vbd dref henmo_bias
+XCORE vdd 0 rfpg rfng lopg long ifp ifn vbn vbp dref t5 t4 t3 t2 t1 t0 cs5 cs4 cs3 cs2 cs1 cs0 csr henmo_core
 XDAC vdd vbd cs5 cs4 cs3 cs2 cs1 cs0 csr henmo_dac
 VFLP lopg 0 0.9
 VFLN long 0 0.9

@@ -4,7 +4,7 @@ HENMO noise with the quad held
 .include bench/stack.inc
 
 * input network and pair from the pins, the quad gates forced
-XBIAS vdd 0 iref en rfp rfn lop lon rfpg rfng lopg_bias long_bias vbn vbp vbd henmo_bias
+XBIAS vdd 0 iref en rfp rfn lop lon rfpg rfng lopg_bias long_bias vbn vbp vbd dref henmo_bias
 VFLP lopg 0 0.9
 VFLN long 0 0.9
 

@@ -4,7 +4,7 @@ HENMO LO steering
 .include bench/stack.inc
 
 * the bias outputs stay unloaded, so their levels can be read
-XBIAS vdd 0 iref en rfp rfn lop lon rfpg_bias rfng_bias lopg_bias long_bias vbn vbp vbd henmo_bias
+XBIAS vdd 0 iref en rfp rfn lop lon rfpg_bias rfng_bias lopg_bias long_bias vbn vbp vbd dref henmo_bias
 
 * gates forced through 1 kohm
 VFRP rfpg_f 0 0.7

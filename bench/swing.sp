@@ -3,7 +3,7 @@ HENMO stack headroom at -16 dBm
 .include bench/tone.inc
 .include bench/stack.inc
 
-XBIAS vdd 0 iref en rfp rfn lop lon rfpg rfng lopg long vbn vbp vbd henmo_bias
+XBIAS vdd 0 iref en rfp rfn lop lon rfpg rfng lopg long vbn vbp vbd dref henmo_bias
 
 * the 1 dB input of the transconductor
 .param prf=-16

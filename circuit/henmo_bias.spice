@@ -1,15 +1,19 @@
 * HENMO bias
-.subckt henmo_bias VDD VSS IREF EN RFP RFN LOP LON RFPG RFNG LOPG LONG VBN VBP VBD
+.subckt henmo_bias VDD VSS IREF EN RFP RFN LOP LON RFPG RFNG LOPG LONG VBN VBP VBD DREF
 
 * enable inverter
 XIP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* EN reaches gates only, so the diode gives its line a discharge path while the metal over it is etched.
+* It is the P+ in n-well kind, cathode on VDD, because Magic crashes on a dantenna when it extracts resistance.
+XDAEN EN VDD dpantenna w=0.78u l=0.78u
 
-* reference, one tail unit at 20 uA
+* reference cascode, its 20 uA reference unit drawn in the core's tail rows
 * The cascode gate sits on VRF, so the reference drain is held at the tail's own Vds.
+* DREF carries only the reference current to the core, where the unit shares the tail's
+* source bus, so the mirror ratio does not follow the VSS wiring of either leaf.
 XSREF IREF EN VBN VSS sg13_lv_nmos w=4u l=0.13u
 XREFC VBN VRF DREF VSS sg13_lv_nmos w=3.3u l=0.13u
-XREF DREF VBN VSS VSS sg13_lv_nmos w=12u l=0.5u
 XOFFN VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * bleed bias, 10 uA into one unit

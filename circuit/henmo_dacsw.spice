@@ -17,6 +17,16 @@ XN4 CS4 TRIM4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XP5 CS5 TRIM5 IFN VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XN5 CS5 TRIM5 VSS VSS sg13_lv_nmos w=1u l=0.13u
 
+* antenna diodes, one beside each trim gate
+* The gates reach their pins on long lines, so each takes the kit's diode at its default size.
+* They are the P+ in n-well kind, cathode on VDD, because Magic crashes on a dantenna when it extracts resistance.
+XDA5 TRIM5 VDD dpantenna w=0.78u l=0.78u
+XDA4 TRIM4 VDD dpantenna w=0.78u l=0.78u
+XDA3 TRIM3 VDD dpantenna w=0.78u l=0.78u
+XDA2 TRIM2 VDD dpantenna w=0.78u l=0.78u
+XDA1 TRIM1 VDD dpantenna w=0.78u l=0.78u
+XDA0 TRIM0 VDD dpantenna w=0.78u l=0.78u
+
 * mid-scale path, always on into IFP
 * sized as bit 5, so both sides see one drop
 XPR CSR VSS IFP VDD sg13_lv_pmos w=8u l=0.13u ng=4

@@ -64,6 +64,9 @@ TRACKS = {net: BASE + y for net, y in (("VSS", 9.6), ("DLR", 10.2), ("DS", 10.8)
 TIE_Y = (BASE + 0.8, BASE + 1.4)
 PIN = 0.8
 
+# The bottom leads stop short of the group's edge, so that none passes over the RF gate tracks below.
+LEAD_END = 3.0
+
 
 def place_capacitors(canvas):
     capacitor = {"w": f"{CAP:g}u", "l": f"{CAP:g}u"}
@@ -171,14 +174,14 @@ def draw(layout):
     canvas.vline(METAL1, left_end, TIE_Y[0] + 0.3, TRACKS["VSS"], 0.3)
     tie_y = sum(TIE_Y) / 2
     canvas.stack(tie_right - 0.4, tie_y, 1, 3)
-    canvas.lead("VSS", METAL3, tie_right - 0.4, tie_y, 0.0)
+    canvas.lead("VSS", METAL3, tie_right - 0.4, tie_y, LEAD_END)
 
-    # Take the gate nets from the divider down to the bottom edge
+    # Take the gate nets from the divider down towards the bottom edge
     for net in ("EN", "VBN", "VRF"):
         low, high = spans[net]
         x = (low + high) / 2
         canvas.via(2, x, gate_y)
-        canvas.lead(net, METAL3, x, gate_y, 0.0)
+        canvas.lead(net, METAL3, x, gate_y, LEAD_END)
 
     # Close the diode of XNQ from its gate up to the VLO track
     x = spans["VLO"][0]

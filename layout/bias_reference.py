@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kit import METAL1, METAL2, METAL3, NWELL, write_wrapper  # noqa: E402
+from kit import METAL1, METAL2, METAL3, METAL4, NWELL, write_wrapper  # noqa: E402
 from wiring import TRACK, Drawing  # noqa: E402
 
 CELL_NAME = "bias_reference"
@@ -17,14 +17,14 @@ MIRROR_Y = 2.0
 MIRRORS = [
     ("XNBP", "nmos", {"w": "6u", "l": "0.5u", "ng": "1"}, 1.6, ("VSS", "VBP"), ("VBN",)),
     ("dummy", "nmos", {"w": "12u", "l": "0.5u", "ng": "1"}, 3.3, ("VSS", "VSS"), ("VSS",)),
-    ("XNBD XREF", "nmos", {"w": "24u", "l": "0.5u", "ng": "2"}, 4.98, ("DBD", "VSS", "DREF"), ("VBN", "VBN")),
+    ("XNBD dummy", "nmos", {"w": "24u", "l": "0.5u", "ng": "2"}, 4.98, ("DBD", "VSS", "VSS"), ("VBN", "VSS")),
     ("XNT dummy", "nmos", {"w": "24u", "l": "0.5u", "ng": "2"}, 7.54, ("TRF", "VSS", "VSS"), ("VBN", "VSS")),
     ("XNB", "nmos", {"w": "48u", "l": "1u", "ng": "4"}, 10.1, ("TRF", "VDD", "TRF", "VDD", "TRF"), ("XA",) * 4),
     ("XNA", "nmos", {"w": "1.5u", "l": "1u", "ng": "1"}, 16.42, ("XA", "VSS"), ("XA",)),
 ]
 
 # Drains that run straight up into their cascodes
-LINKS = {("XNBD XREF", 0), ("XNBD XREF", 2), ("XNT dummy", 0)}
+LINKS = {("XNBD dummy", 0), ("XNT dummy", 0)}
 
 # Small row: cascodes over their mirrors' drains, the replica PMOS, then the enable switches, gates up
 SMALL_Y = 18.75
@@ -59,7 +59,10 @@ TOP_TRACKS = {"VDD": 34.8, "VBD": 35.4}
 HEIGHT = 35.9
 
 # Ties and the one n-well of the PMOS
-BOTTOM_TIE = (0.3, 0.55, 24.3, 1.25)
+# The bottom tie is split after XNT, so the VBN mirrors' sources on its left part return through
+# their own wiring in the block and share none of it with the rest of the group.
+MIRROR_TIE = (0.3, 0.55, 9.75, 1.25)
+BOTTOM_TIE = (10.15, 0.55, 24.3, 1.25)
 LEFT_TIE = (0.3, 1.75, 1.0, 24.0)
 RIGHT_TIE = (23.6, 1.75, 24.3, 24.0)
 WELL_TIE = (18.0, SMALL_Y, 19.0, SMALL_Y + 2.0)
@@ -95,6 +98,17 @@ VBN_X = 4.6
 VRF_X = 10.0
 VSS_X = 23.95
 
+# DREF leaves the cascode's source in the free band over the small row, on Metal4 to the right edge
+DREF_Y = 20.4
+DREF_LINE = 0.6
+
+# EN antenna diode in the small row's n-well over XOFFD's gate column, with Metal1 around its contacts (M1.c1)
+# It is the P+ kind, because Magic's resistance extraction crashes on a dantenna.
+ANTENNA = {"w": "0.78u", "l": "0.78u"}
+ANTENNA_SIZE = 0.78
+ANTENNA_Y = 24.2
+ANTENNA_METAL = 0.05
+
 
 def draw_mirrors(canvas, spans):
     bottom = BOTTOM_TIE[3]
@@ -127,6 +141,7 @@ def draw_mirrors(canvas, spans):
 def draw_small(canvas, spans):
     for name, kind, params, x, nets, gate in SMALL:
         device = canvas.device(kind, dict(params, ng="1"), x, SMALL_Y)
+        canvas.devices[name] = device
 
         # Gates up to the gate line, strips down to the tracks
         y, (pad,) = canvas.gates(device, [0], 1)
@@ -136,6 +151,25 @@ def draw_small(canvas, spans):
             if net in ("DBD", "DREF") or (net == "TRF" and name == "XNRF"):
                 continue
             spans.setdefault(("upper", net), []).append(canvas.drop(device, strip, UPPER[net]))
+
+
+def draw_dref(canvas, width):
+    # Lift the cascode's source to Metal4 and run it to the right edge
+    device = canvas.devices["XREFC"]
+    x = device.centre(1)
+    canvas.stack(x, DREF_Y, 1, 4)
+    canvas.hline(METAL4, DREF_Y, x, width - DREF_LINE / 2, DREF_LINE)
+    canvas.pin("DREF", METAL4, width - 0.8, DREF_Y - DREF_LINE / 2, width, DREF_Y + DREF_LINE / 2)
+
+
+def draw_antenna(canvas):
+    # Centre the diode over the switch's gate pad and run the pad's Metal1 up into it
+    x = canvas.devices["XOFFD"].gates[0].center().x
+    left = x - ANTENNA_SIZE / 2
+    canvas.device("dpantenna", ANTENNA, left, ANTENNA_Y)
+    canvas.box(METAL1, left - ANTENNA_METAL, ANTENNA_Y - ANTENNA_METAL, left + ANTENNA_SIZE + ANTENNA_METAL,
+               ANTENNA_Y + ANTENNA_SIZE + ANTENNA_METAL)
+    canvas.vline(METAL1, x, GATES, ANTENNA_Y, 0.3)
 
 
 def draw_diode(canvas, spans):
@@ -148,20 +182,28 @@ def draw_diode(canvas, spans):
     for strip in range(len(device.strips)):
         net = "VDD" if strip % 2 == 0 else "VBD"
         spans.setdefault(("top", net), []).append(canvas.drop(device, strip, TOP_TRACKS[net]))
+
+        # Run the VDD strips on to the top edge, where the block joins them to its rail
+        if net == "VDD":
+            box = device.strips[strip]
+            canvas.box(METAL1, box.left, TOP_TRACKS[net], box.right, HEIGHT)
     return device
 
 
 def draw(layout):
     cell = layout.create_cell(CELL_NAME)
     canvas = Drawing(layout, cell)
+    canvas.devices = {}
     spans = {}
     draw_mirrors(canvas, spans)
     draw_small(canvas, spans)
+    draw_antenna(canvas)
     diode = draw_diode(canvas, spans)
     width = diode.active.right + 0.4
+    draw_dref(canvas, width)
 
     # Ties, and one n-well over the PMOS rows
-    for tie in (BOTTOM_TIE, LEFT_TIE, RIGHT_TIE):
+    for tie in (MIRROR_TIE, BOTTOM_TIE, LEFT_TIE, RIGHT_TIE):
         canvas.tie(*tie)
     for tie in (LEFT_TIE, RIGHT_TIE):
         canvas.box(METAL1, tie[0] + 0.1, BOTTOM_TIE[3] - 0.2, tie[2] - 0.1, tie[1] + 0.3)

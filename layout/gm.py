@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kit import GATPOLY, METAL1, METAL2, METAL3, VIA, VIA2, Canvas, write_wrapper  # noqa: E402
+from kit import GATPOLY, METAL1, METAL2, METAL3, METAL4, VIA, VIA2, Canvas, via_array, write_wrapper  # noqa: E402
 
 CELL_NAME = "gm"
 WRAPPER_NAME = "gm_alone"
@@ -25,6 +25,13 @@ TAIL_FINGERS = 24
 TAIL_PITCH = 0.88
 TAIL_LENGTH = 0.5
 
+# Each tail row is two 12-finger halves with one unit between them, on the finger grid
+# with an empty slot each side: the reference unit in the lower row, a dummy in the upper.
+HALF_FINGERS = TAIL_FINGERS // 2
+CENTRE_SLOT = HALF_FINGERS + 1
+SECOND_HALF_SLOT = HALF_FINGERS + 3
+ROW_SLOTS = TAIL_FINGERS + 3
+
 # Offsets inside a PCell: centre of its first strip, left edge of its first gate
 STRIP = 0.15
 GATE = 0.34
@@ -38,8 +45,17 @@ TIE_Y = (ROW2_Y + TAIL_FINGER + 0.6, ROW2_Y + TAIL_FINGER + 2.0)
 PAIR_Y = TIE_Y[1] + 3.7
 TOP = PAIR_Y + 8.1
 TOP_TIE = (TOP - 0.75, TOP - 0.15)
-TAIL_RISER = (PAIR_X + 22.0, PAIR_X + 23.4)
-VSS_RISER = (PAIR_X + 23.8, PAIR_X + 25.2)
+
+# Reference unit, and its drain: two Via1 under the row-1 TAIL strap, then up to Metal4 and out at DREF's height
+REF_FINGER = TAIL_FINGER
+DREF_VIA_Y = ROW1_Y + min(REF_FINGER, 9.6) - 0.75
+DREF_Y = 12.9
+DREF_WIDTH = 0.6
+
+# The wider tail rows push the pair's right tie column and both risers out by this much
+SHIFT = 2.7
+TAIL_RISER = (PAIR_X + 22.0 + SHIFT, PAIR_X + 23.4 + SHIFT)
+VSS_RISER = (PAIR_X + 23.8 + SHIFT, PAIR_X + 25.2 + SHIFT)
 WIDTH = VSS_RISER[1]
 
 
@@ -68,14 +84,14 @@ def draw_pair(canvas, pins):
         canvas.box(GATPOLY, x + GATE, y0 - 0.52, x + GATE + PAIR_PITCH + 0.13, y0 - 0.18)
         canvas.contact(drain, y0 - 0.35)
         canvas.box(METAL1, drain - 0.13, lower_bus[0] + 0.1, drain + 0.13, y0 - 0.22)
-        bus = upper_bus if side == "A" else lower_bus
+        bus = lower_bus if side == "A" else upper_bus
         canvas.via1(drain, sum(bus) / 2)
     bus_start = 0.0
     bus_end = unit_x[-1] + STRIP + PAIR_PITCH + 0.3
     canvas.box(METAL2, bus_start, upper_bus[0], bus_end, upper_bus[1])
     canvas.box(METAL2, bus_start, lower_bus[0], bus_end, lower_bus[1])
-    pins["RFPG"] = [(METAL2, db.Box(0, canvas.dbu(upper_bus[0]), canvas.dbu(1.0), canvas.dbu(upper_bus[1])))]
-    pins["RFNG"] = [(METAL2, db.Box(0, canvas.dbu(lower_bus[0]), canvas.dbu(1.0), canvas.dbu(lower_bus[1])))]
+    pins["RFPG"] = [(METAL2, db.Box(0, canvas.dbu(lower_bus[0]), canvas.dbu(1.0), canvas.dbu(lower_bus[1])))]
+    pins["RFNG"] = [(METAL2, db.Box(0, canvas.dbu(upper_bus[0]), canvas.dbu(1.0), canvas.dbu(upper_bus[1])))]
 
     # Tie the dummy gates to the substrate columns
     left_gate = x0 + GATE
@@ -85,7 +101,7 @@ def draw_pair(canvas, pins):
     right_edge = right_dummy + 0.81
     canvas.box(GATPOLY, right_dummy + GATE, y0 - 0.52, right_edge + 0.35, y0 - 0.18)
     canvas.contact(right_edge + 0.17, y0 - 0.35)
-    canvas.box(METAL1, right_edge + 0.04, y0 - 0.48, right_edge + 0.8, y0 - 0.22)
+    canvas.box(METAL1, right_edge + 0.04, y0 - 0.48, right_edge + 0.8 + SHIFT, y0 - 0.22)
 
     # Strap every source strip to the TAIL line over the row
     strap = (y0 + 1.2, y0 + 2.8)
@@ -116,31 +132,40 @@ def draw_pair(canvas, pins):
 def draw_tail(canvas, pins):
     x0 = TAIL_X
     rows = (ROW1_Y, ROW2_Y)
-    row_width = TAIL_FINGERS * TAIL_PITCH + 0.3
-    fingers = [x0 + TAIL_PITCH * finger + GATE for finger in range(TAIL_FINGERS)]
-    strips = [x0 + TAIL_PITCH * strip + STRIP for strip in range(TAIL_FINGERS + 1)]
+    row_width = ROW_SLOTS * TAIL_PITCH + 0.3
+    halves = (x0, x0 + SECOND_HALF_SLOT * TAIL_PITCH)
+    centre = x0 + CENTRE_SLOT * TAIL_PITCH
+    fingers = [half + TAIL_PITCH * finger + GATE for half in halves for finger in range(HALF_FINGERS)]
+    fingers.append(centre + GATE)
+    half_strips = [half + TAIL_PITCH * strip + STRIP for half in halves for strip in range(HALF_FINGERS + 1)]
+    centre_strips = (centre + STRIP, centre + TAIL_PITCH + STRIP)
 
-    # Place both rows
+    # Place both rows, the reference unit in the lower one and its dummy in the upper one
     for y in rows:
-        canvas.place("nmos", nmos(TAIL_FINGER * TAIL_FINGERS, TAIL_LENGTH, TAIL_FINGERS), x0, y)
+        for half in halves:
+            canvas.place("nmos", nmos(TAIL_FINGER * HALF_FINGERS, TAIL_LENGTH, HALF_FINGERS), half, y)
+    canvas.place("nmos", nmos(REF_FINGER, TAIL_LENGTH, 1), centre, ROW1_Y)
+    canvas.place("nmos", nmos(TAIL_FINGER, TAIL_LENGTH, 1), centre, ROW2_Y)
 
     # Join the gates of both rows on one VBN bar between them
     bar = (ROW1_Y + TAIL_FINGER + 0.18, ROW2_Y - 0.18)
     middle = sum(bar) / 2
-    canvas.box(GATPOLY, fingers[0], bar[0], fingers[-1] + TAIL_LENGTH, bar[1])
+    canvas.box(GATPOLY, min(fingers), bar[0], max(fingers) + TAIL_LENGTH, bar[1])
     for x in fingers:
         canvas.contact(x + TAIL_LENGTH / 2, middle)
-    canvas.box(METAL1, 0.2, middle - 0.13, fingers[-1] + TAIL_LENGTH / 2 + 0.13, middle + 0.13)
+    canvas.box(METAL1, 0.2, middle - 0.13, max(fingers) + TAIL_LENGTH / 2 + 0.13, middle + 0.13)
     canvas.box(METAL1, 0.2, middle - 0.3, 0.8, middle + 0.3)
     canvas.via1(0.5, middle)
     pin = canvas.box(METAL2, 0.0, middle - 0.5, 1.0, middle + 0.5)
     pins["VBN"] = [(METAL2, pin)]
 
     # Run the sources into the substrate ties below and above
-    drains = strips[1::2]
-    sources = strips[0::2]
-    for x in sources:
+    # The reference source drops into the same bus as the tail sources beside it.
+    sources = [x for index, x in enumerate(half_strips) if index % (HALF_FINGERS + 1) % 2 == 0]
+    drains = [x for index, x in enumerate(half_strips) if index % (HALF_FINGERS + 1) % 2 == 1]
+    for x in sources + [centre_strips[0]]:
         canvas.box(METAL1, x - 0.08, 0.5, x + 0.08, ROW1_Y)
+    for x in sources + list(centre_strips):
         canvas.box(METAL1, x - 0.08, ROW2_Y + TAIL_FINGER, x + 0.08, TIE_Y[0] + 0.5)
 
     # Strap the drains of each row to TAIL
@@ -150,6 +175,13 @@ def draw_tail(canvas, pins):
             for y in (strap[0] + 0.4, sum(strap) / 2, strap[1] - 0.4):
                 canvas.via1(x, y)
         canvas.box(METAL2, x0, strap[0], TAIL_RISER[1], strap[1])
+
+    # Take the reference drain to Metal4 below the strap and run it out at DREF's height
+    x = centre_strips[1]
+    via_array(canvas, x, DREF_VIA_Y, 1, 4, columns=1, rows=2)
+    canvas.box(METAL4, x - DREF_WIDTH / 2, DREF_VIA_Y, x + DREF_WIDTH / 2, DREF_Y + DREF_WIDTH / 2)
+    canvas.box(METAL4, 0.0, DREF_Y - DREF_WIDTH / 2, x + DREF_WIDTH / 2, DREF_Y + DREF_WIDTH / 2)
+    pins["DREF"] = [(METAL4, db.Box(0, canvas.dbu(DREF_Y - DREF_WIDTH / 2), canvas.dbu(1.0), canvas.dbu(DREF_Y + DREF_WIDTH / 2)))]
     return row_width
 
 
@@ -164,7 +196,7 @@ def draw_ties(canvas, pins, row_width):
 
     # Ring the pair with ties, the tie between the tail and the pair its bottom
     left = (PAIR_X - 1.6, PAIR_X - 0.6)
-    right_start = PAIR_X + 2 * PAIR_PITCH * (UNITS + 1) + 0.3 + 0.6
+    right_start = PAIR_X + 2 * PAIR_PITCH * (UNITS + 1) + 0.3 + 0.6 + SHIFT
     right = (right_start, right_start + 1.0)
     column_top = TOP_TIE[1]
     canvas.tie(left[0], TIE_Y[0], left[1], column_top)

@@ -5,7 +5,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kit import GATPOLY, METAL1, METAL2, METAL3, NWELL, VIA, VIA2, Canvas, Device, write_wrapper  # noqa: E402
+from edges import DAC_CS_ORDER, DAC_CS_PITCH, DAC_CS_WIDTH  # noqa: E402
+from kit import (GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, VIA, Canvas, Device, via_array,  # noqa: E402
+                 write_wrapper)
 
 CELL_NAME = "ifside"
 WRAPPER_NAME = "ifside_check"
@@ -26,22 +28,50 @@ SWITCHES = [
 
 PIN = 0.8
 
-# Loads: dummy, A, B, B, A, dummy, each load two series segments of 3.865 um
-# Two segments carry one more pair of 17.5 ohm heads than one body of 8 um, so each is
-# 3.865 um long to keep 1.07 kohm.
+# Loads: a cross-coupled square of 2 um rppd segments, a shorted dummy column each side
+# Each load is a lower and an upper segment in series, 3.865 um long each, because two
+# segments carry one more pair of 17.5 ohm heads than one body of 8 um and keep 1.07 kohm.
+# IFP is upper left and lower right, IFN upper right and lower left, so the two loads are
+# mirror images about AXIS, which stands over the quad's centre.
 LOAD_LENGTH = 3.865
 LOAD_PITCH = 3.0
-LOAD_LEFT = 0.2
-LOAD_BOTTOM = 2.9
-SEGMENTS = ("VDD", "A", "B", "B", "A", "VDD")
-# Nets of the bottom heads; the top heads of each load's pair are joined
-BOTTOM_NETS = ("VDD", "VDD", "IFN", "VDD", "IFP", "VDD")
-VDD_LINE = (2.22, 2.82)
+AXIS = 12.6
+LOWER_BOTTOM = 4.0
+UPPER_BOTTOM = LOWER_BOTTOM + 7.7
+LOAD_COLUMNS = {"left": AXIS - LOAD_PITCH / 2, "right": AXIS + LOAD_PITCH / 2}
+OUTPUT_COLUMN = {"IFN": "left", "IFP": "right"}
+DUMMY_COLUMNS = (AXIS - 1.5 * LOAD_PITCH, AXIS + 1.5 * LOAD_PITCH)
+
+# Crossing of the series links between the rows: each link runs on Metal2 from its lower
+# segment to the axis and on Metal3 from there, at its own height
+LINK_RISE = {"IFP": 1.0, "IFN": 2.3}
+LINK = 1.0
+RISER = 1.6
+HEAD_CUTS = 4
+
+# DAC IF runs at the bottom, from the load risers to the DAC lines
 IFP_RUN = (0.3, 0.8)
 IFN_RUN = (1.2, 1.6)
-DAC_LEFT = LOAD_LEFT + 6 * LOAD_PITCH
+DAC_LEFT = 18.2
 DAC_BOTTOM = 1.4
-WIDTH = DAC_LEFT + 8.6
+
+# The side reaches the core's right edge
+WIDTH = 29.6
+
+# CS columns on Metal4, up to the top edge in the DAC's order from the left
+CS_ORDER = DAC_CS_ORDER
+CS_PITCH = DAC_CS_PITCH
+CS_WIDTH = DAC_CS_WIDTH
+CS_LEFT = 20.8
+
+# Antenna diodes right of the substrate tie column, one on each TRIM line
+# They are the P+ kind in one n-well column tied to the VDD rail at its top, because Magic's
+# resistance extraction crashes on a dantenna. The column keeps NW.f clear of the tie column.
+DIODE_X = 26.5
+DIODE = 0.78
+DIODE_WELL = 0.31
+DIODE_TIE = 1.0
+TIE_WELL = 0.24
 
 
 class SideCanvas(Canvas):
@@ -71,61 +101,71 @@ class SideCanvas(Canvas):
         self.contact(x, y)
         self.box(METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
-    def pin(self, net, x0, y0, x1, y1):
-        box = self.box(METAL2, x0, y0, x1, y1)
-        self.pins.setdefault(net, []).append((METAL2, box))
+    def pin(self, net, x0, y0, x1, y1, layer=METAL2):
+        box = self.box(layer, x0, y0, x1, y1)
+        self.pins.setdefault(net, []).append((layer, box))
+
+
+def head_cuts(canvas, head, high):
+    # Cut a row across a resistor head, from Metal1 up to Metal(high)
+    centre = head.center()
+    via_array(canvas, centre.x, centre.y, 1, high, columns=HEAD_CUTS, rows=1)
+    for layer in (METAL1, METAL2, METAL3, METAL4)[:high]:
+        canvas.box(layer, head.left, head.bottom, head.right, head.top)
 
 
 def draw_loads(canvas):
-    heads = []
-    for index, net in enumerate(SEGMENTS):
-        x = LOAD_LEFT + index * LOAD_PITCH
-        body = canvas.place("rppd", {"w": "2u", "l": f"{LOAD_LENGTH:g}u"}, x, LOAD_BOTTOM)
-        bottom, top = body.strips[0], body.strips[1]
-        heads.append((bottom, top))
+    # Place the segments and the dummies, row by row
+    heads = {}
+    for row, bottom in (("lower", LOWER_BOTTOM), ("upper", UPPER_BOTTOM)):
+        for side, column in LOAD_COLUMNS.items():
+            body = canvas.place("rppd", {"w": "2u", "l": f"{LOAD_LENGTH:g}u"}, column - 1.0, bottom)
+            heads[(row, side)] = body.strips
+        for column in DUMMY_COLUMNS:
+            body = canvas.place("rppd", {"w": "2u", "l": f"{LOAD_LENGTH:g}u"}, column - 1.0, bottom)
+            low, high = body.strips
+            canvas.box(METAL1, column - 0.3, low.bottom, column + 0.3, high.top)
+            heads[(row, column)] = body.strips
 
-        # Short each dummy across its body, so that it carries VDD down to the bottom line
-        if net == "VDD":
-            centre = bottom.center().x
-            canvas.box(METAL1, centre - 0.3, bottom.bottom, centre + 0.3, top.top)
+    # Join each dummy column and take its top to the VDD rail
+    for column in DUMMY_COLUMNS:
+        canvas.box(METAL1, column - 0.3, heads[("lower", column)][1].bottom, column + 0.3, heads[("upper", column)][0].top)
+    dummy_tops = [heads[("upper", column)][1] for column in DUMMY_COLUMNS]
 
-    # Join the top heads of each load's two segments
-    canvas.box(METAL1, heads[2][1].left, heads[2][1].bottom, heads[3][1].right, heads[2][1].top)
-    for index in (1, 4):
-        top = heads[index][1]
-        canvas.via_row(top.left + 0.1, top.right - 0.1, top.center().y)
-    link = heads[1][1]
-    canvas.box(METAL2, link.left, link.bottom - 0.05, heads[4][1].right, link.top + 0.05)
-
-    # Feed VDD to the bottom heads on Metal3
-    for index, net in enumerate(BOTTOM_NETS):
-        if net != "VDD":
-            continue
-        bottom = heads[index][0]
-        y = bottom.center().y
-        for x in (bottom.left + 0.5, bottom.right - 0.5):
-            canvas.via1(x, y)
-            canvas.box(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-            canvas.square(VIA2, x, y, VIA)
-    first, last = heads[0][0], heads[-1][0]
-    canvas.box(METAL3, first.left + 0.1, VDD_LINE[0], last.right - 0.1, VDD_LINE[1])
-
-    # Drop IFP and IFN from their bottom heads to the pins on the bottom edge
-    pins = {}
-    for net in ("IFP", "IFN"):
-        bottom = heads[BOTTOM_NETS.index(net)][0]
-        centre = bottom.center().x
-        canvas.via_row(bottom.left + 0.1, bottom.right - 0.1, bottom.center().y)
-        canvas.box(METAL2, bottom.left, bottom.bottom - 0.05, bottom.right, bottom.top + 0.05)
-        canvas.box(METAL2, centre - PIN / 2, PIN, centre + PIN / 2, bottom.top)
-        canvas.pin(net, centre - PIN / 2, 0, centre + PIN / 2, PIN)
-        pins[net] = centre
-
-    # Take the dummies' top heads up for the VDD rail
-    tops = [heads[0][1], heads[-1][1]]
+    # Feed VDD to both upper tops from one stub on the axis
+    tops = [heads[("upper", side)][1] for side in LOAD_COLUMNS]
     for top in tops:
-        canvas.via_row(top.left + 0.1, top.right - 0.1, top.center().y)
-    return pins, tops
+        head_cuts(canvas, top, 2)
+    bar = (tops[0].bottom, tops[0].top + 0.5)
+    canvas.box(METAL2, tops[0].left, bar[0], tops[1].right, bar[1])
+
+    # Cross the series links between the rows
+    # Each output's lower segment rises on Metal2 to its own height and runs to the axis,
+    # then on Metal3 to the other column and up to the upper segment there.
+    for net, side in OUTPUT_COLUMN.items():
+        other = "left" if side == "right" else "right"
+        near_x, far_x = LOAD_COLUMNS[side], LOAD_COLUMNS[other]
+        low_head = heads[("lower", side)][1]
+        high_head = heads[("upper", other)][0]
+        y = low_head.center().y + LINK_RISE[net]
+        head_cuts(canvas, low_head, 2)
+        head_cuts(canvas, high_head, 3)
+        canvas.box(METAL2, near_x - LINK / 2, low_head.bottom, near_x + LINK / 2, y + LINK / 2)
+        canvas.box(METAL2, min(near_x, AXIS) - LINK / 2, y - LINK / 2, max(near_x, AXIS) + LINK / 2, y + LINK / 2)
+        via_array(canvas, AXIS, y, 2, 3)
+        canvas.box(METAL3, min(far_x, AXIS) - LINK / 2, y - LINK / 2, max(far_x, AXIS) + LINK / 2, y + LINK / 2)
+        canvas.box(METAL3, far_x - LINK / 2, y - LINK / 2, far_x + LINK / 2, high_head.top)
+
+    # Take each output from its lower bottom head down a Metal3 riser, and open a Metal4 tap there
+    # The port is taken on the tap, which carries no current, so both ports read their load at the same point.
+    for net, side in OUTPUT_COLUMN.items():
+        column = LOAD_COLUMNS[side]
+        head = heads[("lower", side)][0]
+        head_cuts(canvas, head, 4)
+        canvas.box(METAL3, column - RISER / 2, 0.0, column + RISER / 2, head.top)
+        canvas.pin(net, column - RISER / 2, 0.0, column + RISER / 2, PIN, METAL3)
+        canvas.pins[f"{net}_TAP"] = [(METAL4, canvas.box(METAL4, head.left, head.bottom, head.right, head.top))]
+    return bar, dummy_tops
 
 
 def draw_switches(canvas, width):
@@ -138,8 +178,10 @@ def draw_switches(canvas, width):
 
     bottom = DAC_BOTTOM
     pmos_right = pmos_x
+    diode_bottom = float("inf")
     previous = None
     bars = {}
+    columns = {}
     for (pmos_w, fingers), nmos_w, gate_net, drain_net, source_net in SWITCHES:
         # Space the slices for their devices and their two right-edge pins
         if previous is not None:
@@ -170,15 +212,24 @@ def draw_switches(canvas, width):
             canvas.box(METAL2, gate_x - 0.15, bottom - 0.50, width, bottom - 0.26)
             canvas.pin(gate_net, width - PIN, bottom - 1.06, width, bottom - 0.26)
 
-        # Join the drains in the line to the right edge
+            # Guard the gate with the kit's antenna diode on its line
+            diode = canvas.place("dpantenna", {"w": f"{DIODE}u", "l": f"{DIODE}u"}, DIODE_X, gate_y - DIODE / 2)
+            anode = diode.strips[0]
+            canvas.box(METAL1, anode.left - 0.05, anode.bottom - 0.05, anode.right + 0.05, anode.top + 0.05)
+            canvas.via1(anode.center().x, gate_y)
+            diode_bottom = min(diode_bottom, gate_y - DIODE / 2)
+
+        # Join the drains in a line to the CS column, which rises on Metal4 to the top edge
         drain_y = bottom + 0.15
         drains = [pmos.centre(strip) for strip in range(1, len(pmos.strips), 2)]
         if nmos:
             drains.append(nmos.centre(0))
         for x in drains:
             canvas.drain_via(x, drain_y)
-        canvas.box(METAL2, min(drains) - 0.145, bottom + 0.005, width, bottom + 0.295)
-        canvas.pin(drain_net, width - PIN, bottom + 0.005, width, bottom + 0.805)
+        column = CS_LEFT + CS_PITCH * CS_ORDER.index(drain_net)
+        canvas.box(METAL2, min(drains) - 0.145, bottom + 0.005, max(max(drains) + 0.145, column + 0.35), bottom + 0.295)
+        via_array(canvas, column, drain_y, 2, 4, columns=2, rows=1)
+        columns[drain_net] = (column, drain_y)
 
         # Take the sources up to a bar that reaches the IFN or IFP line
         bar_bottom, bar_top = bottom + height + 0.2, bottom + height + 0.5
@@ -204,38 +255,60 @@ def draw_switches(canvas, width):
     tie = canvas.place("ntap1", {"w": "1.5u", "l": "1u"}, pmos_x, tie_y)
     canvas.box(NWELL, pmos_x - 0.31, DAC_BOTTOM - 0.31, pmos_right + 0.31, tie_y + 1.24)
 
+    # Tie the diode column's n-well beside it, under the same rail
+    diode_tie = canvas.place("ntap1", {"w": f"{DIODE_TIE:g}u", "l": "1u"}, DIODE_X, tie_y)
+    well_right = max(DIODE_X + DIODE + DIODE_WELL, DIODE_X + DIODE_TIE + TIE_WELL)
+    canvas.box(NWELL, DIODE_X - DIODE_WELL, diode_bottom - DIODE_WELL, well_right, tie_y + 1.0 + TIE_WELL)
+
     # Draw the substrate tie column, its Metal1 the VSS bus down to the VSS pin
     top = bottom + 1.0
     canvas.place("ptap1", {"w": "1u", "l": f"{top - 0.3:.3f}u"}, tie_x, 0.3)
     canvas.box(METAL1, bus_left, 0.3, bus_right, top)
     canvas.via_row(bus_left, bus_right, 0.55)
     canvas.pin("VSS", bus_left, 0, bus_left + PIN, PIN)
-    return ifp_x, ifn_x, tie
+    return ifp_x, ifn_x, (tie, diode_tie), columns
 
 
 def draw(layout):
     cell = layout.create_cell(CELL_NAME)
     canvas = SideCanvas(layout, cell)
-    load_pins, tops = draw_loads(canvas)
-    ifp_x, ifn_x, tie = draw_switches(canvas, WIDTH)
+    bar, dummy_tops = draw_loads(canvas)
+    ifp_x, ifn_x, ties, columns = draw_switches(canvas, WIDTH)
 
-    # Run IFP on Metal2 and IFN on Metal3 from the load pins into the DAC lines
-    canvas.box(METAL2, load_pins["IFP"] - PIN / 2, IFP_RUN[0], ifp_x + 0.4, IFP_RUN[1])
-    ifn_line = ifn_x + 0.2
-    for x in (load_pins["IFN"], ifn_line):
-        canvas.square(VIA2, x, sum(IFN_RUN) / 2, VIA)
-    canvas.box(METAL3, load_pins["IFN"] - PIN / 2, IFN_RUN[0], ifn_line + 0.3, IFN_RUN[1])
+    # Run IFP and IFN on Metal2 from the load risers into the DAC lines
+    # IFN crosses the IFP line on Metal3 for its last stretch.
+    for net, run, line_x in (("IFP", IFP_RUN, ifp_x), ("IFN", IFN_RUN, ifn_x)):
+        x = LOAD_COLUMNS[OUTPUT_COLUMN[net]]
+        y = sum(run) / 2
+        via_array(canvas, x, y, 2, 3, columns=HEAD_CUTS, rows=1)
+        if net == "IFP":
+            canvas.box(METAL2, x - RISER / 2, run[0], line_x + 0.4, run[1])
+            continue
+        jump = LOAD_COLUMNS[OUTPUT_COLUMN["IFP"]] + RISER / 2 + 1.0
+        canvas.box(METAL2, x - RISER / 2, run[0], jump + 0.35, run[1])
+        via_array(canvas, jump, y, 2, 3)
+        via_array(canvas, line_x + 0.2, y, 2, 3)
+        canvas.box(METAL3, jump - 0.35, run[0], line_x + 0.55, run[1])
 
-    # Lay the VDD rail along the top edge, over the DAC well tie
-    tie_metal = tie.strips[0]
+    # Lay the VDD rail along the top edge, over the DAC and diode well ties
+    tie_metal = ties[0].strips[0]
     rail_bottom = tie_metal.bottom + 0.32
     height = rail_bottom + 1.0
     canvas.pin("VDD", 0, rail_bottom, WIDTH, height)
-    canvas.via_row(tie_metal.left, tie_metal.right, (rail_bottom + tie_metal.top) / 2)
+    for tie in ties:
+        tie_metal = tie.strips[0]
+        canvas.via_row(tie_metal.left, tie_metal.right, (rail_bottom + tie_metal.top) / 2)
 
-    # Take the dummies' stubs up to the rail
-    for top in tops:
+    # Feed the loads from the rail on the axis, and take the dummies' tops up to it
+    canvas.box(METAL2, AXIS - LINK / 2, bar[1] - 0.1, AXIS + LINK / 2, rail_bottom)
+    for top in dummy_tops:
+        canvas.via_row(top.left + 0.1, top.right - 0.1, top.center().y)
         canvas.box(METAL2, top.left, top.bottom - 0.05, top.right, rail_bottom)
+
+    # Run each CS column up to its pin on the top edge
+    for net, (x, y) in columns.items():
+        canvas.box(METAL4, x - CS_WIDTH / 2, y, x + CS_WIDTH / 2, height)
+        canvas.pin(net, x - CS_WIDTH / 2, height - PIN, x + CS_WIDTH / 2, height, METAL4)
     return cell, canvas.pins
 
 

@@ -188,3 +188,25 @@ def write_wrapper(draw, name, pin_shapes=False):
     layout.write(str(output))
     size = cell.dbbox()
     print(f"wrote {output}: {size.width():.2f} x {size.height():.2f} um")
+
+
+CUT_SPACE = 0.22
+CUT_ENCLOSURE = 0.05
+CUT_PITCH = VIA + CUT_SPACE
+METAL_STACK = [METAL1, METAL2, METAL3, METAL4, METAL5]
+CUT_STACK = [VIA1, VIA2, VIA3, VIA4]
+
+
+def via_array(canvas, x, y, low, high, columns=2, rows=2):
+    # Cuts from Metal(low) up to Metal(high), columns x rows at each level, with a pad on every metal
+    width = columns * VIA + (columns - 1) * CUT_SPACE + 2 * CUT_ENCLOSURE
+    height = rows * VIA + (rows - 1) * CUT_SPACE + 2 * CUT_ENCLOSURE
+    for level in range(low, high):
+        for column in range(columns):
+            for row in range(rows):
+                cut_x = x + (column - (columns - 1) / 2) * CUT_PITCH
+                cut_y = y + (row - (rows - 1) / 2) * CUT_PITCH
+                canvas.square(CUT_STACK[level - 1], cut_x, cut_y, VIA)
+    for level in range(low, high + 1):
+        canvas.box(METAL_STACK[level - 1], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    return width, height

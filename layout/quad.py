@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kit import CONTACT, GATPOLY, METAL1, METAL2, METAL3, VIA, VIA1, VIA2, Canvas, write_wrapper  # noqa: E402
+from kit import CONTACT, GATPOLY, METAL1, METAL2, METAL3, VIA, VIA1, VIA2, Canvas, via_array, write_wrapper  # noqa: E402
 
 CELL_NAME = "quad"
 WRAPPER_NAME = "henmo_quad_alone"
@@ -61,6 +61,17 @@ TOP_TIE = (IFN_BUS[1] + 0.45, IFN_BUS[1] + 1.05)
 COLUMN_TOP = TOP_TIE[1]
 HEIGHT = TOP_TIE[1] + 0.8
 PIN = 0.8
+
+# IF risers, as far either side of the centre as the load columns above
+IF_TAP = 1.5
+IF_RISER = 1.6
+
+# Source buses spread over their rows, with Via1 rows up each source strip
+SP_SPREAD = (SP_BUS[0], SP_TOP - 0.1)
+SN_SPREAD = (SN_ROW_Y + 0.1, SN_BUS[1])
+SP_VIA_ROWS = (SP_ROW_Y, SP_ROW_Y + 0.57, SP_ROW_Y + 1.13, SP_ROW_Y + 1.7)
+SN_VIA_ROWS = (SN_ROW_Y + FINGER, SN_ROW_Y + FINGER - 0.57, SN_ROW_Y + FINGER - 1.13, SN_ROW_Y + FINGER - 1.7)
+STRAP_START = 4.2
 
 # Gate contacts sit 0.35 um outside each row under the near gate line, and the far line lies 0.7 um beyond
 GATE_OFFSET = 0.35
@@ -214,16 +225,28 @@ def draw_sources(canvas, pins):
     outer = [ROW_X + STRIP_START, mirror(ROW_X + STRIP_START)]
     centres = sorted(sources + outer)
 
-    # Land every source strip on its own bus at the row's inner edge
-    for bus in (SP_BUS, SN_BUS):
-        y = sum(bus) / 2
-        for x in centres:
-            canvas.via1(x, y)
+    # Land every source strip on its own bus at four points up the row
+    for bus, rows in ((SP_BUS, SP_VIA_ROWS), (SN_BUS, SN_VIA_ROWS)):
+        for y in rows:
+            for x in centres:
+                canvas.via1(x, y)
 
     # Run the buses out through the ring to the risers, SP on the left and SN on the right
     first, last = centres[0] - LANDING / 2 - 0.1, centres[-1] + LANDING / 2 + 0.1
     canvas.box(METAL2, SOURCE_RISER[0], SP_BUS[0], last, SP_BUS[1])
     canvas.box(METAL2, first, SN_BUS[0], mirror(SOURCE_RISER[0]), SN_BUS[1])
+
+    # Spread each bus over its own row on Metal2 and Metal3
+    # A narrow bus fed from one end leaves the middle units on a different source level from
+    # the end ones, which ABBA does not cancel, and that becomes IF offset.
+    for low, high in (SP_SPREAD, SN_SPREAD):
+        canvas.box(METAL2, first, low, last, high)
+        canvas.box(METAL3, STRAP_START, low, mirror(STRAP_START), high)
+        x = STRAP_START + 0.3
+        while x < mirror(STRAP_START) - 0.25:
+            for y in (low + 0.3, (low + high) / 2, high - 0.3):
+                canvas.square(VIA2, x, y, VIA)
+            x += 0.51
 
     # Drop both risers to their pins on the bottom edge
     for net, left, bus in (("SP", SOURCE_RISER[0], SP_BUS), ("SN", mirror(SOURCE_RISER[1]), SN_BUS)):
@@ -256,14 +279,12 @@ def draw_drains(canvas, pins):
         low, high = spans[net]
         canvas.box(METAL2, low - 0.25, bus[0], high + 0.25, bus[1])
 
-    # Take IFN up from the centre and IFP from both outer columns, clear of the IFN bus ends
-    ifn = canvas.box(METAL2, CENTRE - 0.5, IFN_BUS[1], CENTRE + 0.5, HEIGHT)
-    pins["IFN"] = [(METAL2, ifn)]
-    middle = sorted(centre for centre, (role, column, _) in layout_strips.items() if role == "D" and column == "A")[1]
-    pins["IFP"] = []
-    for x in (middle, mirror(middle)):
-        pin = canvas.box(METAL2, x - 0.5, IFP_BUS[1], x + 0.5, HEIGHT)
-        pins["IFP"].append((METAL2, pin))
+    # Take IFN and IFP up on Metal3 risers at mirror positions about the centre, under the load columns
+    for net, bus, x in (("IFN", IFN_BUS, CENTRE - IF_TAP), ("IFP", IFP_BUS, CENTRE + IF_TAP)):
+        via_array(canvas, x, sum(bus) / 2, 2, 3, columns=4, rows=1)
+        canvas.box(METAL3, x - IF_RISER / 2, bus[0], x + IF_RISER / 2, HEIGHT)
+        pin = canvas.box(METAL3, x - IF_RISER / 2, HEIGHT - PIN, x + IF_RISER / 2, HEIGHT)
+        pins[net] = [(METAL3, pin)]
 
 
 def draw_ties(canvas, pins):
