@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/henmo.toml
 BENCHES := gain p1db supply dac feedthrough offset steer swing noise enable trim model
 
-.PHONY: setup typical test layout extract rules pictures osdi signoff plots records crossings clean $(BENCHES)
+.PHONY: setup typical test layout extract rules pictures osdi signoff plots records crossings gain-rc supply-rc coupling clean $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -46,6 +46,10 @@ rules: layout
 	$(PYTHON) layout/rules.py build/gds/henmo_bias.gds --top henmo_bias
 	$(PYTHON) layout/rules.py build/gds/henmo_dac.gds --top henmo_dac --pmos-only
 
+# mirror check of the bias block's RF and LO networks, from its capacitance extraction
+coupling: extract
+	$(PYTHON) layout/coupling.py build/extracted/henmo_bias.spice
+
 # datasheet pictures of the drawn leaves
 pictures: layout
 	for cell in $(CELLS); do $(PYTHON) layout/png.py $$cell || exit 1; done
@@ -85,4 +89,20 @@ crossings: extract
 	done
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim $(CONFIG) swing --corner $$corner --at code=0,63 2>&1 | tee -a build/crossings.log || exit 1; \
+	done
+
+# gain at 2.42 and 2.50 GHz at tt and ff_hot on all three leaves extracted with resistance, outside CI
+gain-rc: layout
+	mkdir -p build
+	start=$$(date +%s); \
+	signoff sim bench/gain_rc.toml gain --at frf=2.42e9,2.5e9 2>&1 | tee build/gain_rc.log || exit 1; \
+	echo "gain-rc wall time: $$(( $$(date +%s) - start )) s" | tee -a build/gain_rc.log
+
+# supply at code 63 at every corner, on resistance and on the reduced capacitance netlists
+supply-rc: extract
+	mkdir -p build
+	rm -f build/supply_rc.log
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/henmo_rc.toml supply --corner $$corner 2>&1 | tee -a build/supply_rc.log || exit 1; \
+		signoff sim $(CONFIG) supply --corner $$corner 2>&1 | tee -a build/supply_rc.log || exit 1; \
 	done
