@@ -98,11 +98,10 @@ gain-rc: layout
 	signoff sim bench/gain_rc.toml gain --at frf=2.42e9,2.5e9 2>&1 | tee build/gain_rc.log || exit 1; \
 	echo "gain-rc wall time: $$(( $$(date +%s) - start )) s" | tee -a build/gain_rc.log
 
-# supply at code 63 at every corner, on resistance and on the reduced capacitance netlists
+# supply at code 63 at every corner, on resistance and on the reduced capacitance netlists, outside CI
 supply-rc: extract
 	mkdir -p build
-	rm -f build/supply_rc.log
+	signoff sim bench/supply_rc.toml supply 2>&1 | tee build/supply_rc.log || exit 1
 	for corner in tt ss_cold ff_hot; do \
-		signoff sim signoff/henmo_rc.toml supply --corner $$corner 2>&1 | tee -a build/supply_rc.log || exit 1; \
 		signoff sim $(CONFIG) supply --corner $$corner 2>&1 | tee -a build/supply_rc.log || exit 1; \
 	done

@@ -305,8 +305,12 @@ source that you connect to IREF must tolerate being pulled to VDD. The enable
 bench feeds IREF from a PMOS mirror on its own supply for that reason.
 
 The design has no feedback amplifier, and every bias current is mirrored from
-IREF, so no stability or start-up row applies. Note that the reference's
-cascode takes its gate from VRF, which the reference sets through the bleed
+IREF. The only loop is the reference's cascode: IREF drives VBN, the
+reference unit in the core's tail rows pulls DREF, and the cascode in the bias
+block between DREF and VBN closes the loop. Its second pole is set by the
+capacitance on DREF, so DREF must carry no capacitor when the macro is wired.
+No loop-gain probe was run. The enable bench shows the loop settling at every
+corner. Note that the reference's cascode takes its gate from VRF, which the reference sets through the bleed
 bias and the VRF replica. With VRF low, the cascode is off and IREF charges
 VBN until that branch starts, so the bias always starts from IREF. The enable
 bench shows the whole transition.
@@ -493,20 +497,23 @@ Crossings
 ---------
 
 The corners of the sign-off leave out some combinations that the ranges
-allow. doc/crossings.rst gives the shortest benches at those crossings. The
-stack missed its margin at ff, 85 C and 1.08 V with wcs passives in the first
-drawing of the core, and the crossings were not run again on the redrawn
-leaves, so they stay listed as open.
+allow. doc/crossings.rst gives the shortest benches at those crossings, run
+on the three drawn leaves. At ff, 85 C and 1.08 V with wcs passives the stack
+misses its margin by 39.8 mV at code 32 (the pair) and 45.0 mV at code 63
+(the quad on IFN), while the gain (10.21 dB) and the 1 dB point (-13.49 dBm)
+are met there. At ss_cold and code 63 one of the ten mismatch samples misses
+by 32.6 mV. Both stay listed as open.
 
 Layout
 ------
 
 Every leaf of the macro is drawn from the kit's PCells by a short KLayout
 script and signed off in a configuration of its own, with zero DRC errors, an
-LVS match and its locked row on the extracted netlist. The wiring between the
-leaves is not drawn yet, so every extracted figure in this datasheet has the
-three leaves drawn and extracted and the nets between them as the schematic
-gives them.
+LVS match and its locked row on the extracted netlist. The leaves meet edge
+to edge: the bias block's right edge faces the core's left edge, and the DAC
+is placed above the core. The wiring between the leaves is not drawn yet, so
+every extracted figure in this datasheet has the three leaves drawn and
+extracted and the nets between them as the schematic gives them.
 
 .. list-table::
    :header-rows: 1
@@ -515,47 +522,213 @@ gives them.
      - Size (um)
      - Contents
    * - henmo_core
-     - 27.2 x 85.3
-     - Tail and pair, the bleed units, the quad, the loads and the DAC switches
+     - 29.9 x 85.3
+     - Tail and reference unit, pair, bleed units, quad, loads, DAC switches
+       and the TRIM antenna diodes
    * - henmo_bias
-     - 79.4 x 85.0
-     - Reference and mirrors, the RF and LO input networks, the VLO replica
+     - 79.4 x 87.6
+     - Reference cascode and mirrors, the RF and LO input networks, the VLO
+       replica and the EN antenna diode
    * - henmo_dac
      - 76.6 x 75.0
      - The 94 unit sources and 53 dummies in one common-centroid array
 
+Each pin of a leaf is a labelled shape on its edge. The heights are from the
+bottom of the leaf and the positions from its left side, in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf and edge
+     - Pins in order (layer, position)
+   * - henmo_bias, right, and henmo_core, left
+     - DREF 12.9, VBN 14.1, VSS 27.5, RFPG 29.1, RFNG 30.7, VSS 32.3, VBP
+       44.4, VSS 54.75, LOPG 55.85, LONG 56.95, VSS 58.05 (Metal4)
+   * - henmo_bias, top
+     - VDD 34.65 (Metal3), VDD 56.83 (Metal4), VBD 57.16, EN 66.16, IREF
+       68.27 (Metal3)
+   * - henmo_bias, bottom
+     - RFP 14.6 (TopMetal1), VSS 39.7 (Metal4), RFN 64.8 (TopMetal1)
+   * - henmo_bias, left
+     - LOP 43.7, LON 71.7 (TopMetal1)
+   * - henmo_core, top
+     - VDD 15.06 (Metal3, the whole edge), then CSR, CS5, CS4, CS3, CS2,
+       CS1, CS0 from 21.06 at a 1.2 um pitch (Metal4)
+   * - henmo_core, right
+     - VSS 39.8 (Metal4), VDD 44.3 (Metal5), IFN 62.2, IFP 63.2 (Metal4),
+       TRIM5 68.15, TRIM4 71.36, TRIM3 74.57, TRIM2 77.78, TRIM1 79.99,
+       TRIM0 82.09 (Metal2)
+   * - henmo_core, bottom
+     - VSS 14.95 (Metal3, the whole edge)
+   * - henmo_dac, bottom
+     - CSR, CS5, CS4, CS3, CS2, CS1, CS0 from 67.03 at a 1.2 um pitch
+       (Metal4)
+   * - henmo_dac, left and right
+     - VDD 37.5 on both (Metal3), VBD at the top left corner (Metal3)
+
+Each gate pair runs between two grounded tracks on both leaves, so each line
+of a pair sees the same neighbours from the coupling capacitors to the gates.
+The CS pins leave the core's top edge in the order and pitch of the DAC's
+bottom edge, and the TRIM pins are grouped on the core's right edge above the
+IF, clear of the CS bus. Each TRIM and EN gate has the kit's P+ antenna diode
+(dpantenna, 0.78 by 0.78 um, its NWell on VDD) beside it in the leaf that
+holds the gate.
+
 .. image:: henmo_core.png
 
 The core is stacked from the bottom up. Two rows of tail units sit under
-the pair, which is one row in A B B A order with a dummy at each end. The
-upper tail row returns its 0.5 mA on a Metal2 strap of its own, 1.2 um wide.
-The bleed units sit between the pair and the quad, so that SP and SN rise from
-the pair through the bleed to the quad on two Metal3 risers that are mirror
-images. The quad is two rows, M1 M2 M2 M1 over M4 M3 M3 M4, with dummies at
-the row ends. Both of its LO risers stand on both sides inside its substrate
-ring, and LOPG is the near gate line of both rows, so that each LO net couples
-about equally to SP and SN. Each load is two series segments, interdigitated
-A B B A between dummy bodies, and the DAC switches sit in a column beside the
-loads. The pair and the quad each have a substrate ring. VDD enters on the
-top and right edges, VSS on the bottom and right edges. About 300 um2 of the
-core stays empty, most of it above the loads, because the switch column sets
-the height of the IF side.
+the pair, each row two halves of 12 units with one slot between them. The
+reference unit fills the slot of the lower row, on the tail's own source bus,
+and a dummy fills the slot of the upper row. DREF reaches the reference
+drain on a Metal4 line of its own that carries only the 20 uA reference
+current, so the tail and its reference see one source level and the mirror
+ratio no longer follows the VSS wiring of either leaf. The pair is one row in
+A B B A order with a dummy at each end. The bleed units sit between the pair
+and the quad, so that SP and SN rise from the pair through the bleed to the
+quad on two Metal3 risers that are mirror images. The quad is two rows, M1 M2
+M2 M1 over M4 M3 M3 M4, with dummies at the row ends, and its source buses
+are fed along their rows. The loads form a cross-coupled square (IFP at the
+upper left and lower right, IFN the mirror), whose series links cross on the
+axis, half on Metal2 and half on Metal3, and VDD feeds both from one stub on
+the axis. Each IF port is a tap on its load's output head that carries no DC
+current. Every change of layer on the IF, VDD, SP, SN and TAIL paths has four
+cuts or more. The DAC switches and the TRIM diodes sit in a column beside the
+loads. The pair and the quad each have a substrate ring.
 
-With no mismatch, the LO running and code 32, the extracted leaves give
-0.0031, 0.0049 and 0.0062 mV of IF offset at tt, ss_cold and ff_hot
-(offset_systematic row), against +2.25 mV for the
-first drawing of the core.
+With no mismatch, the LO running and code 32, the offset deck gives the IF
+offsets below. The capacitance-only figures are the offset_systematic row of
+the models configuration, and the figures with resistance its row in
+signoff/henmo_rc.toml, both from CI (@@CI_RUN@@). The earlier drawing's
+figures are from the review of the landed leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - Earlier drawing, core with resistance
+     - -5.31
+     - -5.59
+     - -5.27
+   * - Earlier drawing, all three leaves with resistance
+     - -5.67
+     - not run
+     - not run
+   * - This drawing, all three leaves with capacitance
+     - @@OFF_C_TT@@
+     - @@OFF_C_SS@@
+     - @@OFF_C_FF@@
+   * - This drawing, all three leaves with resistance
+     - @@OFF_RC_TT@@
+     - @@OFF_RC_SS@@
+     - @@OFF_RC_FF@@
+
+The supply current at code 63 holds within 1% of its capacitance-only figure
+at every corner (``make supply-rc``, run once here before the CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Capacitance (mA)
+     - Resistance (mA)
+     - Difference
+   * - tt
+     - 1.190
+     - 1.191
+     - +0.08%
+   * - ss_cold
+     - 1.165
+     - 1.166
+     - +0.08%
+   * - ff_hot
+     - 1.253
+     - 1.254
+     - +0.11%
+
+Before the reference moved into the core, the same bench at tt read 1.128 mA
+on capacitance, 1.102 mA with the core on resistance and 1.177 mA with the
+bias block on resistance.
+
+``make gain-rc`` runs the gain bench with all three leaves extracted with
+resistance, outside CI. It took 1796 s of wall time here for the four
+transients, each on one core, while ``make crossings`` ran beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2.42 GHz (dB)
+     - 2.50 GHz (dB)
+   * - tt
+     - 10.52
+     - 8.39
+   * - ff_hot
+     - 9.02
+     - 7.37
+
+The limits are 6 dB at every corner and 8 dB at tt over the band.
 
 .. image:: henmo_bias.png
 
 In the bias block the two RF coupling capacitors and VRF's decoupling
-capacitor sit in one row along the bottom, mirrored about the RF axis, with
-the terminations across the axis. The LO capacitors and gate resistors stand
-on the left, mirrored about the LO axis, with the VLO replica and divider
-beside them. A grounded Metal5 strip lies between the RF and LO capacitors,
-so that the LO does not reach a pair gate. The reference group on the right
-holds the reference device in the orientation and finger size of the tail
-units, the mirrors, their cascodes and the enable switches.
+capacitor sit in one row along the bottom, centred and mirrored about the RF
+axis, with the terminations across the axis. Each run that one gate line
+meets has a grounded copy beside its partner. The LO capacitors and gate
+resistors stand on the left, mirrored about the LO axis, with the VLO replica
+and divider beside them. Grounded Metal5 and TopMetal1 strips lie between the
+RF and LO capacitors, so that the LO does not reach a pair gate, and the same
+strip lies beyond the outer LO capacitor, so that both LO plates see the same
+ground. The reference group on the right holds the cascode, the mirrors and
+the enable switches. The three VBN mirrors (the DAC bias sink, the bleed bias
+and the tail level) return their source current on a tie of their own through
+a Metal5 strap to the right-edge VSS tracks, and sit 0.21 mV above VSS with
+the bias block on resistance, against 2.9 mV before.
+
+The coupling of the gate nets, from the capacitance extraction of the bias
+block alone (``make coupling``, which fails when a mirror misses), in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Landed drawing
+     - This drawing
+     - Bound
+   * - RFPG and RFNG in total
+     - 26.41 and 23.84
+     - 21.48 and 21.93
+     - within 0.5
+   * - RFPG and RFNG to VSS
+     - 17.52 and 10.77
+     - 15.83 and 15.84
+     - within 0.5
+   * - Largest RFPG and RFNG difference to another net
+     - 2.40 (vrf)
+     - 0.39 (VBN)
+     - 0.5
+   * - LOPG and LONG in total
+     - 18.19 and 17.27
+     - 22.58 and 22.47
+     - within 0.5
+   * - LOPG and LONG to VSS
+     - 10.50 and 9.71
+     - 13.31 and 13.25
+     - within 0.5
+   * - Largest LOPG and LONG difference to another net
+     - 0.79 (VSS)
+     - 0.10
+     - 0.5
+   * - LOP into RFP, and LON into RFN
+     - 0.795 and 0
+     - 0 and 0
+     - within 0.05
+   * - Largest LO into RF difference to the mirror
+     - 0.795
+     - 0.015 (LOPG into RFNG)
+     - 0.05
 
 .. image:: henmo_dac.png
 
@@ -577,18 +750,18 @@ each leaf.
      - Least space beside a wide line
    * - henmo_core
      - 12.65 um
-     - 0.300 um on Metal2 (0.240 um needed)
+     - 0.250 um on Metal2 (0.240 um needed)
    * - henmo_bias
      - 11.30 um
-     - 0.400 um on Metal4 (0.240 um needed)
+     - 0.260 um on Metal3 (0.240 um needed)
    * - henmo_dac
      - none, PMOS only in one well
      - 0.400 um on Metal3 (0.240 um needed)
 
 Magic gives a dummy finger whose source and drain are one net the whole
-junction area of that net on both terminals. On the redrawn core SP and SN
-carry 45.6 um2 each and TAIL 205.9 um2 in the extracted netlist, of which the
-dummies carry 19.1 and 66.1 um2. The silicon does not have that junction, so
+junction area of that net on both terminals. On the drawn core SP and SN
+carry 47.1 um2 each and TAIL 205.9 um2 in the extracted netlist, of which the
+dummies carry 20.5 and 66.1 um2. The silicon does not have that junction, so
 the extracted figures carry about 20 fF on each of SP and SN and about 80 fF
 on TAIL that the silicon will not have, and are pessimistic by that much. The
 netlist is simulated as Magic writes it.

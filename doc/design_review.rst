@@ -336,3 +336,209 @@ offset follows. The drawn bias block added its own case when it was first
 extracted: its LO coupling capacitor sat 1 um above the RF one, and LOPG
 coupled 1.47 fF into RFPG, which gave -0.82 mV of offset at tt. A grounded
 Metal5 strip between them takes it to 0.004 fF (see the design failures).
+
+The leaves made exact
+---------------------
+
+A review of the landed leaves read their GDS shape by shape and their
+extracted netlists, extracted the core with resistance as well, and ran the
+measurement code on synthetic records. It found the eight cases below. The
+offset figures are from the offset deck (code 32, LO running, RF terminated,
+no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - With resistance extracted as well, the offset gives -5.31, -5.59 and
+       -5.27 mV at tt, ss_cold and ff_hot, where the capacitance-only netlist
+       gives 0.003 to 0.006 mV. IFP runs through single Via2 and Via3 cuts
+       with its port after both quad stacks, its load halves joined by about
+       6.4 ohm, and IFN through one Via2 with its halves joined by 0.9 ohm.
+       All three leaves on resistance give -5.67 mV at tt.
+     - high
+     - The loads are a cross-coupled square (IFP upper left and lower right,
+       IFN the mirror) whose series links cross on the axis, half on Metal2
+       and half on Metal3, fed with VDD from one stub on the axis. Each IF
+       port is a tap on its load's output head that carries no DC current.
+       The quad's source buses are fed along their rows, and every change
+       of layer on the IF, VDD, SP, SN and TAIL paths has four cuts or more.
+     - The project's row offset_systematic in signoff/henmo_rc.toml, on all
+       three leaves extracted with resistance, at every corner (OFFSET_RC),
+       and in the models configuration on capacitance (OFFSET_C).
+   * - The edges do not meet: RFPG is under RFNG on the bias block's right
+       edge and over it on the core's left edge, the core's TRIM and CS pins
+       alternate on one edge while the DAC's CS pins leave its bottom edge,
+       and no TRIM or EN gate has an antenna diode.
+     - medium
+     - Both edges carry the same Metal4 tracks at the same heights (DREF,
+       VBN, then VSS, RFPG, RFNG, VSS, then VBP, then VSS, LOPG, LONG, VSS),
+       so each gate line has a grounded track on both sides. The CS pins
+       leave the core's top edge in the DAC's order, and the TRIM pins are
+       grouped on its right edge with the IF. Each TRIM and EN gate has the
+       kit's P+ antenna diode beside it, because Magic's resistance
+       extraction crashes on the N+ one.
+     - The leaves' LVS with the diodes in their schematics (the three
+       analog configurations and signoff/henmo_rc.toml); the edge heights
+       in the datasheet's Layout section. The dantenna stays in the pending
+       list.
+   * - The bias block's input network is not mirrored: RFPG 26.4 fF in total
+       against RFNG 23.8, LOPG 18.2 against LONG 17.3, LOP into RFP 0.80 fF
+       against nothing from LON into RFN.
+     - medium
+     - The RF row is centred in the leaf, each run that one gate line meets
+       has a grounded copy beside its partner, grounded Metal5 and TopMetal1
+       strips sit between the RF and LO capacitors, and the same strip sits
+       beyond the outer LO capacitor.
+     - layout/coupling.py on the extracted bias block, which fails on a
+       miss (table in the datasheet's Layout section), and
+       offset_systematic.
+   * - The trim average takes whatever whole LO periods end a record: a
+       record cut at 8.9 ns gives +0.77 mV for a signal that settles at
+       +0.40 mV, one from 0 to 13 ns +1.27 mV, and an aborted transient is
+       not looked for in the log.
+     - medium
+     - henmo.measure.period_average takes the deck's window (start, stop
+       and number of LO periods) and fails on a record that is short,
+       starts late, holds too few periods or has a gap. henmo.spice fails a
+       log that reports a stopped or aborted analysis.
+     - tests/test_measure.py, tests/test_trimbench.py (short, late) and
+       tests/test_spice.py (a real aborted ngspice log, and ngspice run on
+       a deck whose transient stops).
+   * - The noise post accepts runs with whole blocks missing: the quad and
+       DAC absent from the IF run give 5.70 dB where the whole gives 8.54.
+     - low
+     - The post groups the noise by block and fails when a block that
+       belongs in a run gives none (bias and transconductor in the RF and
+       image runs, loads, quad, switches and DAC in the IF run).
+     - tests/test_post.py (missing block, each block in turn).
+   * - The model fit accepts a card that is not physical: the pole falls
+       back to 1e15 Hz when the RF gm reaches the 20 MHz gm, the 100 MHz
+       load is computed and never compared, and a reversed trim step writes
+       a negative LSB.
+     - medium
+     - The fit fails on each.
+     - tests/test_model.py (pole, load at 100 MHz, reversed step).
+   * - The crossings were last run on the first drawing, and the CI time
+       in the pending list (1961 s) was one machine's: a clean clone of the
+       same commit took 776 s here (83 core-minutes).
+     - low
+     - The crossings rerun on the drawn leaves, and .ci/run prints its wall
+       time and core-minutes last.
+     - The Crossings section of the datasheet (CROSSINGS_RUN); .ci/run's
+       last lines.
+   * - The tail current follows the wiring resistance: at tt the supply
+       reads 1.128 mA on capacitance, 1.102 with the core on resistance and
+       1.177 with the bias block on resistance, because the 48 to 1
+       mirror's reference and output return to VSS in different leaves.
+     - medium
+     - The reference unit moved into the core's tail rows on the tail's own
+       source bus, and the bias block's cascode reaches its drain over DREF,
+       a line that carries only the 20 uA reference current. No
+       degeneration was added.
+     - The project's supply row in signoff/henmo_rc.toml at tt (SUPPLY_RC);
+       make supply-rc at every corner (+0.08, +0.08 and +0.11% against
+       capacitance at tt, ss_cold and ff_hot); make gain-rc (10.52 and
+       8.39 dB at 2.42 and 2.50 GHz at tt, 9.02 and 7.37 dB at ff_hot).
+
+The reference moved into the core
+---------------------------------
+
+Moving the reference unit changes the plan's bias and core blocks, so the
+change was reviewed again by a reviewer who had only the requirements, the
+plan and a description of the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - The I/Q pair's bias had one reference for both tails. With a
+       reference unit in each core, one cascode feeding both DREF ports
+       would halve every mirror, and one DREF left open would bring the
+       wiring error back on that channel.
+     - high
+     - The I/Q bias must give each core its own cascode and 20 uA branch.
+       The pair is not built yet.
+     - The I/Q pair's supply rows (listed as not built in the pending list).
+   * - The bias block's own VBN mirrors (the DAC bias sink and the NMOS that
+       makes VBP) now see the core's reference across the leaves' VSS
+       wiring. With the bias block on resistance their sources sat 2.9 mV
+       above its VSS pin and the DAC LSB fell 3.5%.
+     - high
+     - The three VBN mirrors in the bias block have a VSS return of their
+       own through a Metal5 strap and via arrays to the right-edge VSS
+       tracks, and the DAC bias diode's VDD return was widened. The sources
+       now sit 0.21 mV above VSS, and the LSB is 0.83% under its
+       capacitance figure (1.585 against 1.598 mV, tt, bias block alone on
+       resistance). The VSS between the leaves is the macro's.
+     - The dac bench with the bias block on resistance against
+       capacitance, run once at tt outside CI (figures here); the macro's
+       configuration, which extracts the wiring between the leaves, once it
+       is built.
+   * - With DREF open or misnamed, IREF has no path and lifts VBN toward VDD,
+       and a bench that holds the bias block without the core has no DC
+       path for IREF.
+     - medium
+     - Every bench holds all three leaves. DREF is a port of both leaves,
+       so an open or misnamed DREF fails their LVS.
+     - LVS in the three analog configurations and signoff/henmo_rc.toml;
+       the supply row.
+   * - The cascoded reference is a local loop (VBN, the reference gate,
+       DREF, the cascode, VBN) that now spans two leaves and the wire
+       between them. Its second pole is set by the capacitance on DREF,
+       estimated at 20 to 60 fF, which gives a phase margin near 88
+       degrees. A capacitor placed on DREF would take it away.
+     - medium
+     - DREF carries no capacitor and is kept off the gate lines. The
+       datasheet's Enable section now names the loop. No loop-gain probe
+       was run.
+     - The enable bench at every corner (enable_settle, the IF common mode
+       within 1 mV after EN, and enable_off).
+   * - Start-up and the EN order: if the cascode's gate bias comes up after
+       IREF is released, IREF lifts VBN until it does.
+     - medium
+     - The order is as before the change, because the cascode and its gate
+       bias stay in the bias block. Only the reference unit moved.
+     - enable_settle and enable_off at every corner.
+   * - The reference is one unit against 48, so its mismatch sets most of
+       the mirror's spread, and at the centre of one row it sits half a row
+       pitch off the tail's centroid. A dummy with its gate on VBN and its
+       drain on TAIL would add a 49th unit.
+     - medium
+     - The reference sits in the middle slot of the lower tail row, with a
+       dummy in the same slot of the upper row whose drain and source are on
+       VSS (its gate is on VBN, so it carries no current).
+     - The ten-sample rows of the models configuration (offset_trimmed,
+       dac_range, headroom_samples) at tt and ss_cold.
+   * - RF and LO pairs side by side in the order VSS RFPG RFNG VSS LOPG
+       LONG VSS are not mirror images into each other.
+     - low
+     - They are not side by side: the RF pair sits at 29.1 and 30.7 um and
+       the LO pair at 55.85 and 56.95 um, 25 um apart with VBP between
+       them, each pair between grounded tracks.
+     - layout/coupling.py on the extracted bias block (every LO into RF
+       pair within 0.05 fF of its mirror).
+   * - DREF and VBN pass near the gate lines, and their coupling to RFPG and
+       RFNG need not be alike.
+     - low
+     - Read from the extracted bias block: VBN couples 0.055 fF into RFPG
+       and 0.442 fF into RFNG, DREF 0.049 and 0.145 fF. Both are common-mode
+       at DC and within the 0.5 fF mirror bound.
+     - layout/coupling.py; offset_systematic.
+   * - The macro's VDD and VSS wiring between the leaves now carries the
+       bias block's mirror currents and the guard tracks' return, and which
+       side feeds them moves the bias block's mirrors against the core's
+       reference.
+     - medium
+     - This belongs to the macro, which is not drawn yet.
+     - The macro's configuration on the flat extracted macro (listed as
+       not built in the pending list).
+   * - The plan's text says that there is no self-biased loop, and groups
+       EN with TRIM on the macro's edge although EN's gate is in the bias
+       block.
+     - low
+     - The datasheet's Enable section now names the cascode loop. The
+       antenna diodes sit in the leaf that holds each gate (TRIM in the
+       core, EN in the bias block), and the macro's pin grouping belongs to
+       the macro.
+     - The leaves' DRC and LVS.

@@ -336,3 +336,42 @@ one fixed name in the temporary folder, and one copy removed the file that the
 other was reading, so the bleed bias fault's build failed and the check
 counted no catch. Every KLayout run of ``make layout`` now has a temporary
 folder of its own.
+
+Antenna diodes and the resistance extraction
+--------------------------------------------
+
+The EN gate first got the kit's N+ antenna diode (dantenna), which the LVS
+matched. With it, Magic 8.3.629 ended the resistance extraction of the bias
+block in a segmentation fault after "Extracting flat into flat.ext", and the
+supply bench could not run on resistance. A test cell with one sg13_lv_nmos
+and one dantenna crashes Magic under the same extraction script, while the
+same cell with the kit's P+ antenna diode (dpantenna) extracts with
+resistance. Every TRIM and EN gate now carries a dpantenna whose NWell sits
+on VDD, which gives the gate line the same discharge path while the metal
+above it is etched. The dantenna stays listed in the pending list.
+
+The bias block's mirrors after the reference moved
+--------------------------------------------------
+
+With the reference unit moved into the core's tail rows, the DAC bias sink
+(XNBD) and the NMOS that makes VBP (XNBP) mirror VBN from a reference whose
+source is on the core's tail bus. With the bias block extracted with
+resistance, their sources sat 2.9 mV above its VSS pin, and the DAC LSB fell
+from 1.598 to 1.543 mV (-3.5%, tt, core and DAC as schematics). About 42 ohm
+of Metal1 tie and single-cut risers from the reference group to the VSS track
+was shared by six devices. The tie is now split after XNT, so the three VBN
+mirrors have a return of their own, which reaches the right-edge VSS tracks
+through a Metal5 strap, a 2.4 um Metal3 column and via arrays at every change
+of layer. The DAC bias diode's VDD return was widened the same way. The
+sources now sit 0.21 mV above VSS, and the LSB reads 1.585 mV on resistance
+against 1.598 mV on capacitance (-0.83%).
+
+The bias block's LO network
+---------------------------
+
+After the RF and LO networks were first mirrored, LOPG still had 1.10 fF more
+to VSS than LONG. LOPG's coupling capacitor faced the grounded Metal5 strip
+between the RF and LO capacitors 1.1 um away, and LONG's sat at the top edge
+with nothing beside it. The same grounded strip now sits 1.1 um beyond LON's
+capacitor, fed from the upper LO guard track, and the leaf grew from 85.0 to
+87.6 um in height. LOPG and LONG now differ by 0.11 fF in total.

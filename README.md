@@ -46,8 +46,8 @@ schematic in LVS and is signed off in its own configuration.
 
 | Leaf | Size (um) | Configuration | Locked row |
 |---|---|---|---|
-| henmo_core | 27.2 x 85.3 | signoff/henmo_core.toml | gain at every corner |
-| henmo_bias | 79.4 x 85.0 | signoff/henmo_bias.toml | gain at every corner |
+| henmo_core | 29.9 x 85.3 | signoff/henmo_core.toml | gain at every corner |
+| henmo_bias | 79.4 x 87.6 | signoff/henmo_bias.toml | gain at every corner |
 | henmo_dac | 76.6 x 75.0 | signoff/henmo_dac.toml | DNL on ten samples at every corner |
 
 ![Drawn core](doc/henmo_core.png)
@@ -97,11 +97,21 @@ marked own are the project's own rows in signoff/henmo.toml.
 | IF common mode within 1 mV after EN rises (ns), own | 500 or less | 239 | 265 | 225 | extracted | met |
 | DSB noise figure, an estimate from .noise (dB) | 14 or less (stretch) | 11.8 | 11.5 | 12.2 | schematic | met |
 
-Both planted circuit faults are slips drawn in the bias block and its
-schematic alike, so the fault check builds and extracts the leaves again in
-its copy. The tail mirror slip fails the supply row, and the bleed bias slip
-fails model_p1db. In the run the tail slip draws 2.62 mA at tt, and the model
-fitted to the bleed slip compresses at -17.8 to -18.9 dBm.
+Both planted circuit faults are slips drawn in a leaf and its schematic
+alike, so the fault check builds and extracts the leaves again in its copy.
+The tail mirror slip (the reference unit in the core drawn 6 um wide for 12)
+fails the supply row, and the bleed bias slip in the bias block fails
+model_p1db. In the run the tail slip draws @@TAILSLIP@@ mA at tt, and the
+model fitted to the bleed slip compresses at @@BLEEDSLIP@@ dBm.
+
+The rows that a wire's resistance moves are held again in
+signoff/henmo_rc.toml, on all three leaves extracted with resistance as well
+as capacitance:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Systematic offset, nominal, code 32 (mV), own | 0.3 or less | @@RC_OFF_TT@@ | @@RC_OFF_SS@@ | @@RC_OFF_FF@@ | extracted with resistance | met |
+| Supply current at 1.2 V, code 63 (mA), own | 1.3 or less | @@RC_SUP@@ |  |  | extracted with resistance | met |
 
 Each drawn leaf's own configuration passes DRC, LVS, the extraction and its
 locked row, and its last line is SIGNOFF PASS. Each simulates its own leaf
@@ -116,11 +126,13 @@ extracted and the other two as schematics:
 The core's configuration also catches its planted layout fault, a quad drain
 strapped to the wrong IF net, in LVS.
 
-Three items stay open in `signoff/pending`. At the crossing of ff, 85 C and
-1.08 V with wcs passives the stack of the first drawing missed its margin,
-and the crossings were not run again on the redrawn leaves
-(doc/crossings.rst). The whole macro drawn as one cell, and the I/Q pair,
-are not built yet. The release bars were not run on the redrawn leaves.
+Items stay open in `signoff/pending`. At the crossing of ff, 85 C and 1.08 V
+with wcs passives the stack misses its margin by 39.8 mV on the drawn leaves,
+and at ss_cold and code 63 one of ten mismatch samples misses by 32.6 mV
+(doc/crossings.rst). The TRIM and EN gates carry the kit's P+ antenna diode,
+because Magic's resistance extraction crashes on the N+ one. The whole macro
+drawn as one cell, and the I/Q pair, are not built yet. The release bars were
+not run on these leaves.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the noise bench runs .noise with the quad gates held in each state. The RF
@@ -129,8 +141,9 @@ current into the held IF nodes and scaled by (2/pi)^2, and the loads, the quad
 and the DAC at the 20 MHz IF.
 
 The design has no feedback amplifier, and every bias current is mirrored from
-IREF, so no stability or start-up row applies. The enable bench shows the
-start-up from IREF instead (doc/datasheet.rst, Enable).
+IREF. The only loop is the reference's cascode (VBN, the reference unit in
+the core, DREF, the cascode in the bias block), which the enable bench shows
+settling at every corner (doc/datasheet.rst, Enable).
 
 ### LO amplitude sweep
 
@@ -205,7 +218,10 @@ project's own script (LU.b, and the space beside a wide line), and `make
 pictures` redraws the layout pictures in doc/. `make plots` redraws the
 datasheet plots from the models run, and
 `make crossings` runs the shortest benches at the crossings that the sign-off
-corners leave out (doc/crossings.rst). `make records` runs the longer model
+corners leave out (doc/crossings.rst). `make gain-rc` and `make supply-rc`
+run the gain at 2.42 and 2.50 GHz and the supply with all three leaves
+extracted with resistance, and `make coupling` prints the bias block's mirror
+coupling. `make records` runs the longer model
 records from the last sign-off run (doc/records.rst).
 
 ## Layout of the project
@@ -213,10 +229,10 @@ records from the last sign-off run (doc/records.rst).
 | Path | Contents |
 |---|---|
 | circuit/ | One SPICE subcircuit a block, and the script that types out the DAC's units |
-| bench/ | ngspice testbenches, the shared stimulus and the crossings configuration |
-| layout/ | The scripts of the three drawn leaves and their groups, the finger reduction, the rule script, the pictures |
+| bench/ | ngspice testbenches, the shared stimulus, and the configurations of the crossings and of the runs on resistance |
+| layout/ | The scripts of the three drawn leaves and their groups, the edges where they meet, the finger reduction, the rule script, the mirror coupling check, the pictures |
 | henmo/ | Measurements, the trim search, the trim and model benches, the model fit and records |
 | model/ | The Verilog-A model and its wrapper with the input network |
-| signoff/ | The locked limits, the models configuration, one configuration for each drawn leaf, and the pending list |
+| signoff/ | The locked limits, the models configuration, one configuration for each drawn leaf, the configuration on resistance, and the pending list |
 | tests/ | Unit tests, and the planted faults under tests/faults |
 | doc/ | Datasheet, design review, design failures, crossings, model records and plots |
