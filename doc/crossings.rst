@@ -9,7 +9,7 @@ own, bench/crossings.toml, and the swing bench at DAC codes 0 and 63 at the
 sign-off corners. It writes build/crossings.log. Nothing here runs in CI.
 
 The figures below are from ``make crossings`` on the three drawn leaves,
-extracted as in CI (@@CROSS_RUN@@). It took 23 minutes of wall time and 114
+extracted as in CI (run once here on 26 December 2026, before the CI run of that day). It took 23 minutes of wall time and 114
 core-minutes here, with the gain runs on resistance going at the same time.
 
 .. list-table::
@@ -81,7 +81,7 @@ mV for it.
      - -12.57
      - 1.61, 50.3, 0.019
    * - tt
-     - @@TT32@@ / 55.7 / 55.5
+     - 55.6 / 55.7 / 55.5
      - 77.1 or more
      -
      -
@@ -93,7 +93,7 @@ mV for it.
      -
      -
    * - ff_hot
-     - @@FF32@@ / 85.6 / 81.5
+     - 83.9 / 85.6 / 81.5
      - 85.9 or more
      -
      -

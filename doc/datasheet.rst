@@ -126,69 +126,69 @@ nothing.
      - Limit
      - Source
    * - Conversion gain at 2.42 GHz, -50 dBm (dB)
-     - 10.74
-     - 12.78
-     - 9.26
+     - 10.60
+     - 12.65
+     - 9.11
      - 6 or more
      - extracted
    * - Least gain over 2.30 to 2.50 GHz (dB)
-     - 8.73
+     - 8.59
      -
      -
      - 8 or more at tt
      - extracted
    * - Residual offset after trim, 10 samples (mV)
-     - 0.597
+     - 0.660
      -
      -
      - 1 or less
      - extracted
    * - Offset with the typical code held, 10 samples (mV)
-     - 0.597
-     - 0.728
-     - 1.071
+     - 0.660
+     - 0.851
+     - 1.080
      - 3 or less
      - extracted
    * - Untrimmed offset at code 32, 10 samples (mV)
-     - 5.86
+     - 6.68
      -
      -
      - reported
      - extracted
    * - Systematic offset, nominal, code 32 (mV)
-     - 0.0031
-     - 0.0049
-     - 0.0062
+     - 0.096
+     - 0.116
+     - 0.083
      - 0.3 or less (own)
      - extracted
    * - Trim LSB, 10 samples (mV)
-     - 1.732
-     - 1.872
-     - 1.647
+     - 1.696
+     - 1.830
+     - 1.613
      - 2 or less
      - extracted
    * - Trim range, 10 samples (mV)
-     - 47.0
-     - 49.3
-     - 45.8
+     - 49.0
+     - 51.9
+     - 47.2
      - 40 or more
      - extracted
    * - Worst DNL, 10 samples (LSB)
-     - 0.151
-     - 0.177
-     - 0.144
+     - 0.136
+     - 0.159
+     - 0.118
      - 0.5 or less
      - extracted
    * - Least code step, 10 samples (LSB)
-     - 0.852
-     - 0.823
-     - 0.873
+     - 0.864
+     - 0.841
+     - 0.882
      - 0 or more
      - extracted
    * - LO-to-IF feedthrough, 10 samples (dB)
      - -45.9
-     - -44.9
-     - -46.2
+     - -45.6
+     - -46.1
      - -35 or less
      - extracted
    * - Supply current at 1.2 V, code 63 (mA)
@@ -198,39 +198,39 @@ nothing.
      - 1.3 or less
      - extracted
    * - Stack headroom at -16 dBm (mV)
-     - 55.7
+     - 55.6
      - 25.8
-     - 83.7
+     - 83.9
      - 0 or more
      - schematic
    * - Stack headroom at -16 dBm, 10 samples (mV)
-     - 33.4
-     - 7.9
-     - 54.5
+     - 36.0
+     - 7.0
+     - 66.4
      - 0 or more (own)
      - schematic
    * - Least quad current at -16 dBm (uA)
-     - 78.1
-     - 79.0
-     - 87.2
+     - 77.9
+     - 79.1
+     - 86.7
      - 0 or more (own)
      - schematic
    * - Input 1 dB compression point (dBm)
-     - -12.49
-     - -12.84
-     - -11.92
+     - -12.54
+     - -12.88
+     - -11.97
      - -16 or more (own)
      - extracted
    * - Model gain against the transistors (dB)
-     - 0.539
-     - 0.521
+     - 0.575
      - 0.554
+     - 0.595
      - 1 or less
      - model and extracted
    * - Model input 1 dB compression point (dBm)
-     - -11.80
+     - -11.81
      - -12.16
-     - -11.16
+     - -11.17
      - -16 or more
      - model
    * - Model IIP3 (dBm)
@@ -240,14 +240,14 @@ nothing.
      - -5 or more (stretch)
      - model
    * - Supply current with EN low (uA)
-     - 0.19
-     - 0.050
+     - 0.20
+     - 0.052
      - 2.64
      - 10 or less (own)
      - extracted
    * - Settling of the IF common mode after EN rises (ns)
-     - 239
-     - 265
+     - 240
+     - 266
      - 225
      - 500 or less (own)
      - extracted
@@ -299,7 +299,7 @@ Enable
 With EN low the enable inverter pulls VBN to VSS and VBP and the DAC bias to
 VDD, and a switch opens the foot of the VLO divider. Every block is then off,
 and the IF nodes rise to VDD through the loads. The supply current with EN low
-is 0.19 uA at tt and 2.64 uA at ff_hot, from leakage. The reference pin takes
+is 0.20 uA at tt and 2.64 uA at ff_hot, from leakage. The reference pin takes
 under 11 nA while EN is low, because the switch at IREF is open, so the
 source that you connect to IREF must tolerate being pulled to VDD. The enable
 bench feeds IREF from a PMOS mirror on its own supply for that reason.
@@ -320,8 +320,8 @@ bench shows the whole transition.
 The plot gives the IF common mode, averaged over one LO period, after EN
 rises with the LO running (extracted). VBN overshoots while VRF is still low,
 so the tail carries more than its current for a few ns and the IF common mode
-dips to 0.31 V at tt (0.45 V at ss_cold, 0.53 V at ff_hot) before it settles.
-It stays within 1 mV of its final level from 239 ns after EN at tt, 265 ns at
+dips to 0.31 V at tt (0.44 V at ss_cold, 0.53 V at ff_hot) before it settles.
+It stays within 1 mV of its final level from 240 ns after EN at tt, 266 ns at
 ss_cold and 225 ns at ff_hot. A run of the same deck at tt with more nodes
 saved shows the DAC bias and VLO still moving in the last part of the
 settling, since they charge large gate capacitances from small currents.
@@ -407,9 +407,9 @@ The model bench takes the parameters from the transistors at its corner:
      - 149.5
      - 172.8
    * - fp (GHz)
-     - 5.43
-     - 5.71
-     - 5.27
+     - 5.08
+     - 5.35
+     - 4.93
    * - vs (mV)
      - 181.5
      - 168.2
@@ -419,9 +419,9 @@ The model bench takes the parameters from the transistors at its corner:
      - 1119
      - 927
    * - cl (fF)
-     - 292
-     - 247
-     - 302
+     - 295
+     - 250
+     - 305
    * - idc (uA)
      - 265.3
      - 283.1
@@ -431,13 +431,13 @@ The model bench takes the parameters from the transistors at its corner:
      - 546
      - 674
    * - cin (fF)
-     - 111.9
-     - 115.1
-     - 111.5
+     - 111.1
+     - 114.4
+     - 110.6
    * - gin (uS)
-     - 262
-     - 257
-     - 272
+     - 271
+     - 267
+     - 282
    * - riref (kohm)
      - 15.4
      - 21.1
@@ -447,7 +447,7 @@ The model bench takes the parameters from the transistors at its corner:
      - 1.704
      - 1.533
 
-vos is under 0.01 mV at every corner, because the model bench runs without
+vos is 0.01 mV or less at every corner, because the model bench runs without
 mismatch.
 
 .. list-table:: Model against the transistors (model bench)
@@ -458,27 +458,27 @@ mismatch.
      - ss_cold
      - ff_hot
    * - Gain, transistors, extracted (dB)
-     - 10.74
-     - 12.78
-     - 9.26
+     - 10.60
+     - 12.65
+     - 9.11
    * - Gain, model (dB)
-     - 11.28
-     - 13.30
-     - 9.81
+     - 11.18
+     - 13.21
+     - 9.71
    * - 1 dB point, transistors, static sweep referred to the source (dBm)
-     - -11.80
-     - -12.18
-     - -11.14
-   * - 1 dB point, model (dBm)
-     - -11.80
-     - -12.16
+     - -11.82
+     - -12.19
      - -11.16
+   * - 1 dB point, model (dBm)
+     - -11.81
+     - -12.16
+     - -11.17
    * - 1 dB point, transistors, p1db bench (dBm)
-     - -12.49
-     - -12.84
-     - -11.92
+     - -12.54
+     - -12.88
+     - -11.97
 
-The model reads 0.52 to 0.55 dB high at every corner. Its gm and load are
+The model reads 0.55 to 0.60 dB high at every corner. Its gm and load are
 taken with the quad held, and the model reproduces that held-state gain, so
 the difference is what the transistors lose while the quad switches, which
 the static fit of vs does not see. Over the RF band the difference stayed
@@ -598,7 +598,7 @@ loads. The pair and the quad each have a substrate ring.
 With no mismatch, the LO running and code 32, the offset deck gives the IF
 offsets below. The capacitance-only figures are the offset_systematic row of
 the models configuration, and the figures with resistance its row in
-signoff/henmo_rc.toml, both from CI (@@CI_RUN@@). The earlier drawing's
+signoff/henmo_rc.toml, both from CI (the CI run of 26 December 2026 on a clean clone). The earlier drawing's
 figures are from the review of the landed leaves.
 
 .. list-table::
@@ -617,13 +617,13 @@ figures are from the review of the landed leaves.
      - not run
      - not run
    * - This drawing, all three leaves with capacitance
-     - @@OFF_C_TT@@
-     - @@OFF_C_SS@@
-     - @@OFF_C_FF@@
+     - +0.096
+     - +0.116
+     - +0.083
    * - This drawing, all three leaves with resistance
-     - @@OFF_RC_TT@@
-     - @@OFF_RC_SS@@
-     - @@OFF_RC_FF@@
+     - -0.021
+     - -0.027
+     - -0.021
 
 The supply current at code 63 holds within 1% of its capacitance-only figure
 at every corner (``make supply-rc``, run once here before the CI run).

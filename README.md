@@ -74,35 +74,35 @@ marked own are the project's own rows in signoff/henmo.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain at 2.42 GHz, -50 dBm (dB) | 6 or more | 10.74 | 12.78 | 9.26 | extracted | met |
-| Conversion gain at tt, 2.30 to 2.50 GHz (dB) | 8 or more at tt | 8.73 (least of six) |  |  | extracted | met |
-| Residual offset after trim, 10 samples (mV) | 1 or less | 0.597 |  |  | extracted | met |
-| Offset with the typical code held, 10 samples (mV) | 3 or less | 0.597 | 0.728 | 1.071 | extracted | met |
-| Untrimmed offset at code 32, 10 samples (mV) | reported | 5.86 |  |  | extracted |  |
-| Systematic offset, nominal, code 32 (mV), own | 0.3 or less | 0.0031 | 0.0049 | 0.0062 | extracted | met |
-| DAC LSB, 10 samples (mV) | 2 or less | 1.732 | 1.872 | 1.647 | extracted | met |
-| DAC range, 10 samples (mV) | 40 or more | 47.0 | 49.3 | 45.8 | extracted | met |
-| DAC DNL, 10 samples (LSB) | 0.5 or less | 0.151 | 0.177 | 0.144 | extracted | met |
-| DAC least step, 10 samples (LSB) | 0 or more | 0.852 | 0.823 | 0.873 | extracted | met |
-| LO-to-IF feedthrough, 10 samples (dB) | -35 or less | -45.9 | -44.9 | -46.2 | extracted | met |
+| Conversion gain at 2.42 GHz, -50 dBm (dB) | 6 or more | 10.60 | 12.65 | 9.11 | extracted | met |
+| Conversion gain at tt, 2.30 to 2.50 GHz (dB) | 8 or more at tt | 8.59 (least of six) |  |  | extracted | met |
+| Residual offset after trim, 10 samples (mV) | 1 or less | 0.660 |  |  | extracted | met |
+| Offset with the typical code held, 10 samples (mV) | 3 or less | 0.660 | 0.851 | 1.080 | extracted | met |
+| Untrimmed offset at code 32, 10 samples (mV) | reported | 6.68 |  |  | extracted |  |
+| Systematic offset, nominal, code 32 (mV), own | 0.3 or less | 0.096 | 0.116 | 0.083 | extracted | met |
+| DAC LSB, 10 samples (mV) | 2 or less | 1.696 | 1.830 | 1.613 | extracted | met |
+| DAC range, 10 samples (mV) | 40 or more | 49.0 | 51.9 | 47.2 | extracted | met |
+| DAC DNL, 10 samples (LSB) | 0.5 or less | 0.136 | 0.159 | 0.118 | extracted | met |
+| DAC least step, 10 samples (LSB) | 0 or more | 0.864 | 0.841 | 0.882 | extracted | met |
+| LO-to-IF feedthrough, 10 samples (dB) | -35 or less | -45.9 | -45.6 | -46.1 | extracted | met |
 | Supply current at 1.2 V, code 63 (mA) | 1.3 or less | 1.190 |  |  | extracted | met |
-| Stack headroom at -16 dBm (mV) | 0 or more | 55.7 | 25.8 | 83.7 | schematic | met |
-| Stack headroom at -16 dBm, 10 samples (mV), own | 0 or more | 33.4 | 7.9 | 54.5 | schematic | met |
-| Least quad current at -16 dBm (uA), own | 0 or more | 78.1 | 79.0 | 87.2 | schematic | met |
-| Input 1 dB compression point (dBm), own | -16 or more | -12.49 | -12.84 | -11.92 | extracted | met |
-| Model gain against the transistors (dB) | 1 or less | 0.539 | 0.521 | 0.554 | model and extracted | met |
-| Model input 1 dB compression point (dBm) | -16 or more | -11.80 | -12.16 | -11.16 | model | met |
+| Stack headroom at -16 dBm (mV) | 0 or more | 55.6 | 25.8 | 83.9 | schematic | met |
+| Stack headroom at -16 dBm, 10 samples (mV), own | 0 or more | 36.0 | 7.0 | 66.4 | schematic | met |
+| Least quad current at -16 dBm (uA), own | 0 or more | 77.9 | 79.1 | 86.7 | schematic | met |
+| Input 1 dB compression point (dBm), own | -16 or more | -12.54 | -12.88 | -11.97 | extracted | met |
+| Model gain against the transistors (dB) | 1 or less | 0.575 | 0.554 | 0.595 | model and extracted | met |
+| Model input 1 dB compression point (dBm) | -16 or more | -11.81 | -12.16 | -11.17 | model | met |
 | Model IIP3 (dBm) | -5 or more (stretch) | -2.91 | -3.20 | -2.28 | model | met |
-| Supply current with EN low (uA), own | 10 or less | 0.19 | 0.050 | 2.64 | extracted | met |
-| IF common mode within 1 mV after EN rises (ns), own | 500 or less | 239 | 265 | 225 | extracted | met |
+| Supply current with EN low (uA), own | 10 or less | 0.20 | 0.052 | 2.64 | extracted | met |
+| IF common mode within 1 mV after EN rises (ns), own | 500 or less | 240 | 266 | 225 | extracted | met |
 | DSB noise figure, an estimate from .noise (dB) | 14 or less (stretch) | 11.8 | 11.5 | 12.2 | schematic | met |
 
 Both planted circuit faults are slips drawn in a leaf and its schematic
 alike, so the fault check builds and extracts the leaves again in its copy.
 The tail mirror slip (the reference unit in the core drawn 6 um wide for 12)
 fails the supply row, and the bleed bias slip in the bias block fails
-model_p1db. In the run the tail slip draws @@TAILSLIP@@ mA at tt, and the
-model fitted to the bleed slip compresses at @@BLEEDSLIP@@ dBm.
+model_p1db. In the run the tail slip draws 2.81 mA at tt, and the
+model fitted to the bleed slip compresses at -17.8 to -18.9 dBm.
 
 The rows that a wire's resistance moves are held again in
 signoff/henmo_rc.toml, on all three leaves extracted with resistance as well
@@ -110,8 +110,8 @@ as capacitance:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Systematic offset, nominal, code 32 (mV), own | 0.3 or less | @@RC_OFF_TT@@ | @@RC_OFF_SS@@ | @@RC_OFF_FF@@ | extracted with resistance | met |
-| Supply current at 1.2 V, code 63 (mA), own | 1.3 or less | @@RC_SUP@@ |  |  | extracted with resistance | met |
+| Systematic offset, nominal, code 32 (mV), own | 0.3 or less | 0.021 | 0.027 | 0.021 | extracted with resistance | met |
+| Supply current at 1.2 V, code 63 (mA), own | 1.3 or less | 1.191 |  |  | extracted with resistance | met |
 
 Each drawn leaf's own configuration passes DRC, LVS, the extraction and its
 locked row, and its last line is SIGNOFF PASS. Each simulates its own leaf
@@ -119,9 +119,9 @@ extracted and the other two as schematics:
 
 | Configuration | Locked row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| henmo_core | gain (dB), 6 or more | 10.76 | 12.79 | 9.29 |
-| henmo_bias | gain (dB), 6 or more | 11.22 | 13.22 | 9.75 |
-| henmo_dac | DNL on ten samples (LSB), 0.5 or less | 0.105 | 0.127 | 0.095 |
+| henmo_core | gain (dB), 6 or more | 10.63 | 12.66 | 9.15 |
+| henmo_bias | gain (dB), 6 or more | 11.21 | 13.22 | 9.74 |
+| henmo_dac | DNL on ten samples (LSB), 0.5 or less | 0.164 | 0.190 | 0.142 |
 
 The core's configuration also catches its planted layout fault, a quad drain
 strapped to the wrong IF net, in LVS.
@@ -152,9 +152,9 @@ Conversion gain (dB) at 2.42 GHz and the least on-device share of the quad
 
 | LO (V) | 0.05 | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 | 0.50 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Gain tt | -3.66 | 2.46 | 6.17 | 8.68 | 10.03 | 10.56 | 10.74 | 10.81 | 10.83 | 10.84 |
-| Gain ss_cold | -1.04 | 5.11 | 8.77 | 11.21 | 12.37 | 12.69 | 12.78 | 12.80 | 12.81 | 12.81 |
-| Gain ff_hot | -5.78 | 0.45 | 4.25 | 6.80 | 8.28 | 8.97 | 9.26 | 9.38 | 9.44 | 9.47 |
+| Gain tt | -3.81 | 2.30 | 6.00 | 8.50 | 9.87 | 10.41 | 10.60 | 10.67 | 10.70 | 10.71 |
+| Gain ss_cold | -1.18 | 4.96 | 8.61 | 11.04 | 12.22 | 12.56 | 12.65 | 12.68 | 12.68 | 12.68 |
+| Gain ff_hot | -5.95 | 0.27 | 4.06 | 6.61 | 8.10 | 8.81 | 9.11 | 9.24 | 9.29 | 9.33 |
 | Share tt | 66.5 | 80.9 | 91.4 | 97.1 | 99.20 | 99.80 | 99.951 | 99.988 | 99.9971 | 99.9993 |
 | Share ss_cold | 68.2 | 83.4 | 93.7 | 98.5 | 99.76 | 99.964 | 99.9948 | 99.9993 | 99.9999 | 100.0000 |
 | Share ff_hot | 65.5 | 79.3 | 89.7 | 95.9 | 98.6 | 99.55 | 99.86 | 99.958 | 99.987 | 99.9962 |
@@ -213,6 +213,10 @@ Run the tests:
 
 `make signoff` builds the leaves, extracts the core, compiles the model and
 runs every configuration in signoff/ at every corner, as `.ci/run` does.
+`.ci/run` prints its wall time and core-minutes last. A clean clone took
+1768 s (29.5 minutes) of wall time and 178.9 core-minutes here on 8 cores,
+with no other simulation running: the models configuration's benches take 16.5
+minutes of it, and the configuration on resistance 5.5 minutes.
 `make rules` measures two of the kit's rules on each drawn leaf with the
 project's own script (LU.b, and the space beside a wide line), and `make
 pictures` redraws the layout pictures in doc/. `make plots` redraws the
