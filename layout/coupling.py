@@ -6,6 +6,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from reduce import number  # noqa: E402
+
 DEFAULT_NETLIST = ROOT / "build" / "extracted" / "henmo_bias.spice"
 
 # Limits in fF
@@ -18,30 +22,8 @@ AGGRESSORS = [("LOP", "LON"), ("LOPG", "LONG")]
 VICTIMS = [("RFP", "RFN"), ("RFPG", "RFNG")]
 
 GROUND = "VSS"
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-          "a": 1e-18}
-
-
 class NetlistError(Exception):
     pass
-
-
-def number(text):
-    # Read a SPICE number, with its scale suffix and any unit after it
-    lower = text.lower()
-    for index in range(len(lower), 0, -1):
-        try:
-            value = float(lower[:index])
-        except ValueError:
-            continue
-        rest = lower[index:]
-        for suffix in sorted(SCALES, key=len, reverse=True):
-            if rest.startswith(suffix):
-                return value * SCALES[suffix]
-        if rest and not rest.isalpha():
-            break
-        return value
-    raise NetlistError(f"not a number: {text}")
 
 
 def logical_lines(text):
@@ -75,7 +57,10 @@ def read_capacitance(path):
         if len(fields) < 4 or len(values) != 1:
             raise NetlistError(f"unparsed capacitor: {line}")
         first, second = (GROUND if node in ("0", "gnd", "GND") else node for node in fields[1:3])
-        value = number(values[0]) * 1e15
+        try:
+            value = number(values[0]) * 1e15
+        except ValueError as error:
+            raise NetlistError(f"unparsed capacitor: {line}") from error
         count += 1
         if first == second:
             continue
@@ -121,7 +106,7 @@ def compare_cross(table, aggressor, victim):
     return rows, failures
 
 
-def check(table, pairs, crosses, limit=PAIR_LIMIT, out=sys.stdout):
+def check(table, pairs, crosses, out=sys.stdout):
     # Return the failed comparisons, after printing every table
     named = sorted({net for pair in pairs for net in pair} | {net for cross in crosses for pair in cross for net in pair})
     missing = [net for net in named if net not in table]
@@ -138,8 +123,8 @@ def check(table, pairs, crosses, limit=PAIR_LIMIT, out=sys.stdout):
 
     # Compare the gate pairs
     for first, second in pairs:
-        rows, failed = compare_pair(table, first, second, mirror, limit)
-        print(f"\n{first} against {second} (limit {limit:g} fF)", file=out)
+        rows, failed = compare_pair(table, first, second, mirror, PAIR_LIMIT)
+        print(f"\n{first} against {second} (limit {PAIR_LIMIT:g} fF)", file=out)
         print(f"  {'to':16} {first:>9} {second:>9} {'diff':>9}", file=out)
         for net, left, right in rows:
             mark = "  FAIL" if (net, left, right) in failed else ""
@@ -167,7 +152,6 @@ def parse_arguments(argv):
                         help="a net and its mirror, compared in total and to each neighbour")
     parser.add_argument("--cross", nargs=4, action="append", metavar=("A", "A_MIRROR", "V", "V_MIRROR"),
                         help="an aggressor pair whose couplings into a victim pair must match")
-    parser.add_argument("--limit", type=float, default=PAIR_LIMIT, help="pair limit in fF")
     return parser.parse_args(argv)
 
 
@@ -183,7 +167,7 @@ def main(argv=None):
     print(f"reading {arguments.netlist}", flush=True)
     try:
         table = read_capacitance(arguments.netlist)
-        failures = check(table, pairs, crosses, arguments.limit)
+        failures = check(table, pairs, crosses)
     except NetlistError as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 2

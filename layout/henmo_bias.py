@@ -307,18 +307,14 @@ def route_lines(bias, lo, reference, right):
         bias.via(3, x, y)
 
     # Take DREF and VBP down the right side to their edge pins
-    box = reference.pin("DREF")
-    top = (box.bottom + box.top) / 2
-    y = edge_track(bias, "DREF", 0, DREF_COLUMN, right)
-    bias.via(3, DREF_COLUMN, top)
-    bias.vline(METAL3, DREF_COLUMN, top, y, RISER)
-    bias.via(3, DREF_COLUMN, y)
-    box = reference.pin("VBP")
-    top = (box.bottom + box.top) / 2
-    y = edge_track(bias, "VBP", 0, VBP_COLUMN, right)
-    bias.via(2, VBP_COLUMN, top)
-    bias.vline(METAL3, VBP_COLUMN, top, y, RISER)
-    bias.via(3, VBP_COLUMN, y)
+    # DREF leaves the reference group on Metal4 and VBP on Metal2, so their first cuts differ.
+    for net, column, level in (("DREF", DREF_COLUMN, 3), ("VBP", VBP_COLUMN, 2)):
+        box = reference.pin(net)
+        top = (box.bottom + box.top) / 2
+        y = edge_track(bias, net, 0, column, right)
+        bias.via(level, column, top)
+        bias.vline(METAL3, column, top, y, RISER)
+        bias.via(3, column, y)
 
 
 def route_top(bias, lo, reference, right, top):
