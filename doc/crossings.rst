@@ -9,8 +9,9 @@ own, bench/crossings.toml, and the swing bench at DAC codes 0 and 63 at the
 sign-off corners. It writes build/crossings.log. Nothing here runs in CI.
 
 The figures below are from ``make crossings`` on the three drawn leaves,
-extracted as in CI (run once here on 26 December 2026, before the CI run of that day). It took 23 minutes of wall time and 114
-core-minutes here, with the gain runs on resistance going at the same time.
+extracted as in CI, and run once here on 26 December 2026. It took 23
+minutes of wall time and 114 core-minutes, with the gain runs on resistance
+going at the same time.
 
 .. list-table::
    :header-rows: 1

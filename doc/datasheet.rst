@@ -598,8 +598,12 @@ loads. The pair and the quad each have a substrate ring.
 With no mismatch, the LO running and code 32, the offset deck gives the IF
 offsets below. The capacitance-only figures are the offset_systematic row of
 the models configuration, and the figures with resistance its row in
-signoff/henmo_rc.toml, both from CI (the CI run of 26 December 2026 on a clean clone). The earlier drawing's
-figures are from the review of the landed leaves.
+signoff/henmo_rc.toml, both from the last CI run on a clean clone (26
+December 2026). The earlier drawing's figures are from the review of the
+landed leaves. An earlier CI run, whose drawn geometry was the same shape for
+shape with the bias block's shapes written in another order, read -0.021,
+-0.027 and -0.021 mV with resistance, so take the resistance figures as good
+to about 0.015 mV.
 
 .. list-table::
    :header-rows: 1
@@ -621,9 +625,9 @@ figures are from the review of the landed leaves.
      - +0.116
      - +0.083
    * - This drawing, all three leaves with resistance
-     - -0.021
-     - -0.027
-     - -0.021
+     - -0.009
+     - -0.011
+     - -0.010
 
 The supply current at code 63 holds within 1% of its capacitance-only figure
 at every corner (``make supply-rc``, run once here before the CI run).

@@ -364,9 +364,10 @@ no mismatch).
        The quad's source buses are fed along their rows, and every change
        of layer on the IF, VDD, SP, SN and TAIL paths has four cuts or more.
      - The project's row offset_systematic in signoff/henmo_rc.toml, on all
-       three leaves extracted with resistance, at every corner (-0.021, -0.027 and -0.021 mV at tt, ss_cold and
-       ff_hot in the CI run of 26 December 2026 on a clean clone),
-       and in the models configuration on capacitance (+0.096, +0.116 and +0.083 mV).
+       three leaves extracted with resistance, at every corner (-0.009,
+       -0.011 and -0.010 mV at tt, ss_cold and ff_hot in the last CI run),
+       and in the models configuration on capacitance (+0.096, +0.116 and
+       +0.083 mV).
    * - The edges do not meet: RFPG is under RFNG on the bias block's right
        edge and over it on the core's left edge, the core's TRIM and CS pins
        alternate on one edge while the DAC's CS pins leave its bottom edge,

@@ -110,7 +110,7 @@ as capacitance:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Systematic offset, nominal, code 32 (mV), own | 0.3 or less | 0.021 | 0.027 | 0.021 | extracted with resistance | met |
+| Systematic offset, nominal, code 32 (mV), own | 0.3 or less | 0.009 | 0.011 | 0.010 | extracted with resistance | met |
 | Supply current at 1.2 V, code 63 (mA), own | 1.3 or less | 1.191 |  |  | extracted with resistance | met |
 
 Each drawn leaf's own configuration passes DRC, LVS, the extraction and its
@@ -214,9 +214,10 @@ Run the tests:
 `make signoff` builds the leaves, extracts the core, compiles the model and
 runs every configuration in signoff/ at every corner, as `.ci/run` does.
 `.ci/run` prints its wall time and core-minutes last. A clean clone took
-1768 s (29.5 minutes) of wall time and 178.9 core-minutes here on 8 cores,
-with no other simulation running: the models configuration's benches take 16.5
-minutes of it, and the configuration on resistance 5.5 minutes.
+1676 s (28 minutes) of wall time and 161.8 core-minutes here on 8 cores, with
+no other simulation running (an earlier clone of the same leaves took 1768 s
+and 178.9 core-minutes). The models configuration's benches take about 16.5
+minutes of it, and the configuration on resistance about 5.5 minutes.
 `make rules` measures two of the kit's rules on each drawn leaf with the
 project's own script (LU.b, and the space beside a wide line), and `make
 pictures` redraws the layout pictures in doc/. `make plots` redraws the
