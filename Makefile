@@ -20,7 +20,7 @@ $(BENCHES): extract osdi
 test:
 	$(PYTHON) -m pytest -q tests
 
-# drawn leaves, built and never committed
+# drawn leaves and the macro with its LEF, built and never committed
 # The kit's PCell library writes its preprocessed modules under one fixed name in the
 # temporary folder, so every KLayout run gets a folder of its own, for fault copies that build at once.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -31,13 +31,16 @@ layout:
 	for cell in $(CELLS); do \
 		scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r layout/$$cell.py && rm -rf $$scratch || exit 1; \
 	done
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r layout/henmo_macro.py && rm -rf $$scratch
 
-# extracted leaves with their parallel devices merged, for the models configuration
+# extracted leaves and flat macro with their parallel devices merged, for the simulations
 extract: layout
 	for cell in $(CELLS); do \
 		signoff extract layout/extract.toml $$cell || exit 1; \
 		$(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; \
 	done
+	signoff extract layout/extract.toml henmo
+	$(PYTHON) layout/reduce.py build/extracted/henmo.spice build/extracted/henmo.reduced.spice
 
 # own measure of two of the kit's rules on each drawn leaf
 # The DAC sources are PMOS in one well, so LU.b has no N+ area to measure there.
@@ -45,6 +48,7 @@ rules: layout
 	$(PYTHON) layout/rules.py build/gds/henmo_core.gds --top henmo_core
 	$(PYTHON) layout/rules.py build/gds/henmo_bias.gds --top henmo_bias
 	$(PYTHON) layout/rules.py build/gds/henmo_dac.gds --top henmo_dac --pmos-only
+	$(PYTHON) layout/rules.py build/gds/henmo.gds --top henmo
 
 # mirror check of the bias block's RF and LO networks, from its capacitance extraction
 coupling: extract
@@ -52,7 +56,7 @@ coupling: extract
 
 # datasheet pictures of the drawn leaves
 pictures: layout
-	for cell in $(CELLS); do $(PYTHON) layout/png.py $$cell || exit 1; done
+	for cell in $(CELLS) henmo; do $(PYTHON) layout/png.py $$cell || exit 1; done
 
 # compiled mixer model, built and never committed
 osdi: build/model/henmo_mixer.osdi
