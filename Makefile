@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/henmo.toml
 BENCHES := gain p1db supply dac feedthrough offset steer swing noise enable trim model
 
-.PHONY: setup typical test layout extract rules pictures osdi signoff plots records crossings gain-rc supply-rc coupling clean $(BENCHES)
+.PHONY: setup typical test layout extract rules pictures osdi signoff plots records cards crossings gain-rc supply-rc coupling clean $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -79,6 +79,16 @@ records: osdi
 	mkdir -p doc/records
 	$(PYTHON) -m henmo.records lo $(RUN)/model/tt $(RUN)/values.csv doc/records/model_lo.csv
 	$(PYTHON) -m henmo.records rf $(RUN)/model/tt $(RUN)/values.csv doc/records/model_rf.csv
+
+# model cards of the last sign-off run, for an integrator who simulates without the transistors
+CORNERS := tt ss_cold ff_hot
+cards:
+	mkdir -p model/cards
+	for corner in $(CORNERS); do \
+		card=$(RUN)/model/$$corner/henmo_fit.inc; \
+		test -f $$card || { echo "$$card is missing, run make signoff first"; exit 1; }; \
+		{ echo "* Written by make cards from the model bench of signoff/henmo.toml; do not edit"; cat $$card; } > model/cards/henmo_fit_$$corner.inc || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -4,11 +4,12 @@
 * vlo 0.35 V is chosen from the LO sweep, 0.1 dB under the gain plateau with 99.9% steering at tt
 * A larger LO lifts SP and SN and takes the quad headroom at -16 dBm.
 .param vlo=0.35 frf=2.42e9 flo=2.4e9 prf=-50 code=32
+.param iref=20u
 .param vrf={sqrt(800*1e-3*pwr(10, prf/10))}
 
 * supply, reference and enable
 VDD vdd 0 {vdd}
-IREF vdd iref 20u
+IREF vdd iref {iref}
 VEN en_s 0 {vdd}
 REN en_s en 1k
 

@@ -4,15 +4,20 @@ import math
 import os
 import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from henmo import measure, model, post, spice
+from henmo import measure, model, modelcompare, post, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "henmo_mixer.osdi"
 STIMULUS = ROOT / "bench" / "stimulus.inc"
+TONE = ROOT / "bench" / "tone.inc"
+MODEL = ROOT / "model" / "henmo_model.spice"
+WORKERS = 3
 
 # fit points
 F_LOW = 20e6
@@ -20,6 +25,21 @@ F_RF = 2.42e9
 F_CHECK = 100e6
 # share by which the load at F_CHECK may differ from the fitted one
 LOAD_TOLERANCE = 0.1
+# differential test current at the IF with the LO running, peak a side
+TEST_CURRENT = 10e-6
+RUN_START = 5e-9
+RUN_STOP = 55e-9
+# reference currents of the gm's dependence
+REFERENCES = (18e-6, 22e-6)
+NOMINAL_REFERENCE = 20e-6
+# switch slopes tried against the transient gains, as shares of the static one
+SWITCH_SHARES = tuple(0.6 * 1.15 ** step for step in range(10))
+LO_AMPLITUDES = {"gain_lo020_db": 0.2, "gain_fit_db": None, "gain_lo050_db": 0.5}
+# input noise currents of the two model noise runs, A^2/Hz
+NOISE_TRIALS = (1e-22, 4e-22)
+# next stage on each IF side in the benches
+NEXT_STAGE = 1e-12
+LO_FREQUENCY = 2.4e9
 SWEEP = 0.6
 SWEEP_STEP = 0.005
 OFFSET = 0.01
@@ -37,9 +57,11 @@ WINDOW = 200e-9
 
 CARD = """\
 .model henmo_fit henmo_mixer
-+ im={im:.6g} vm={vm:.6g} fp={fp:.6g} vs={vs:.6g}
-+ rl={rl:.6g} cl={cl:.6g} idc={idc:.6g} iq={iq:.6g}
-+ cin={cin:.6g} gin={gin:.6g} riref={riref:.6g} vos={vos:.6g} lsb={lsb:.6g}
++ im={im:.6g} vm={vm:.6g} fp={fp:.6g} vs={vs:.6g} xgm={xgm:.6g}
++ rl={rl:.6g} rcm={rcm:.6g} cl={cl:.6g} idc={idc:.6g} iq={iq:.6g}
++ lsb={lsb:.6g} vos={vos:.6g}
++ cin={cin:.6g} gin={gin:.6g} riref={riref:.6g}
++ cft={cft:.6g} inoise={inoise:.6g} tau={tau:.6g}
 """
 
 FIXTURE = """\
@@ -106,60 +128,18 @@ def lo_amplitude():
     return float(match.group(1))
 
 
-def code_lines(code):
-    # Set the six trim pins, the supply level held in the variable supply
-    return "\n".join(f"alter vt{bit} dc = {'$supply' if (code >> bit) & 1 else 0}"
-                     for bit in range(6))
-
-
-def point_deck(header, netlist, hold):
-    # Operating points at three codes in both LO states, then the IF impedance
-    steps = []
-    for code in (0, 32, 63):
-        for state, value in (("high", hold), ("low", -hold)):
-            steps.append(f"""{code_lines(code)}
-alter vu dc = {value}
-op
-let level_p = v(ifp)
-let level_n = v(ifn)
-let supply_current = -i(vdd)
-let reference = v(iref)
-let gate = v(rfpg)
-echo "{code} {state} $&level_p $&level_n $&supply_current $&reference $&gate" >> point.txt
-destroy all
-""")
-    impedance = []
-    for frequency in (F_LOW, F_CHECK):
-        impedance.append(f"""ac lin 1 {frequency:g} {frequency:g}
-let z = v(ifp) - v(ifn)
-let real_part = real(z)
-let imaginary_part = imag(z)
-echo "{frequency:g} $&real_part $&imaginary_part" >> impedance.txt
-destroy all
-""")
-    return f"""HENMO model fit, operating points
-.include {header}
-.include {netlist}
-{FIXTURE.format(rf_ac=0, hold=hold)}
-* differential test current at the IF, 0.5 A a side
-IZP 0 ifp DC 0 AC 0.5
-IZN 0 ifn DC 0 AC 0.5 180
-
-.csparam supply={{vdd}}
-.control
-set supply = "$&supply"
-{READ_VLO}
-{''.join(steps)}
-{code_lines(32)}
-alter vu dc = {hold}
-{''.join(impedance)}
-.endc
-.end
-"""
-
-
 def rf_deck(header, netlist, hold, ifp, ifn):
-    # gm and the gate admittance with the IF held, then the static sweeps
+    # gm and the gate admittance with the IF held, the static sweeps, then gm against the reference
+    references = []
+    for current in REFERENCES:
+        references.append(f"""alter iref dc = {current:g}
+ac lin 1 {F_RF:g} {F_RF:g}
+let gm = (i(vhn) - i(vhp)) / (v(rfpg) - v(rfng))
+let gm_real = real(gm)
+let gm_imaginary = imag(gm)
+echo "{current:g} $&gm_real $&gm_imaginary" >> reference.txt
+destroy all
+""")
     runs = []
     for frequency in (F_LOW, F_RF):
         runs.append(f"""ac lin 1 {frequency:g} {frequency:g}
@@ -202,6 +182,52 @@ alter vd dc = {-OFFSET}
 dc vu {-SWEEP} {SWEEP} {SWEEP_STEP}
 let current = i(vhn) - i(vhp)
 wrdata sweep_low.dat current
+destroy all
+alter vd dc = 0
+{''.join(references)}.endc
+.end
+"""
+
+
+def own_stimulus():
+    # The stimulus without the next stage, whose capacitors are the benches' and not the macro's
+    lines = STIMULUS.read_text().splitlines()
+    kept = [line for line in lines if not re.match(r"XCL[PN]\s", line)]
+    if len(lines) - len(kept) != 2:
+        raise ValueError(f"{STIMULUS}: no next stage XCLP and XCLN to leave out")
+    return "\n".join(kept)
+
+
+def running_deck(header, netlist):
+    # Test currents at F_LOW and F_CHECK into the IF of the transistors, LO running, RF terminated
+    return f"""HENMO model fit, IF impedance with the LO running
+.include {header}
+.include {netlist}
+.include {ROOT / 'circuit' / 'henmo.spice'}
+{own_stimulus()}
+.include {TONE}
+.param prf=-300
+
+XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 henmo
+
+* differential test currents
+ITP1 0 ifp SIN(0 {TEST_CURRENT:g} {F_LOW:g})
+ITN1 0 ifn SIN(0 {-TEST_CURRENT:g} {F_LOW:g})
+ITP2 0 ifp SIN(0 {TEST_CURRENT:g} {F_CHECK:g})
+ITN2 0 ifn SIN(0 {-TEST_CURRENT:g} {F_CHECK:g})
+
+.csparam reference_current={{iref}}
+.control
+save v(ifp) v(ifn) v(iref)
+tran 2.5p {RUN_STOP:g} {RUN_START:g} 2.5p
+linearize v(ifp) v(ifn) v(iref)
+let difference = v(ifp) - v(ifn)
+let reference = v(iref)
+set wr_singlescale
+wrdata running.dat difference reference
+echo "start = {RUN_START:g}" > running.txt
+echo "current = {TEST_CURRENT:g}" >> running.txt
+echo "iref = $&reference_current" >> running.txt
 .endc
 .end
 """
@@ -346,24 +372,11 @@ def read_rows(path, width):
 def number(text, path):
     try:
         value = float(text)
-    except ValueError:
+    except (TypeError, ValueError):
         value = math.nan
     if not math.isfinite(value):
         raise ValueError(f"{path}: not a number: {text!r}")
     return value
-
-
-def read_points(path):
-    points = {}
-    for fields in read_rows(path, 7):
-        key = (int(fields[0]), fields[1])
-        if key in points or fields[1] not in ("high", "low"):
-            raise ValueError(f"{path}: repeated or unknown point {fields[:2]}")
-        points[key] = [number(field, path) for field in fields[2:]]
-    wanted = {(code, state) for code in (0, 32, 63) for state in ("high", "low")}
-    if set(points) != wanted:
-        raise ValueError(f"{path}: points {sorted(points)} are not codes 0, 32, 63 in both states")
-    return points
 
 
 def read_complex(path, width):
@@ -384,36 +397,67 @@ def at(values, frequency, path):
     raise ValueError(f"{path}: nothing at {frequency:g} Hz")
 
 
-def fit(folder, supply, hold):
-    # Operating point, offset and trim step
-    points = read_points(folder / "point.txt")
 
-    def offset(code):
-        return 0.5 * sum(points[(code, state)][0] - points[(code, state)][1]
-                         for state in ("high", "low"))
 
-    ifp, ifn, idd, iref, gate = points[(32, "high")]
-    common = 0.5 * (ifp + ifn)
+def read_running(folder):
+    # IF impedance of one side at F_LOW and F_CHECK, and the reference pin's level
+    settings = post.read_values(folder / "running.txt", ["start", "current", "iref"])
+    time_points, (difference, reference) = measure.read_wrdata(folder / "running.dat", 2)
+    time_points, (difference, reference) = measure.window(time_points, [difference, reference],
+                                                          settings["start"])
+    impedance = {frequency: model.side_impedance(time_points, difference, frequency,
+                                                 settings["current"])
+                 for frequency in (F_LOW, F_CHECK)}
+    level = float(np.mean(reference))
+    if not level > 0.0:
+        raise ValueError(f"{folder / 'running.dat'}: reference pin at {level:g} V")
+    return impedance, level, settings["iref"]
 
-    # Check the trim step's sign
+
+def read_reference(path):
+    # gm at each reference current of the rf deck
+    values = read_complex(path, 3)
+    found = {}
+    for current in REFERENCES:
+        found[current] = abs(at(values, current, path)[0])
+    if len(values) != len(REFERENCES):
+        raise ValueError(f"{path}: {len(values)} reference currents, expected {len(REFERENCES)}")
+    return found
+
+
+def figure(figures, name, side="transistor"):
+    if name not in figures:
+        raise ValueError(f"{side} figures have no {name}")
+    return number(figures[name], f"{side} {name}")
+
+
+def fit(folder, vdd, hold, transistors):
+    # IF load with the LO running
+    impedance, level, reference = read_running(folder)
+    rl, cl_low = model.load(impedance[F_LOW], F_LOW)
+    rl_check, cl = model.load(impedance[F_CHECK], F_CHECK)
+    print(f"load with the LO running at {F_LOW / 1e6:g} MHz: {rl:.1f} ohm, {1e15 * cl_low:.1f} fF; "
+          f"at {F_CHECK / 1e6:g} MHz: {rl_check:.1f} ohm, {1e15 * cl:.1f} fF", flush=True)
+
+    # Hold the load at one frequency to the other's
+    for name, fitted, checked in (("resistance", rl, rl_check), ("capacitance", cl, cl_low)):
+        if abs(checked - fitted) > LOAD_TOLERANCE * fitted:
+            raise ValueError(f"load {name} differs by more than {LOAD_TOLERANCE:.0%} between "
+                             f"{F_LOW / 1e6:g} MHz and {F_CHECK / 1e6:g} MHz ({fitted:.4g} and "
+                             f"{checked:.4g})")
+
+    # Trim step, offset and common mode from the comparison's levels
     # The trim search and the DAC rows take the offset as rising with the code.
-    lsb = (offset(63) - offset(0)) / 63.0
+    lsb = 1e-3 * figure(transistors, "step_mv")
+    vos = 1e-3 * figure(transistors, "offset_c32_mv")
     if not lsb > 0.0:
         raise ValueError(f"trim step {1e3 * lsb:.4g} mV a code is not positive, "
                          "so the offset falls as the code rises")
-
-    # IF load of one side
-    impedance = read_complex(folder / "impedance.txt", 3)
-    rl, cl = model.load(at(impedance, F_LOW, "impedance.txt")[0], F_LOW)
-    rl_check, cl_check = model.load(at(impedance, F_CHECK, "impedance.txt")[0], F_CHECK)
-    print(f"load at {F_LOW / 1e6:g} MHz: {rl:.1f} ohm, {1e15 * cl:.1f} fF; "
-          f"at {F_CHECK / 1e6:g} MHz: {rl_check:.1f} ohm, {1e15 * cl_check:.1f} fF")
-
-    # Hold the load at 100 MHz to the fitted one
-    for name, fitted, checked in (("resistance", rl, rl_check), ("capacitance", cl, cl_check)):
-        if abs(checked - fitted) > LOAD_TOLERANCE * fitted:
-            raise ValueError(f"load {name} at {F_CHECK / 1e6:g} MHz is {checked:.4g}, more than "
-                             f"{LOAD_TOLERANCE:.0%} from the {fitted:.4g} at {F_LOW / 1e6:g} MHz")
+    rcm = model.common_resistance(figure(transistors, "common_c0_v"),
+                                  figure(transistors, "common_c63_v"), lsb, rl)
+    idc = model.quad_current(vdd, figure(transistors, "common_c32_v"), rcm, lsb, vos, rl)
+    supplies = {code: 1e-3 * figure(transistors, f"supply_c{code}_ma") for code in (0, 32, 63)}
+    iq = model.bias_current(supplies, idc, lsb, rl, reference)
 
     # Transconductance, pole and gate admittance
     rf = read_complex(folder / "rf.txt", 7)
@@ -421,8 +465,13 @@ def fit(folder, supply, hold):
     gm_rf, admittance, _ = at(rf, F_RF, "rf.txt")
     gm_rf = abs(gm_rf)
     fp = model.pole_frequency(gm_low, gm_rf, F_RF)
+    if not (admittance.real > 0.0 and admittance.imag > 0.0):
+        raise ValueError(f"gate admittance {admittance!r} is not a capacitance with loss")
+    gm_reference = read_reference(folder / "reference.txt")
+    xgm = model.reference_exponent(*(gm_reference[current] for current in REFERENCES),
+                                   *REFERENCES)
 
-    # Compression from the static sweep, switch from the held-quad sweeps
+    # Compression from the static sweep, the switch's first guess from the held-quad sweeps
     sweep, (current,) = measure.read_wrdata(folder / "sweep_gm.dat", 1)
     a1db = model.one_db_amplitude(sweep, current)
     vm = model.scale_from_one_db(a1db)
@@ -431,89 +480,180 @@ def fit(folder, supply, hold):
     if not np.array_equal(u_high, u_low):
         raise ValueError("switch sweeps are not on one grid")
     vs = model.switch_scale(u_high, high - low)
-    im = gm_low * vm / math.tanh(hold / vs)
 
-    # A gate admittance or rest of supply that is not positive is a broken fit, not a zero
-    idc = (supply - common) / rl
-    if not (admittance.real > 0.0 and admittance.imag > 0.0):
-        raise ValueError(f"gate admittance {admittance!r} is not a capacitance with loss")
-    if not (idc > 0.0 and idd - 2.0 * idc > 0.0 and iref > 0.0):
-        raise ValueError(f"supply {idd!r} A, load current {idc!r} A or IREF level {iref!r} V "
-                         "does not fit")
+    # Leakage, enable and a first input noise current
+    cft = model.leakage(figure(transistors, "feedthrough_db"), rl, cl + NEXT_STAGE, LO_FREQUENCY)
+    tau = model.time_constant(1e-9 * figure(transistors, "settle_ns"),
+                              vdd - figure(transistors, "common_c32_v"))
     parameters = {
-        "im": im, "vm": vm, "fp": fp, "vs": vs, "rl": rl, "cl": cl, "idc": idc,
-        "iq": idd - 2.0 * idc,
+        "im": gm_low * vm / model.steering(hold, vs), "vm": vm, "fp": fp, "vs": vs, "xgm": xgm,
+        "rl": rl, "rcm": rcm, "cl": cl, "idc": idc, "iq": iq, "lsb": lsb, "vos": vos,
         "cin": admittance.imag / (2.0 * math.pi * F_RF),
         "gin": admittance.real,
-        "riref": iref / 20e-6,
-        "vos": offset(32),
-        "lsb": lsb,
+        "riref": level / reference,
+        "cft": cft, "inoise": NOISE_TRIALS[0], "tau": tau,
     }
     static_gm = model.slope_at_zero(sweep, current)
     print(f"gm {1e3 * gm_low:.3f} mS at {F_LOW / 1e6:g} MHz, {1e3 * gm_rf:.3f} mS at "
           f"{F_RF / 1e9:g} GHz, {1e3 * abs(static_gm):.3f} mS static; "
-          f"1 dB at {1e3 * a1db:.1f} mV on the gates")
-    return parameters, a1db, abs(at(rf, F_RF, "rf.txt")[2])
+          f"1 dB at {1e3 * a1db:.1f} mV on the gates; gm to the power {xgm:.3f} of the reference",
+          flush=True)
+    extras = {"a1db": a1db, "gate_gain": abs(at(rf, F_RF, "rf.txt")[2]), "gm_low": gm_low}
+    return parameters, extras
+
+
+def write_card(path, parameters, corner):
+    path.write_text(f"* HENMO model card, fitted at {corner}\n" + CARD.format(**parameters))
+
+
+def model_run(folder, name, deck, reader):
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder, [OSDI])
+    spice.run(folder, name, deck)
+    return reader(folder)
+
+
+def fit_switch(folder, header, parameters, gm_low, hold, transistors, corner):
+    # Model gains at the three LO amplitudes for each trial slope, im kept to the held gm
+    targets = {name: figure(transistors, name) for name in LO_AMPLITUDES}
+    scales = [share * parameters["vs"] for share in SWITCH_SHARES]
+    jobs = {}
+    for index, scale in enumerate(scales):
+        trial = dict(parameters, vs=scale, im=gm_low * parameters["vm"] / model.steering(hold, scale))
+        card = folder / f"trial{index}" / "henmo_fit.inc"
+        card.parent.mkdir(parents=True, exist_ok=True)
+        write_card(card, trial, corner)
+        for name, amplitude in LO_AMPLITUDES.items():
+            settings = "" if amplitude is None else f".param vlo={amplitude:g}"
+            deck = gain_deck(header, [card, MODEL], "henmo_model", settings)
+            jobs[(index, name)] = (card.parent / name, deck)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {key: pool.submit(model_run, run, "gain", deck,
+                                    lambda run: post.gain(run)["gain_db"])
+                   for key, (run, deck) in jobs.items()}
+        gains = {key: future.result() for key, future in futures.items()}
+
+    # Keep the slope with the least squared error
+    errors = []
+    for index, scale in enumerate(scales):
+        row = [gains[(index, name)] - targets[name] for name in LO_AMPLITUDES]
+        print(f"switch {1e3 * scale:.1f} mV: gain error "
+              + ", ".join(f"{error:+.3f}" for error in row) + " dB at LO "
+              + ", ".join(f"{amplitude or hold:g}" for amplitude in LO_AMPLITUDES.values())
+              + " V", flush=True)
+        errors.append(row)
+    vs, inside = model.best_scale(scales, errors)
+    if not inside:
+        print(f"switch slope {1e3 * vs:.1f} mV is at the end of the trials", flush=True)
+    return dict(parameters, vs=vs, im=gm_low * parameters["vm"] / model.steering(hold, vs))
+
+
+def fit_noise(folder, header, parameters, target_db, corner):
+    # Two model noise estimates, then the current that reaches the transistors' estimate
+    points = []
+    for index, current in enumerate(NOISE_TRIALS):
+        card = folder / f"trial{index}" / "henmo_fit.inc"
+        card.parent.mkdir(parents=True, exist_ok=True)
+        write_card(card, dict(parameters, inoise=current), corner)
+        deck = modelcompare.model_noise_deck(header, [card, MODEL], "henmo_model")
+        value = model_run(card.parent, "noise", deck,
+                          lambda run: modelcompare.model_noise(run)["nf_dsb_db"])
+        print(f"input noise {current:.3g} A^2/Hz: noise figure {value:.2f} dB", flush=True)
+        points.append((current, value))
+    current = model.noise_current(target_db, *points)
+    if not current > 0.0:
+        # The model's loads and input network alone exceed the estimate, so keep a trace of
+        # input noise, which the comparison needs as a part of the model.
+        print(f"the model without input noise is above the {target_db:.2f} dB estimate", flush=True)
+        current = 1e-3 * NOISE_TRIALS[0]
+    return current
+
+
+def timed(label, function, *arguments, **keywords):
+    begin = time.monotonic()
+    print(f"{label}...", flush=True)
+    result = function(*arguments, **keywords)
+    seconds = time.monotonic() - begin
+    print(f"{label}: {seconds:.0f} s", flush=True)
+    return result, seconds
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    supply = float(os.environ["SIGNOFF_VDD"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
     if not OSDI.is_file():
         raise ValueError(f"{OSDI} is missing, run make osdi")
-    spice.write_spiceinit(folder, [OSDI])
     hold = lo_amplitude()
+    card = folder / "henmo_fit.inc"
+    fitting = folder / "fit"
+    fitting.mkdir(exist_ok=True)
+    spice.write_spiceinit(fitting)
 
     # Clear the records that the decks append to, so a second run in one folder starts clean
-    for name in ("point.txt", "impedance.txt", "rf.txt"):
-        (folder / name).unlink(missing_ok=True)
+    for name in ("rf.txt", "reference.txt"):
+        (fitting / name).unlink(missing_ok=True)
 
-    # Fit the model to the transistors
-    spice.run(folder, "point", point_deck(header, netlist, hold))
-    points = read_points(folder / "point.txt")
-    ifp, ifn = points[(32, "high")][:2]
-    spice.run(folder, "rf", rf_deck(header, netlist, hold, ifp, ifn))
-    parameters, a1db, gate_gain = fit(folder, supply, hold)
-    card = folder / "henmo_fit.inc"
-    card.write_text(f"* HENMO model card, fitted at {os.environ['SIGNOFF_CORNER']}\n"
-                    + CARD.format(**parameters))
-    print(f"card written to {card}")
+    # Comparison runs on the transistors
+    transistors, _ = timed(
+        "comparison runs on the transistors", modelcompare.figures, folder / "transistors",
+        header, [netlist, ROOT / "circuit" / "henmo.spice"], "henmo")
 
-    # One transistor transient and the same on the model
-    (folder / "transistors").mkdir(exist_ok=True)
-    (folder / "model").mkdir(exist_ok=True)
-    spice.write_spiceinit(folder / "transistors")
-    spice.write_spiceinit(folder / "model", [OSDI])
-    spice.run(folder / "transistors", "gain",
-              gain_deck(header, [netlist, ROOT / "circuit" / "henmo.spice"], "henmo"))
-    spice.run(folder / "model", "gain",
-              gain_deck(header, [card, ROOT / "model" / "henmo_model.spice"], "henmo_model"))
-    transistor_gain = post.gain(folder / "transistors")["gain_db"]
-    model_gain = post.gain(folder / "model")["gain_db"]
+    # Fit decks on the transistors, the IF held at its level with the LO running
+    _, transistor_time = timed("IF impedance of the transistors", spice.run, fitting, "running",
+                               running_deck(header, netlist))
+    level = figure(transistors, "common_c32_v")
+    spice.run(fitting, "rf", rf_deck(header, netlist, hold, level, level))
+    parameters, extras = fit(fitting, vdd, hold, transistors)
+
+    # Switch slope from the transient gains, then the input noise
+    parameters = fit_switch(folder / "switch", header, parameters, extras["gm_low"], hold,
+                            transistors, corner)
+    parameters["inoise"] = fit_noise(folder / "noise", header, parameters,
+                                     figure(transistors, "noise_db"), corner)
+    write_card(card, parameters, corner)
+    print(f"card written to {card}", flush=True)
+
+    # Comparison runs on the model
+    models, _ = timed("comparison runs on the model", modelcompare.figures, folder / "model",
+                      header, [card, MODEL], "henmo_model", osdi=[OSDI])
+    errors = modelcompare.compare(transistors, models)
+
+    # Speed, one 55 ns transient of each alone
+    _, model_time = timed("one model transient", model_run, folder / "speed", "gain",
+                          gain_deck(header, [card, MODEL], "henmo_model"), post.gain)
 
     # Model compression and intermodulation
-    spice.run(folder / "model", "p1db", p1db_deck(header, card))
-    compression = post.p1db(folder / "model")
-    spice.run(folder / "model", "two_tone", two_tone_deck(header, card))
-    intermodulation = post.two_tone(folder / "model")
+    compression_folder = folder / "compression"
+    compression = model_run(compression_folder, "p1db", p1db_deck(header, card), post.p1db)
+    intermodulation = model_run(compression_folder, "two_tone", two_tone_deck(header, card),
+                                post.two_tone)
 
     # Transistors' own static 1 dB point, referred to the source
-    transistor_p1db = model.available_dbm(a1db / gate_gain)
+    transistor_p1db = model.available_dbm(extras["a1db"] / extras["gate_gain"])
 
     figures = {
-        "gain_error_db": abs(model_gain - transistor_gain),
-        "model_gain_db": model_gain,
-        "transistor_gain_db": transistor_gain,
+        "gain_error_db": errors["error_gain_fit_db"],
+        "model_gain_db": models["gain_fit_db"],
+        "transistor_gain_db": transistors["gain_fit_db"],
         "p1db_dbm": compression["p1db_dbm"],
         "transistor_p1db_dbm": transistor_p1db,
         "iip3_dbm": intermodulation["iip3_dbm"],
+        "speed_ratio": transistor_time / model_time,
         "fit_im_ua": 1e6 * parameters["im"],
         "fit_vm_mv": 1e3 * parameters["vm"],
         "fit_fp_ghz": 1e-9 * parameters["fp"],
         "fit_vs_mv": 1e3 * parameters["vs"],
+        "fit_xgm": parameters["xgm"],
         "fit_rl_ohm": parameters["rl"],
+        "fit_rcm_ohm": parameters["rcm"],
         "fit_cl_ff": 1e15 * parameters["cl"],
         "fit_idc_ua": 1e6 * parameters["idc"],
         "fit_iq_ua": 1e6 * parameters["iq"],
@@ -522,9 +662,14 @@ def main():
         "fit_riref_kohm": 1e-3 * parameters["riref"],
         "fit_vos_mv": 1e3 * parameters["vos"],
         "fit_lsb_mv": 1e3 * parameters["lsb"],
+        "fit_cft_af": 1e18 * parameters["cft"],
+        "fit_inoise_pa": 1e12 * math.sqrt(parameters["inoise"]),
+        "fit_tau_ns": 1e9 * parameters["tau"],
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures.update({f"tr_{name}": value for name, value in transistors.items()})
+    figures.update({f"md_{name}": value for name, value in models.items()})
+    figures.update(errors)
+    print_figures(figures)
     return 0
 
 

@@ -257,53 +257,10 @@ def test_iip3_rejects_bad_amplitudes(fundamentals, products):
 
 # model bench records
 
-POINTS = {
-    (0, "high"): [0.712, 0.704, 1.31e-3, 0.62, 0.45],
-    (0, "low"): [0.708, 0.706, 1.30e-3, 0.62, 0.45],
-    (32, "high"): [0.709, 0.708, 1.32e-3, 0.61, 0.46],
-    (32, "low"): [0.707, 0.709, 1.32e-3, 0.61, 0.46],
-    (63, "high"): [0.703, 0.713, 1.33e-3, 0.60, 0.47],
-    (63, "low"): [0.702, 0.714, 1.34e-3, 0.60, 0.47],
-}
-
-
-def point_lines():
-    return [f"{code} {state} " + " ".join(f"{value:g}" for value in values)
-            for (code, state), values in POINTS.items()]
-
-
 def write_lines(tmp_path, lines, name="record.txt"):
     path = tmp_path / name
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def test_points_read_in_full(tmp_path):
-    lines = point_lines()
-    lines.insert(3, "")
-    assert modelbench.read_points(write_lines(tmp_path, lines)) == POINTS
-
-
-@pytest.mark.parametrize("change", [
-    lambda lines: lines + [lines[2]],
-    lambda lines: lines[:-1],
-    lambda lines: [lines[0].replace("high", "middle")] + lines[1:],
-    lambda lines: [lines[0] + " 0.1"] + lines[1:],
-    lambda lines: [lines[0].rsplit(" ", 1)[0]] + lines[1:],
-    lambda lines: [lines[0].replace("0.45", "nan")] + lines[1:],
-    lambda lines: [lines[0].replace("0.45", "high")] + lines[1:],
-    lambda lines: [lines[0].replace("0 high", "zero high")] + lines[1:],
-    lambda lines: [],
-], ids=["repeated", "missing", "unknown state", "extra field", "short field", "nan",
-        "word", "code word", "empty"])
-def test_points_reject_garbled_file(tmp_path, change):
-    with pytest.raises(ValueError):
-        modelbench.read_points(write_lines(tmp_path, change(point_lines())))
-
-
-def test_points_reject_missing_file(tmp_path):
-    with pytest.raises(ValueError):
-        modelbench.read_points(tmp_path / "point.txt")
 
 
 def test_complex_read_by_frequency(tmp_path):
@@ -341,25 +298,7 @@ def test_at_rejects_missing_frequency():
         modelbench.at({2e7: [1.0]}, 100e6, "impedance.txt")
 
 
-# trim pins and LO drive
-
-def pin_levels(code):
-    levels = {}
-    for line in modelbench.code_lines(code).splitlines():
-        name, value = line.removeprefix("alter ").split(" dc = ")
-        levels[name] = value
-    return levels
-
-
-def test_code_37_sets_bits_0_2_5():
-    assert pin_levels(37) == {"vt0": "$supply", "vt1": "0", "vt2": "$supply",
-                              "vt3": "0", "vt4": "0", "vt5": "$supply"}
-
-
-@pytest.mark.parametrize("code, level", [(0, "0"), (63, "$supply")])
-def test_code_ends_set_all_pins_alike(code, level):
-    assert pin_levels(code) == {f"vt{bit}": level for bit in range(6)}
-
+# LO drive
 
 def test_lo_amplitude_read_from_stimulus(tmp_path, monkeypatch):
     stimulus = write_lines(tmp_path, ["* stimulus", ".param frf=2.42e9 vlo=0.42 flo=2.4e9"],
@@ -375,44 +314,240 @@ def test_lo_amplitude_rejects_missing_default(tmp_path, monkeypatch, line):
         modelbench.lo_amplitude()
 
 
-# model fit from the bench records
-
-FIT = {"rl": 1020.0, "cl": 292e-15, "fp": 5.4e9, "vm": 0.16, "vs": 0.18, "vos": 0.3e-3,
-       "lsb": 1.6e-3}
-GM_LOW = 6e-3
-SUPPLY = 1.2
-HOLD = 0.35
 
 
-def side_impedance(resistance, capacitance, frequency):
+# LO-running records
+
+F_LOW, F_CHECK = modelbench.F_LOW, modelbench.F_CHECK
+TEST = modelbench.TEST_CURRENT
+
+
+def window_time():
+    return np.linspace(5e-9, 55e-9, 20001)
+
+
+def side_z(resistance, capacitance, frequency):
     return resistance / (1.0 + 2j * math.pi * frequency * resistance * capacitance)
 
 
-def write_fit(folder, lsb=FIT["lsb"], gm_rf=None, check_rl=FIT["rl"], check_cl=FIT["cl"]):
-    # Records of the point and RF decks for a card of known parameters
-    lines = []
-    for code in (0, 32, 63):
-        offset = FIT["vos"] + lsb * (code - 32)
-        for state in ("high", "low"):
-            levels = (0.9 + offset / 2, 0.9 - offset / 2, 1.2e-3, 0.31, 0.45)
-            lines.append(f"{code} {state} " + " ".join(repr(level) for level in levels))
-    write_lines(folder, lines, "point.txt")
+def test_phasor_gives_amplitude_and_phase():
+    t = window_time()
+    values = 0.2 + 3e-3 * np.cos(2 * np.pi * F_LOW * t + 0.4) + 1e-3 * np.sin(2 * np.pi * F_CHECK * t)
+    assert model.phasor(t, values, F_LOW) == pytest.approx(3e-3 * complex(math.cos(0.4),
+                                                                          math.sin(0.4)), rel=1e-6)
+    assert model.phasor(t, values, F_CHECK) == pytest.approx(-1e-3j, rel=1e-6)
 
-    rows = []
-    for frequency, resistance, capacitance in ((modelbench.F_LOW, FIT["rl"], FIT["cl"]),
-                                               (modelbench.F_CHECK, check_rl, check_cl)):
-        z_side = side_impedance(resistance, capacitance, frequency)
-        rows.append(f"{frequency:g} {z_side.real!r} {z_side.imag!r}")
-    write_lines(folder, rows, "impedance.txt")
+
+def test_phasor_rejects_part_period():
+    t = np.linspace(5e-9, 40e-9, 14001)
+    with pytest.raises(ValueError, match="whole number"):
+        model.phasor(t, np.sin(2 * np.pi * F_LOW * t), F_LOW)
+
+
+def difference_record(t, loads):
+    # IFP minus IFN for TEST sin(w t) into IFP and its negative into IFN
+    values = np.zeros_like(t)
+    for frequency, z_side in loads.items():
+        values += np.real(2.0 * z_side * (-1j * TEST) * np.exp(2j * np.pi * frequency * t))
+    return values
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(953.0, 300e-15), (1200.0, 150e-15)])
+def test_side_impedance_gives_load(resistance, capacitance):
+    t = window_time()
+    loads = {frequency: side_z(resistance, capacitance, frequency) for frequency in (F_LOW, F_CHECK)}
+    record = difference_record(t, loads)
+    for frequency in (F_LOW, F_CHECK):
+        z_side = model.side_impedance(t, record, frequency, TEST)
+        assert model.load(z_side, frequency) == pytest.approx((resistance, capacitance), rel=1e-4)
+
+
+def test_side_impedance_rejects_swapped_sides():
+    t = window_time()
+    record = difference_record(t, {F_LOW: side_z(953.0, 300e-15, F_LOW)})
+    with pytest.raises(ValueError, match="not a resistance"):
+        model.load(model.side_impedance(t, -record, F_LOW, TEST), F_LOW)
+
+
+# common mode, currents and supply
+
+RL, RCM, LSB, VOS, IDC, IQ, VDD = 953.0, 1060.0, 1.5e-3, 0.1e-3, 265e-6, 560e-6, 1.2
+
+
+def common(code):
+    unit = LSB / RL
+    return VDD - RCM * (IDC - ((31 + 63 - code) * unit + VOS / RL) / 2.0)
+
+
+def supply(code):
+    return 2.0 * IDC + code * LSB / RL + IQ + 20e-6
+
+
+def test_common_resistance_from_slope():
+    assert model.common_resistance(common(0), common(63), LSB, RL) == pytest.approx(RCM, rel=1e-9)
+
+
+def test_common_resistance_halves_with_double_step():
+    assert model.common_resistance(common(0), common(63), 2 * LSB, RL) == pytest.approx(
+        RCM / 2, rel=1e-9)
+
+
+def test_common_resistance_rejects_rising_common():
+    with pytest.raises(ValueError, match="does not fall"):
+        model.common_resistance(common(63), common(0), LSB, RL)
+
+
+def test_quad_current_from_common_mode():
+    assert model.quad_current(VDD, common(32), RCM, LSB, VOS, RL) == pytest.approx(IDC, rel=1e-9)
+
+
+def test_quad_current_rejects_common_above_supply():
+    with pytest.raises(ValueError, match="not positive"):
+        model.quad_current(VDD, VDD + 0.5, RCM, LSB, VOS, RL)
+
+
+def test_bias_current_from_supplies():
+    supplies = {code: supply(code) for code in (0, 32, 63)}
+    assert model.bias_current(supplies, IDC, LSB, RL, 20e-6) == pytest.approx(IQ, rel=1e-9)
+
+
+def test_bias_current_counts_reference_once():
+    supplies = {code: supply(code) for code in (0, 32, 63)}
+    assert model.bias_current(supplies, IDC, LSB, RL, 0.0) == pytest.approx(IQ + 20e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("supplies", [{}, {0: math.nan, 32: 1e-3, 63: 1e-3}, {0: 4e-4, 32: 4e-4}])
+def test_bias_current_rejects_bad_supplies(supplies):
+    with pytest.raises(ValueError):
+        model.bias_current(supplies, IDC, LSB, RL, 20e-6)
+
+
+# reference, enable, leakage and noise
+
+@pytest.mark.parametrize("exponent", [0.5, 0.8, 1.0])
+def test_reference_exponent_recovered(exponent):
+    gm = [4e-3 * (current / 20e-6) ** exponent for current in (18e-6, 22e-6)]
+    assert model.reference_exponent(*gm, 18e-6, 22e-6) == pytest.approx(exponent, rel=1e-9)
+
+
+def test_reference_exponent_rejects_swapped_currents():
+    with pytest.raises(ValueError, match="not above"):
+        model.reference_exponent(3.8e-3, 4.2e-3, 22e-6, 18e-6)
+
+
+def test_reference_exponent_rejects_falling_gm():
+    with pytest.raises(ValueError, match="outside"):
+        model.reference_exponent(4.2e-3, 3.8e-3, 18e-6, 22e-6)
+
+
+@pytest.mark.parametrize("step", [0.3, -0.3])
+def test_time_constant_from_settling(step):
+    tau = 40e-9
+    settle = tau * math.log(0.3 / 1e-3)
+    assert model.time_constant(settle, step) == pytest.approx(tau, rel=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [(240e-9, 0.5e-3), (0.0, 0.3), (math.nan, 0.3)])
+def test_time_constant_rejects_bad_input(arguments):
+    with pytest.raises(ValueError):
+        model.time_constant(*arguments)
+
+
+def feedthrough_db(cft, rl, capacitance, frequency):
+    omega = 2 * math.pi * frequency
+    z_side = 1.0 / complex(1.0 / rl, omega * capacitance)
+    return 20.0 * math.log10(2.0 * abs(z_side) * omega * cft)
+
+
+def test_leakage_recovered():
+    value = feedthrough_db(20e-18, 953.0, 1.3e-12, 2.4e9)
+    assert model.leakage(value, 953.0, 1.3e-12, 2.4e9) == pytest.approx(20e-18, rel=1e-9)
+
+
+def test_leakage_doubles_with_6db():
+    low = model.leakage(-60.0, 953.0, 1.3e-12, 2.4e9)
+    high = model.leakage(-60.0 + 20.0 * math.log10(2.0), 953.0, 1.3e-12, 2.4e9)
+    assert high / low == pytest.approx(2.0, rel=1e-9)
+
+
+def noise_db(current, floor=8.0, slope=2e21):
+    return 10.0 * math.log10(floor + slope * current)
+
+
+def test_noise_current_recovered():
+    points = [(current, noise_db(current)) for current in (1e-22, 4e-22)]
+    target = noise_db(2.5e-21)
+    assert model.noise_current(target, *points) == pytest.approx(2.5e-21, rel=1e-9)
+
+
+def test_noise_current_in_either_order():
+    points = [(current, noise_db(current)) for current in (4e-22, 1e-22)]
+    assert model.noise_current(noise_db(2.5e-21), *points) == pytest.approx(2.5e-21, rel=1e-9)
+
+
+def test_noise_current_rejects_falling_figure():
+    with pytest.raises(ValueError, match="does not rise"):
+        model.noise_current(10.0, (1e-22, 9.5), (4e-22, 9.0))
+
+
+# switch slope from the gains
+
+def slope_errors(scales, best):
+    # Errors that grow with the distance from best in log(scale), of both signs
+    return [[math.log(scale / best), -0.5 * math.log(scale / best), 0.1] for scale in scales]
+
+
+@pytest.mark.parametrize("best", [0.09, 0.14])
+def test_best_scale_refines_minimum(best):
+    scales = [0.06, 0.08, 0.1, 0.125, 0.16, 0.2]
+    scale, inside = model.best_scale(scales, slope_errors(scales, best))
+    assert inside
+    assert scale == pytest.approx(best, rel=1e-6)
+
+
+def test_best_scale_reports_edge():
+    scales = [0.06, 0.08, 0.1]
+    assert model.best_scale(scales, slope_errors(scales, 0.03)) == (0.06, False)
+    assert model.best_scale(scales, slope_errors(scales, 0.3)) == (0.1, False)
+
+
+@pytest.mark.parametrize("scales", [[0.1, 0.08, 0.06], [0.06, 0.08], [0.06, math.nan, 0.1]])
+def test_best_scale_rejects_bad_grid(scales):
+    with pytest.raises(ValueError):
+        model.best_scale(scales, [[0.1], [0.2], [0.3]][:len(scales)])
+
+
+# model fit from the bench records
+
+FIT = {"rl": 953.0, "cl": 300e-15, "fp": 5.4e9, "vm": 0.16, "vs": 0.18, "xgm": 0.8}
+GM_LOW = 6e-3
+HOLD = 0.35
+TRANSISTORS = {
+    "step_mv": 1e3 * LSB, "offset_c32_mv": 1e3 * VOS,
+    **{f"common_c{code}_v": common(code) for code in (0, 32, 63)},
+    **{f"supply_c{code}_ma": 1e3 * supply(code) for code in (0, 32, 63)},
+    "feedthrough_db": -50.0, "settle_ns": 240.0, "noise_db": 11.7,
+}
+
+
+def write_fit(folder, check_rl=FIT["rl"], check_cl=FIT["cl"], gm_rf=None):
+    # Records of the running and RF decks for a card of known parameters
+    t = window_time()
+    loads = {F_LOW: side_z(FIT["rl"], FIT["cl"], F_LOW), F_CHECK: side_z(check_rl, check_cl, F_CHECK)}
+    reference = np.full_like(t, 0.31)
+    np.savetxt(folder / "running.dat", np.column_stack([t, difference_record(t, loads), reference]))
+    write_lines(folder, ["start = 5e-9", f"current = {TEST!r}", "iref = 2e-05"], "running.txt")
 
     if gm_rf is None:
         gm_rf = GM_LOW / complex(1.0, modelbench.F_RF / FIT["fp"])
     rows = []
-    for frequency, gm in ((modelbench.F_LOW, complex(GM_LOW, 0.0)), (modelbench.F_RF, gm_rf)):
+    for frequency, gm in ((F_LOW, complex(GM_LOW, 0.0)), (modelbench.F_RF, gm_rf)):
         admittance = complex(262e-6, 2 * math.pi * frequency * 112e-15)
         rows.append(f"{frequency:g} {gm.real!r} {gm.imag!r} {admittance.real!r} "
                     f"{admittance.imag!r} 0.48 0.02")
     write_lines(folder, rows, "rf.txt")
+    write_lines(folder, [f"{current:g} {4e-3 * (current / 20e-6) ** FIT['xgm']!r} 0"
+                         for current in modelbench.REFERENCES], "reference.txt")
 
     v = sweep()
     np.savetxt(folder / "sweep_gm.dat", np.column_stack([v, 1e-3 * np.tanh(v / FIT["vm"])]))
@@ -423,50 +558,108 @@ def write_fit(folder, lsb=FIT["lsb"], gm_rf=None, check_rl=FIT["rl"], check_cl=F
 
 def test_fit_gives_known_card(tmp_path):
     write_fit(tmp_path)
-    parameters, _, gate_gain = modelbench.fit(tmp_path, SUPPLY, HOLD)
-    for name in ("rl", "cl", "fp", "vos", "lsb"):
-        assert parameters[name] == pytest.approx(FIT[name], rel=1e-6), name
+    parameters, extras = modelbench.fit(tmp_path, VDD, HOLD, TRANSISTORS)
+    expected = {"rl": RL, "cl": FIT["cl"], "fp": FIT["fp"], "xgm": FIT["xgm"], "rcm": RCM,
+                "idc": IDC, "iq": IQ, "lsb": LSB, "vos": VOS, "riref": 0.31 / 20e-6}
+    for name, value in expected.items():
+        assert parameters[name] == pytest.approx(value, rel=1e-4), name
     for name in ("vm", "vs"):
         assert parameters[name] == pytest.approx(FIT[name], rel=0.01), name
-    assert parameters["idc"] == pytest.approx(0.3 / FIT["rl"], rel=1e-6)
-    assert gate_gain == pytest.approx(abs(0.48 + 0.02j), rel=1e-9)
+    assert parameters["tau"] == pytest.approx(240e-9 / math.log((VDD - common(32)) / 1e-3),
+                                              rel=1e-9)
+    assert parameters["cft"] == pytest.approx(
+        model.leakage(-50.0, RL, FIT["cl"] + modelbench.NEXT_STAGE, 2.4e9), rel=1e-4)
+    assert extras["gate_gain"] == pytest.approx(abs(0.48 + 0.02j), rel=1e-9)
+    assert extras["gm_low"] == pytest.approx(GM_LOW, rel=1e-9)
 
 
 @pytest.mark.parametrize("ratio", [1.0, 1.05])
 def test_fit_rejects_pole_at_fallback(tmp_path, ratio):
     write_fit(tmp_path, gm_rf=complex(ratio * GM_LOW, 0.0))
     with pytest.raises(ValueError, match="no pole"):
-        modelbench.fit(tmp_path, SUPPLY, HOLD)
+        modelbench.fit(tmp_path, VDD, HOLD, TRANSISTORS)
 
 
-@pytest.mark.parametrize("change", [{"check_rl": 1.12 * FIT["rl"]}, {"check_rl": 0.88 * FIT["rl"]},
+@pytest.mark.parametrize("change", [{"check_rl": 1.12 * RL}, {"check_rl": 0.88 * RL},
                                     {"check_cl": 1.12 * FIT["cl"]}, {"check_cl": 0.88 * FIT["cl"]}],
                          ids=["resistance high", "resistance low", "capacitance high",
                               "capacitance low"])
 def test_fit_rejects_load_unlike_at_100_mhz(tmp_path, change):
     write_fit(tmp_path, **change)
-    with pytest.raises(ValueError, match="at 100 MHz"):
-        modelbench.fit(tmp_path, SUPPLY, HOLD)
-
-
-@pytest.mark.parametrize("change", [{"check_rl": 1.08 * FIT["rl"]}, {"check_cl": 0.92 * FIT["cl"]}],
-                         ids=["resistance", "capacitance"])
-def test_fit_keeps_load_within_10_percent(tmp_path, change):
-    write_fit(tmp_path, **change)
-    parameters, _, _ = modelbench.fit(tmp_path, SUPPLY, HOLD)
-    assert (parameters["rl"], parameters["cl"]) == pytest.approx((FIT["rl"], FIT["cl"]), rel=1e-6)
+    with pytest.raises(ValueError, match="differs by more than"):
+        modelbench.fit(tmp_path, VDD, HOLD, TRANSISTORS)
 
 
 def test_fit_rejects_reversed_trim_step(tmp_path):
-    write_fit(tmp_path, lsb=-FIT["lsb"])
-    with pytest.raises(ValueError, match="trim step -1.6 mV"):
-        modelbench.fit(tmp_path, SUPPLY, HOLD)
+    write_fit(tmp_path)
+    with pytest.raises(ValueError, match="trim step -1.5 mV"):
+        modelbench.fit(tmp_path, VDD, HOLD, dict(TRANSISTORS, step_mv=-1e3 * LSB))
 
 
-@pytest.mark.parametrize("name", ["point.txt", "impedance.txt", "rf.txt", "sweep_gm.dat",
-                                  "sweep_high.dat"])
+@pytest.mark.parametrize("name", sorted(set(TRANSISTORS) - {"noise_db"}))
+def test_fit_rejects_missing_figure(tmp_path, name):
+    write_fit(tmp_path)
+    figures = dict(TRANSISTORS)
+    del figures[name]
+    with pytest.raises(ValueError, match=f"no {name}"):
+        modelbench.fit(tmp_path, VDD, HOLD, figures)
+
+
+@pytest.mark.parametrize("value", [math.nan, "low", None])
+def test_fit_rejects_garbled_figure(tmp_path, value):
+    write_fit(tmp_path)
+    with pytest.raises(ValueError):
+        modelbench.fit(tmp_path, VDD, HOLD, dict(TRANSISTORS, settle_ns=value))
+
+
+@pytest.mark.parametrize("name", ["running.txt", "running.dat", "rf.txt", "reference.txt",
+                                  "sweep_gm.dat", "sweep_high.dat"])
 def test_fit_rejects_missing_record(tmp_path, name):
     write_fit(tmp_path)
     (tmp_path / name).unlink()
     with pytest.raises(ValueError):
-        modelbench.fit(tmp_path, SUPPLY, HOLD)
+        modelbench.fit(tmp_path, VDD, HOLD, TRANSISTORS)
+
+
+@pytest.mark.parametrize("lines", [
+    ["18e-06 4e-3 1e-4"],
+    ["18e-06 4e-3 1e-4", "22e-06 4e-3"],
+    ["18e-06 4e-3 1e-4", "22e-06 4e-3 1e-4", "2e-05 4e-3 1e-4"],
+    ["18e-06 4e-3 1e-4", "22e-06 nan 1e-4"],
+], ids=["missing", "short", "extra", "nan"])
+def test_reference_rejects_garbled_file(tmp_path, lines):
+    with pytest.raises(ValueError):
+        modelbench.read_reference(write_lines(tmp_path, lines))
+
+
+def test_running_rejects_missing_current(tmp_path):
+    write_fit(tmp_path)
+    write_lines(tmp_path, ["start = 5e-9", "iref = 2e-05"], "running.txt")
+    with pytest.raises(ValueError, match="missing current"):
+        modelbench.read_running(tmp_path)
+
+
+@pytest.mark.parametrize("figures", [{}, {"noise_db": math.inf}, {"noise_db": "11.7 dB"}],
+                         ids=["missing", "inf", "word"])
+def test_figure_rejects_missing_or_garbled(figures):
+    with pytest.raises(ValueError, match="noise_db"):
+        modelbench.figure(figures, "noise_db")
+
+
+# switch law
+
+@pytest.mark.parametrize("u, share", [(0.0, 0.0), (0.1, 0.5 * math.sqrt(1 - 0.0625)),
+                                      (-0.1, -0.5 * math.sqrt(1 - 0.0625)),
+                                      (0.2 * math.sqrt(2.0), 1.0), (0.5, 1.0), (-0.5, -1.0)])
+def test_steering_of_square_law_pair(u, share):
+    assert model.steering(u, 0.2) == pytest.approx(share, abs=1e-12)
+
+
+def test_steering_slope_is_one_over_scale():
+    assert model.steering(1e-6, 0.2) / 1e-6 == pytest.approx(5.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", [0.0, -0.2, math.nan])
+def test_steering_rejects_bad_scale(scale):
+    with pytest.raises(ValueError):
+        model.steering(0.1, scale)
