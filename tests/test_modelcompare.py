@@ -10,7 +10,6 @@ import pytest
 from henmo import modelcompare
 
 CASES = Path(__file__).resolve().parent / "cases"
-LEVELS = CASES / "modelcompare_levels"
 NOISE = CASES / "modelcompare_noise"
 HEADER = Path("/tmp/header.spice")
 INCLUDES = [Path("/tmp/cells.spice"), modelcompare.ROOT / "circuit" / "henmo.spice"]
@@ -88,8 +87,30 @@ def test_zero_reference_fails():
 
 # IF levels record
 
-def test_levels_known_record():
-    values = modelcompare.levels(LEVELS)
+LO = 2.4e9
+START = 8e-9
+
+
+def write_levels(folder):
+    # Known levels under LO ripple, on a grid of 40 points a period over 12 whole periods
+    folder.mkdir(parents=True, exist_ok=True)
+    period = 1.0 / LO
+    rows = []
+    for index in range(12 * 40 + 1):
+        time = START + index * period / 40
+        phase = 2 * math.pi * LO * time
+        offset = 1.5e-3 + 15e-3 * math.sin(phase) + 3e-3 * math.sin(2 * phase)
+        common = 0.93 - 10e-3 * math.cos(phase)
+        supply = 1.128e-3 + 0.2e-3 * math.sin(phase + 0.3)
+        rows.append(f"{time:.10e} {offset:.10e} {common:.10e} {supply:.10e}\n")
+    (folder / "levels.dat").write_text("".join(rows))
+    (folder / "levels.txt").write_text(f"flo = {LO:.1E}\ncode = 32\nstart = {START:g}\n"
+                                       f"stop = {START + 12 * period:g}\n")
+    return folder
+
+
+def test_levels_known_record(tmp_path):
+    values = modelcompare.levels(write_levels(tmp_path / "levels"))
     assert values["code"] == 32
     assert values["offset_mv"] == pytest.approx(1.5, rel=1e-3)
     assert values["common_v"] == pytest.approx(0.93, rel=1e-4)
@@ -97,15 +118,15 @@ def test_levels_known_record():
 
 
 def copy_levels(tmp_path):
-    folder = tmp_path / "levels"
-    shutil.copytree(LEVELS, folder)
-    return folder
+    return write_levels(tmp_path / "levels")
 
 
 def test_levels_garbled_record_fails(tmp_path):
     folder = copy_levels(tmp_path)
     lines = (folder / "levels.dat").read_text().splitlines()
-    lines[100] = lines[100].replace("e-03", "e-0x", 1)
+    fields = lines[100].split()
+    fields[3] = fields[3][:-1] + "x"
+    lines[100] = " ".join(fields)
     (folder / "levels.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="not a number"):
         modelcompare.levels(folder)
