@@ -18,13 +18,13 @@ save @n.xquad.xm3.nsg13_lv_nmos[vds] @n.xquad.xm3.nsg13_lv_nmos[vdss]
 save @n.xquad.xm4.nsg13_lv_nmos[vds] @n.xquad.xm4.nsg13_lv_nmos[vdss]
 save @n.xgm.xmp.nsg13_lv_nmos[ids] @n.xgm.xmn.nsg13_lv_nmos[ids]
 save @n.xgm.xbp.nsg13_lv_pmos[ids] @n.xgm.xbn.nsg13_lv_pmos[ids]
-save @n.xdac.xmr_0.nsg13_lv_pmos[vds] @n.xdac.xmr_0.nsg13_lv_pmos[vdss]
-save @n.xdac.xb0_0.nsg13_lv_pmos[vds] @n.xdac.xb0_0.nsg13_lv_pmos[vdss]
-save @n.xdac.xb1_0.nsg13_lv_pmos[vds] @n.xdac.xb1_0.nsg13_lv_pmos[vdss]
-save @n.xdac.xb2_0.nsg13_lv_pmos[vds] @n.xdac.xb2_0.nsg13_lv_pmos[vdss]
-save @n.xdac.xb3_0.nsg13_lv_pmos[vds] @n.xdac.xb3_0.nsg13_lv_pmos[vdss]
-save @n.xdac.xb4_0.nsg13_lv_pmos[vds] @n.xdac.xb4_0.nsg13_lv_pmos[vdss]
-save @n.xdac.xb5_0.nsg13_lv_pmos[vds] @n.xdac.xb5_0.nsg13_lv_pmos[vdss]
+save @n.xdac.xmr.nsg13_lv_pmos[vds] @n.xdac.xmr.nsg13_lv_pmos[vdss]
+save @n.xdac.xb0.nsg13_lv_pmos[vds] @n.xdac.xb0.nsg13_lv_pmos[vdss]
+save @n.xdac.xb1.nsg13_lv_pmos[vds] @n.xdac.xb1.nsg13_lv_pmos[vdss]
+save @n.xdac.xb2.nsg13_lv_pmos[vds] @n.xdac.xb2.nsg13_lv_pmos[vdss]
+save @n.xdac.xb3.nsg13_lv_pmos[vds] @n.xdac.xb3.nsg13_lv_pmos[vdss]
+save @n.xdac.xb4.nsg13_lv_pmos[vds] @n.xdac.xb4.nsg13_lv_pmos[vdss]
+save @n.xdac.xb5.nsg13_lv_pmos[vds] @n.xdac.xb5.nsg13_lv_pmos[vdss]
 save @n.xgm.xmt.nsg13_lv_nmos[ids] v(ifp) v(sp) v(tail) v(lopg) v(rfpg)
 
 * operating point for the datasheet
@@ -93,14 +93,14 @@ let margin_mv = 1000*least
 print margin_mv
 
 * least Vds - Vdsat of the DAC sources, the dumped ones included
-* Each group is probed at its unit 0, the one nearest the array centre.
-let m_dac_r = @n.xdac.xmr_0.nsg13_lv_pmos[vds] - @n.xdac.xmr_0.nsg13_lv_pmos[vdss]
-let m_dac_0 = @n.xdac.xb0_0.nsg13_lv_pmos[vds] - @n.xdac.xb0_0.nsg13_lv_pmos[vdss]
-let m_dac_1 = @n.xdac.xb1_0.nsg13_lv_pmos[vds] - @n.xdac.xb1_0.nsg13_lv_pmos[vdss]
-let m_dac_2 = @n.xdac.xb2_0.nsg13_lv_pmos[vds] - @n.xdac.xb2_0.nsg13_lv_pmos[vdss]
-let m_dac_3 = @n.xdac.xb3_0.nsg13_lv_pmos[vds] - @n.xdac.xb3_0.nsg13_lv_pmos[vdss]
-let m_dac_4 = @n.xdac.xb4_0.nsg13_lv_pmos[vds] - @n.xdac.xb4_0.nsg13_lv_pmos[vdss]
-let m_dac_5 = @n.xdac.xb5_0.nsg13_lv_pmos[vds] - @n.xdac.xb5_0.nsg13_lv_pmos[vdss]
+* Each bit and the mid-scale source is one device of its units in the stack.
+let m_dac_r = @n.xdac.xmr.nsg13_lv_pmos[vds] - @n.xdac.xmr.nsg13_lv_pmos[vdss]
+let m_dac_0 = @n.xdac.xb0.nsg13_lv_pmos[vds] - @n.xdac.xb0.nsg13_lv_pmos[vdss]
+let m_dac_1 = @n.xdac.xb1.nsg13_lv_pmos[vds] - @n.xdac.xb1.nsg13_lv_pmos[vdss]
+let m_dac_2 = @n.xdac.xb2.nsg13_lv_pmos[vds] - @n.xdac.xb2.nsg13_lv_pmos[vdss]
+let m_dac_3 = @n.xdac.xb3.nsg13_lv_pmos[vds] - @n.xdac.xb3.nsg13_lv_pmos[vdss]
+let m_dac_4 = @n.xdac.xb4.nsg13_lv_pmos[vds] - @n.xdac.xb4.nsg13_lv_pmos[vdss]
+let m_dac_5 = @n.xdac.xb5.nsg13_lv_pmos[vds] - @n.xdac.xb5.nsg13_lv_pmos[vdss]
 meas tran dac_r min m_dac_r from=5n to=55n
 meas tran dac_0 min m_dac_0 from=5n to=55n
 meas tran dac_1 min m_dac_1 from=5n to=55n
