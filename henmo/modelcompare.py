@@ -156,6 +156,21 @@ VFLN xdut.long 0 0
 {text[start:]}"""
 
 
+# The enable run holds the LO idle on both sides, so that the transient can take long steps.
+# The IF common mode settles as it does with the LO running, within a fraction of a ns at tt.
+IDLE_ENABLE = ((r"^VLOP .*$", "VLOP lop_s 0 0"), (r"^VLON .*$", "VLON lon_s 0 0"),
+               (r"^tran 5p 460n 0 5p$", "tran 0.1n 460n 0 0.5n"))
+
+
+def idle_enable_deck(header, includes, dut):
+    deck = bench_deck("enable", header, includes, dut)
+    for pattern, line in IDLE_ENABLE:
+        deck, count = re.subn(pattern, line, deck, flags=re.MULTILINE)
+        if count != 1:
+            raise ValueError(f"bench/enable.sp: {count} lines match {pattern}, expected one")
+    return deck
+
+
 def decks(header, includes, dut):
     # Every run's deck and the post that reads it
     header = absolute(header)
@@ -172,7 +187,7 @@ def decks(header, includes, dut):
     else:
         runs["noise"] = (model_noise_deck(header, includes, dut), model_noise)
     runs["feedthrough"] = (bench_deck("feedthrough", header, includes, dut), post.feedthrough)
-    runs["enable"] = (bench_deck("enable", header, includes, dut), post.enable)
+    runs["enable"] = (idle_enable_deck(header, includes, dut), post.enable)
     return runs
 
 

@@ -290,7 +290,25 @@ def test_bench_decks_keep_their_own_settings():
     assert ".param prf=-300" in feedthrough
     assert "circuit/henmo.spice" not in feedthrough.replace(str(INCLUDES[1]), "")
     enable = runs["enable"][0]
-    assert "ton=60n" in enable and "tran 5p 460n 0 5p" in enable
+    assert "ton=60n" in enable and "VEN en_s 0 PWL" in enable
+
+
+@pytest.mark.parametrize("dut", ["henmo", "henmo_model"])
+def test_enable_deck_idles_the_lo(dut):
+    enable = modelcompare.decks(HEADER, INCLUDES, dut)["enable"][0]
+    assert re.search(r"^VLOP lop_s 0 0$", enable, re.MULTILINE)
+    assert re.search(r"^VLON lon_s 0 0$", enable, re.MULTILINE)
+    assert "PWL(0 0 10p" not in enable
+    assert re.search(r"^tran 0.1n 460n 0 0.5n$", enable, re.MULTILINE)
+
+
+def test_enable_deck_fails_when_the_bench_changes(monkeypatch):
+    original = modelcompare.bench_deck
+    monkeypatch.setattr(modelcompare, "bench_deck",
+                        lambda *args, **keywords: original(*args, **keywords).replace(
+                            "tran 5p 460n 0 5p", "tran 5p 500n 0 5p"))
+    with pytest.raises(ValueError, match="0 lines match"):
+        modelcompare.idle_enable_deck(HEADER, INCLUDES, "henmo")
 
 
 def test_model_noise_deck_holds_the_quad_on_the_model():
