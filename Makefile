@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/henmo.toml
 BENCHES := gain p1db supply dac feedthrough offset steer swing noise enable trim model
 
-.PHONY: setup typical test layout extract rules pictures osdi signoff plots records cards crossings gain-rc supply-rc coupling clean $(BENCHES)
+.PHONY: setup typical test layout extract rules pictures osdi signoff plots records cards crossings gain-rc supply-rc macro-rc coupling clean $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -111,6 +111,15 @@ gain-rc: layout
 	start=$$(date +%s); \
 	signoff sim bench/gain_rc.toml gain --at frf=2.42e9,2.5e9 2>&1 | tee build/gain_rc.log || exit 1; \
 	echo "gain-rc wall time: $$(( $$(date +%s) - start )) s" | tee -a build/gain_rc.log
+
+# offset and supply at every corner on the whole macro extracted with resistance, outside CI
+macro-rc: layout
+	mkdir -p build
+	start=$$(date +%s); \
+	for bench in offset supply; do \
+		signoff sim bench/macro_rc.toml $$bench 2>&1 | tee -a build/macro_rc.log || exit 1; \
+	done; \
+	echo "macro-rc wall time: $$(( $$(date +%s) - start )) s" | tee -a build/macro_rc.log
 
 # supply at code 63 at every corner, on resistance and on the reduced capacitance netlists, outside CI
 supply-rc: extract
