@@ -87,7 +87,7 @@ def main():
     figure, axes = plt.subplots(1, 3, figsize=(10, 3.2), sharey=False)
     for axis, corner in zip(axes, CORNERS):
         for folder, label, style in ((RUN / "p1db" / corner, "transistors", "o-"),
-                                     (RUN / "model" / corner / "model", "model", "s--")):
+                                     (RUN / "model" / corner / "compression", "model", "s--")):
             levels, gains = post.window_gains(folder)
             point = measure.compression_point(levels, gains)
             line, = axis.plot(levels[1:], gains[1:], style, markersize=3, label=label)

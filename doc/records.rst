@@ -9,8 +9,8 @@ doc/records/model_rf.csv with ``python3 -m henmo.records``. The tables below
 are those files as written from the sign-off run of the models configuration.
 Each model point is one transient on the model with the kit's coupling
 capacitors and terminations, at the typical corner. The tables below are from
-the sign-off run of the first drawing of the core, with the bias block and the
-DAC as schematics, and were not run again on the redrawn leaves.
+the CI run on a clean clone of the macro with its refitted model (26 December
+2026), with the card that it fitted to the three extracted leaves.
 
 LO amplitude
 ------------
@@ -28,58 +28,57 @@ the transistors' gain from the lo_sweep_gain row (extracted).
      - Model P1dB (dBm)
      - Model IIP3 (dBm)
    * - 0.10
-     - 5.48
-     - 2.62
-     - -11.84
+     - 3.23
+     - 2.30
+     - -11.83
      - -2.93
    * - 0.15
-     - 8.13
-     - 6.33
-     - -11.84
+     - 6.47
+     - 6.00
+     - -11.83
      - -2.93
    * - 0.20
-     - 9.59
-     - 8.78
+     - 8.54
+     - 8.50
      - -11.83
      - -2.93
    * - 0.25
-     - 10.43
-     - 10.03
+     - 9.85
+     - 9.87
      - -11.83
      - -2.93
    * - 0.30
-     - 10.91
-     - 10.50
-     - -11.84
+     - 10.51
+     - 10.41
+     - -11.82
      - -2.93
    * - 0.35
-     - 11.19
-     - 10.65
+     - 10.60
+     - 10.60
      - -11.81
      - -2.93
    * - 0.40
-     - 11.36
-     - 10.71
-     - -11.81
+     - 10.60
+     - 10.67
+     - -11.80
      - -2.93
    * - 0.45
-     - 11.45
-     - 10.73
+     - 10.60
+     - 10.70
      - -11.82
      - -2.93
    * - 0.50
-     - 11.51
-     - 10.74
-     - -11.82
+     - 10.61
+     - 10.71
+     - -11.85
      - -2.93
 
 The model's 1 dB point and IIP3 do not move with the LO amplitude, because in
 the model the switch only scales what the transconductor gives. The
-transistors' compression at other LO amplitudes was not measured. From 0.25 V
-up the model's gain is within 0.8 dB of the transistors'. At 0.2 V and under
-it reads 0.8 to 2.9 dB high, because vs comes from a static sweep of the quad,
-which does not give what the transistors lose with a small LO running. The
-model is not meant for LO amplitudes under 0.25 V.
+transistors' compression at other LO amplitudes was not measured. From 0.2 V
+up the model's gain is within 0.1 dB of the transistors', because vs is chosen
+from their gains at 0.2, 0.35 and 0.5 V. At 0.15 V it reads 0.5 dB high and at
+0.10 V 0.9 dB high, so the model is not meant for LO amplitudes under 0.2 V.
 
 RF frequency
 ------------
@@ -97,66 +96,66 @@ coherent.
      - Model gain (dB)
      - Transistor gain (dB)
    * - 2.30
-     - 9.19
-     - 8.83
+     - 8.77
+     - 8.73
    * - 2.31
-     - 9.52
+     - 9.08
      -
    * - 2.32
-     - 9.85
+     - 9.38
      -
    * - 2.33
-     - 10.16
+     - 9.66
      -
    * - 2.34
-     - 10.44
-     - 9.99
+     - 9.93
+     - 9.91
    * - 2.35
-     - 10.70
+     - 10.16
      -
    * - 2.36
-     - 10.92
+     - 10.36
      -
    * - 2.37
-     - 11.10
+     - 10.52
      -
    * - 2.38
-     - 11.23
-     - 10.69
+     - 10.64
+     - 10.63
    * - 2.39
-     - 11.31
+     - 10.71
      -
    * - 2.41
-     - 11.30
+     - 10.69
      -
    * - 2.42
-     - 11.21
-     - 10.65
+     - 10.61
+     - 10.60
    * - 2.43
-     - 11.06
+     - 10.48
      -
    * - 2.44
-     - 10.87
+     - 10.31
      -
    * - 2.45
-     - 10.64
+     - 10.09
      -
    * - 2.46
-     - 10.37
-     - 9.91
+     - 9.85
+     - 9.83
    * - 2.47
-     - 10.07
+     - 9.57
      -
    * - 2.48
-     - 9.74
+     - 9.27
      -
    * - 2.49
-     - 9.41
+     - 8.96
      -
    * - 2.50
-     - 9.06
-     - 8.70
+     - 8.63
+     - 8.59
 
 The model follows the shape of the transistors' band, set by the IF pole of
-rl and cl with the 1 pF next stage, and reads 0.35 to 0.55 dB high, least at
-the band edges.
+rl and cl with the 1 pF next stage, and reads 0.002 to 0.042 dB high at the
+transistors' six points, most at the band edges.
