@@ -207,25 +207,16 @@ def levels(folder):
 
 def device_parts(path, device):
     # Noise densities of one device's named parts
-    path, text = post.read_text(path)
+    path, densities, repeated = post.noise_densities(path)
     prefix = f"onoise_{device}_"
     parts = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        name, equals, value = line.partition(" = ")
-        name = name.strip()
-        if not equals or not name.startswith(prefix):
+    for name, density in densities.items():
+        if not name.startswith(prefix):
             continue
-        try:
-            density = float(value)
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-        if not math.isfinite(density) or density < 0.0:
-            raise ValueError(f"{path}:{number}: bad density: {line.strip()!r}")
         # Two sources of one name would hide one of them, so a second value fails
-        part = name[len(prefix):]
-        if part in parts and parts[part] != density:
-            raise ValueError(f"{path}:{number}: {name} is given with more than one value")
-        parts[part] = density
+        if len(repeated[name]) > 1:
+            raise ValueError(f"{path}: {name} is given with more than one value")
+        parts[name[len(prefix):]] = density
     return parts
 
 

@@ -230,8 +230,8 @@ def dac(folder):
     }
 
 
-def read_noise(path):
-    # Keep each device's total density, not its parts, and check them against the sum
+def noise_densities(path):
+    # Each printed density by name, the first value kept, and every value that a name was given
     path, text = read_text(path)
     densities = {}
     repeated = {}
@@ -248,6 +248,12 @@ def read_noise(path):
             raise ValueError(f"{path}:{number}: bad density: {line.strip()!r}")
         repeated.setdefault(name, set()).add(density)
         densities.setdefault(name, density)
+    return path, densities, repeated
+
+
+def read_noise(path):
+    # Keep each device's total density, not its parts, and check them against the sum
+    path, densities, repeated = noise_densities(path)
     if "onoise_spectrum" not in densities or "frequency" not in densities:
         raise ValueError(f"{path}: no onoise_spectrum or frequency")
     devices = [name for name in densities
