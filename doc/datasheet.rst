@@ -7,18 +7,21 @@ are terminated to VRF by 74 ohm a side. The pair, with a mirrored tail, drives
 an LO switching quad into two rppd loads, and PMOS bleed sources take part of
 the pair current off the quad and the loads. A 6-bit trim DAC of PMOS current
 sources injects into the loads and cancels the offset that mismatch leaves.
-Every leaf is drawn and extracted, and a Verilog-A model fitted at each corner
-can stand in for the transistors in a system simulation.
+The whole macro is drawn, with its pins and LEF abstract, and a Verilog-A
+model fitted at each corner can stand in for the transistors in a system
+simulation.
 
 Every figure in this datasheet names its source:
 
 - extracted: the three drawn leaves (core, bias block and DAC sources)
   extracted by Magic with their wiring capacitance, the core's parallel
-  fingers merged. The wiring between the leaves stays schematic until the
-  macro is assembled (Layout, below).
-- schematic: the block files of the core and the DAC with the wire loads of
-  the extracted core and the extracted bias block, for the benches that probe
-  devices by name (swing, steer, noise).
+  fingers merged. In these figures the wiring between the leaves is
+  schematic, because it is extracted only in the macro's configuration and
+  in ``make macro-rc`` (Layout, below).
+- schematic: the block files of the core and the DAC (one device of its
+  units for each bit) with the wire loads of the extracted core and the
+  extracted bias block, for the benches that probe devices by name (swing,
+  steer, noise).
 - model: the Verilog-A model with the fitted card of its corner, driven
   through the kit's coupling capacitors and terminations.
 
@@ -204,9 +207,9 @@ nothing.
      - 0 or more
      - schematic
    * - Stack headroom at -16 dBm, 10 samples (mV)
-     - 36.0
-     - 7.0
-     - 66.4
+     - 38.9
+     - 6.3
+     - 74.9
      - 0 or more (own)
      - schematic
    * - Least quad current at -16 dBm (uA)
@@ -222,20 +225,20 @@ nothing.
      - -16 or more (own)
      - extracted
    * - Model gain against the transistors (dB)
-     - 0.575
-     - 0.554
-     - 0.595
+     - 0.004
+     - 0.016
+     - 0.046
      - 1 or less
      - model and extracted
    * - Model input 1 dB compression point (dBm)
      - -11.81
-     - -12.16
-     - -11.17
+     - -12.15
+     - -11.16
      - -16 or more
      - model
    * - Model IIP3 (dBm)
-     - -2.91
-     - -3.20
+     - -2.93
+     - -3.25
      - -2.28
      - -5 or more (stretch)
      - model
@@ -271,8 +274,8 @@ taken at the 20 MHz IF as they are. The two held states are averaged.
 .. image:: rf_sweep.png
 
 The dots are the transistors (gain_typ row, extracted). The line is the model
-at tt in 10 MHz steps from ``make records`` (doc/records/model_rf.csv), which
-was fitted to the first drawing of the core and not run again. The model
+at tt in 10 MHz steps from ``make records`` (doc/records/model_rf.csv), with
+the card of the CI run on a clean clone of 26 December 2026. The model
 leaves out 2.40 GHz, where the IF falls to DC.
 
 .. image:: lo_sweep.png
@@ -308,7 +311,8 @@ The design has no feedback amplifier, and every bias current is mirrored from
 IREF. The only loop is the reference's cascode: IREF drives VBN, the
 reference unit in the core's tail rows pulls DREF, and the cascode in the bias
 block between DREF and VBN closes the loop. Its second pole is set by the
-capacitance on DREF, so DREF must carry no capacitor when the macro is wired.
+capacitance on DREF, so DREF carries no capacitor. In the macro it is wired
+by abutment of the bias block and the core.
 No loop-gain probe was run. The enable bench shows the loop settling at every
 corner. Note that the reference's cascode takes its gate from VRF, which the reference sets through the bleed
 bias and the VRF replica. With VRF low, the cascode is off and IREF charges
@@ -367,31 +371,55 @@ trimmed at room temperature would be.
 Model
 -----
 
-model/henmo_mixer.va is a tanh transconductor, dI = im tanh(v / vm),
-followed by one pole at fp for the capacitance at SP and SN, times a switch of
-finite slope, s = tanh(vLO / vs), into rl and cl on each side. It adds the
-output offset vos and the trim step lsb per code from 32, reads EN and the
-TRIM pins as levels, and loads IREF with riref. model/henmo_model.spice wraps
-it in the coupling capacitors, terminations and LO gate resistors of the
-kit, with the pins of the transistor macro, so you can swap ``henmo`` for
-``henmo_model``. Compile the model with ``make osdi`` (OpenVAF) and load
-build/model/henmo_mixer.osdi with ``osdi`` in your .spiceinit. The model
-card, ``.model henmo_fit henmo_mixer``, is written by the model bench at each
-corner to henmo_fit.inc in its run folder.
+model/henmo_mixer.va is a tanh transconductor, dI = k im tanh(v / (vm
+k^(1 - xgm))), followed by one pole at fp for the capacitance at SP and SN,
+times a switch of finite slope into the loads. k is the reference current
+over 20 uA, so gm follows I(IREF) to the power xgm and every DC current and
+the trim step follow it in proportion. The switch is the steering of a
+square-law pair, s = x sqrt(1 - x^2 / 4) with x = vLO / vs, whole from
+abs(x) = sqrt(2). Each IF side has a load of rcm to VDD for the common mode
+and rl for the difference, with cl, a quad sink idc and the trim DAC as
+currents (31 units and the offset vos into IFP, 63 - code units into IFN,
+the rest dumped). The loads make their thermal noise and the gates an input
+noise current inoise, a capacitance cft couples the LO gates into the IF,
+and EN acts through a first-order state with the time constant tau. The rest
+of the supply is iq. The model is continuous-time and holds no event
+function. model/henmo_model.spice wraps it in the coupling capacitors,
+terminations and LO gate resistors of the kit, with the pins of the
+transistor macro, so you can swap ``henmo`` for ``henmo_model``. Compile it
+with ``make osdi`` (OpenVAF), load build/model/henmo_mixer.osdi with
+``osdi`` in your .spiceinit, and include the card of your corner,
+model/cards/henmo_fit_CORNER.inc.
 
-The model bench takes the parameters from the transistors at its corner:
+The model bench fits the card at each corner to the extracted leaves:
 
-- gm at 20 MHz and at 2.42 GHz from an .ac with the quad gates held and the
-  IF nodes held at their operating point, which gives fp and, with vm and
-  vs, im.
+- rl and cl from 10 uA test currents at 20 and 100 MHz into the IF with the
+  LO running and the RF terminated, in one 55 ns transient.
+- gm at 20 MHz and 2.42 GHz from an .ac with the quad gates and the IF held,
+  which gives fp, and at 18 and 22 uA of IREF, which gives xgm.
 - vm from the 1 dB point of a DC sweep of the gate voltage with the IF held
-  (vm = A1dB / 0.713).
-- vs from sweeps of the held quad gates with a gate offset of each sign.
-- rl and cl from the IF impedance at 20 MHz, checked at 100 MHz.
+  (vm = A1dB / 0.713), and im from gm, vm and the switch.
+- vs from the transistors' gains at LO 0.2, 0.35 and 0.5 V: the model is
+  run for ten trial values, and the least squared error is kept.
+- lsb, vos, rcm, idc and iq from the IF difference, common mode and supply
+  averaged over whole LO periods at codes 0, 32 and 63, with the LO running.
 - cin and gin from the gate current at 2.42 GHz.
-- vos and lsb from operating points at codes 0, 32 and 63 in both LO states.
+- inoise from two model noise runs, so that the model's estimate equals
+  the transistors' noise estimate (the noise bench's method).
+- cft from the transistors' nominal LO feedthrough, and tau from their
+  enable settling.
 
-.. list-table:: Fitted parameters (model bench)
+Then the model bench runs the same comparison decks on the transistors and
+on the model and prints the difference of each as a row of its own. The
+gains at the band edges, at -20 and -14 dBm and at 18 and 22 uA of IREF are
+predicted. The other rows compare a figure with the run that it was fitted
+to: they show that one card carries all of them at once. The enable rows
+hold the LO idle on both sides, where the transient takes long steps. The
+transistors settle in 239.8, 266.2 and 225.1 ns with the LO idle, against
+239.6, 265.9 and 225.0 ns with it running in the enable bench, at tt,
+ss_cold and ff_hot.
+
+.. list-table:: Fitted card (model bench)
    :header-rows: 1
 
    * - Parameter
@@ -399,9 +427,9 @@ The model bench takes the parameters from the transistors at its corner:
      - ss_cold
      - ff_hot
    * - im (uA)
-     - 1062
-     - 1113
-     - 1073
+     - 1018
+     - 1078
+     - 1013
    * - vm (mV)
      - 161.7
      - 149.5
@@ -411,87 +439,272 @@ The model bench takes the parameters from the transistors at its corner:
      - 5.35
      - 4.93
    * - vs (mV)
-     - 181.5
-     - 168.2
-     - 197.1
+     - 224.4
+     - 206.7
+     - 242.7
+   * - xgm
+     - 0.843
+     - 0.784
+     - 0.829
    * - rl (ohm)
-     - 1020
-     - 1119
-     - 927
+     - 951
+     - 1043
+     - 866
+   * - rcm (ohm)
+     - 1059
+     - 1152
+     - 965
    * - cl (fF)
-     - 295
-     - 250
-     - 305
+     - 289
+     - 242
+     - 299
    * - idc (uA)
-     - 265.3
-     - 283.1
-     - 260.9
+     - 304.2
+     - 322.2
+     - 301.9
    * - iq (uA)
-     - 605
-     - 546
-     - 674
+     - 458.4
+     - 400.0
+     - 520.6
+   * - lsb (mV)
+     - 1.4918
+     - 1.5908
+     - 1.4348
+   * - vos (mV)
+     - 0.0957
+     - 0.1161
+     - 0.0835
    * - cin (fF)
      - 111.1
      - 114.4
      - 110.6
    * - gin (uS)
-     - 271
+     - 272
      - 267
      - 282
    * - riref (kohm)
-     - 15.4
-     - 21.1
-     - 11.1
-   * - lsb (mV)
-     - 1.598
-     - 1.704
-     - 1.533
+     - 15.38
+     - 21.09
+     - 11.10
+   * - cft (aF)
+     - 4.25
+     - 2.87
+     - 7.52
+   * - inoise (pA/sqrt(Hz))
+     - 26.2
+     - 23.7
+     - 28.0
+   * - tau (ns)
+     - 42.8
+     - 46.2
+     - 41.0
 
-vos is 0.01 mV or less at every corner, because the model bench runs without
-mismatch.
-
-.. list-table:: Model against the transistors (model bench)
+.. list-table:: Model against the extracted transistors (model bench)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - Gain, transistors, extracted (dB)
-     - 10.60
-     - 12.65
-     - 9.11
-   * - Gain, model (dB)
-     - 11.18
-     - 13.21
-     - 9.71
-   * - 1 dB point, transistors, static sweep referred to the source (dBm)
-     - -11.82
-     - -12.19
-     - -11.16
-   * - 1 dB point, model (dBm)
-     - -11.81
-     - -12.16
-     - -11.17
-   * - 1 dB point, transistors, p1db bench (dBm)
-     - -12.54
-     - -12.88
-     - -11.97
+   * - Gain at the fit point (dB)
+     - 10.60 / 10.61
+     - 12.65 / 12.64
+     - 9.11 / 9.16
+   * - Gain at 2.30 GHz (dB)
+     - 8.73 / 8.77
+     - 10.31 / 10.37
+     - 7.70 / 7.77
+   * - Gain at 2.50 GHz (dB)
+     - 8.59 / 8.64
+     - 10.19 / 10.24
+     - 7.56 / 7.63
+   * - Gain at LO 0.2 V (dB)
+     - 8.50 / 8.55
+     - 11.04 / 11.11
+     - 6.61 / 6.56
+   * - Gain at LO 0.5 V (dB)
+     - 10.71 / 10.62
+     - 12.68 / 12.64
+     - 9.33 / 9.17
+   * - Gain at -20 dBm (dB)
+     - 10.43 / 10.44
+     - 12.47 / 12.45
+     - 8.96 / 9.01
+   * - Gain at -14 dBm (dB)
+     - 9.91 / 9.97
+     - 11.89 / 11.95
+     - 8.50 / 8.61
+   * - Gain at 18 uA of IREF (dB)
+     - 9.85 / 9.84
+     - 11.96 / 11.92
+     - 8.37 / 8.40
+   * - Gain at 22 uA of IREF (dB)
+     - 11.25 / 11.31
+     - 13.24 / 13.29
+     - 9.75 / 9.84
+   * - Trim step (mV)
+     - 1.4918 / 1.4918
+     - 1.5908 / 1.5908
+     - 1.4348 / 1.4348
+   * - Offset at code 32 (mV)
+     - 0.0957 / 0.0957
+     - 0.1161 / 0.1161
+     - 0.0835 / 0.0835
+   * - IF common mode at code 0 (V)
+     - 0.9558 / 0.9560
+     - 0.7912 / 0.7914
+     - 1.1036 / 1.1038
+   * - IF common mode at code 63 (V)
+     - 0.9035 / 0.9037
+     - 0.7359 / 0.7361
+     - 1.0533 / 1.0535
+   * - Supply at code 0 (mA)
+     - 1.0846 / 1.0868
+     - 1.0622 / 1.0645
+     - 1.1419 / 1.1443
+   * - Supply at code 32 (mA)
+     - 1.1371 / 1.1370
+     - 1.1134 / 1.1133
+     - 1.1973 / 1.1973
+   * - Supply at code 63 (mA)
+     - 1.1879 / 1.1856
+     - 1.1629 / 1.1606
+     - 1.2510 / 1.2486
+   * - Noise figure estimate (dB)
+     - 11.77 / 11.77
+     - 11.50 / 11.50
+     - 12.18 / 12.18
+   * - LO feedthrough (dB)
+     - -103.6 / -103.6
+     - -106.7 / -107.4
+     - -98.7 / -98.1
+   * - Enable settling, LO idle (ns)
+     - 239.8 / 237.9
+     - 266.2 / 259.3
+     - 225.1 / 224.9
 
-The model reads 0.55 to 0.60 dB high at every corner. Its gm and load are
-taken with the quad held, and the model reproduces that held-state gain, so
-the difference is what the transistors lose while the quad switches, which
-the static fit of vs does not see. Over the RF band the difference stayed
-between 0.35 and 0.56 dB in the records of the first drawing of the core. The model's 1 dB point is that of the
-transconductor with the IF held, and lies 0.7 to 0.8 dB above the
-transistors' own from the p1db bench, in which the IF is not held.
+.. list-table:: Model rows, magnitude of the difference (model bench)
+   :header-rows: 1
 
-The model does not capture everything. Its compression and IIP3 do not
-change with the LO amplitude, because the transconductor and the switch are
-separate factors, and at LO amplitudes under 0.2 V its gain reads 1 to 3 dB
-high, because vs comes from a static sweep. Enable timing, noise, LO
-feedthrough and supply dependence are not modelled. The longer records are
-in doc/records.rst.
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bound
+   * - Gain, fit point
+     - 0.004
+     - 0.016
+     - 0.046
+     - 0.2 dB
+   * - Gain, 2.30 GHz
+     - 0.041
+     - 0.053
+     - 0.069
+     - 0.2 dB
+   * - Gain, 2.50 GHz
+     - 0.044
+     - 0.056
+     - 0.071
+     - 0.2 dB
+   * - Gain, LO 0.2 V
+     - 0.045
+     - 0.065
+     - 0.050
+     - 0.2 dB
+   * - Gain, LO 0.5 V
+     - 0.091
+     - 0.036
+     - 0.158
+     - 0.2 dB
+   * - Gain, -20 dBm
+     - 0.007
+     - 0.011
+     - 0.048
+     - 0.2 dB
+   * - Gain, -14 dBm
+     - 0.065
+     - 0.060
+     - 0.101
+     - 0.2 dB
+   * - Gain, 18 uA
+     - 0.018
+     - 0.045
+     - 0.023
+     - 0.2 dB
+   * - Gain, 22 uA
+     - 0.055
+     - 0.045
+     - 0.096
+     - 0.2 dB
+   * - Trim step (%)
+     - 9.7e-05
+     - 0.00017
+     - 0.00029
+     - 2 %
+   * - Offset at code 32 (mV)
+     - 1.8e-06
+     - 1e-06
+     - 2.6e-06
+     - 0.1 mV
+   * - Supply, code 0 (%)
+     - 0.21
+     - 0.22
+     - 0.21
+     - 2 %
+   * - Supply, code 32 (%)
+     - 0.01
+     - 0.01
+     - 0.01
+     - 2 %
+   * - Supply, code 63 (%)
+     - 0.19
+     - 0.20
+     - 0.19
+     - 2 %
+   * - Noise estimate (dB)
+     - 1.3e-06
+     - 1.8e-06
+     - 1.1e-06
+     - 1 dB
+   * - Feedthrough (dB)
+     - 0.02
+     - 0.68
+     - 0.67
+     - 3 dB
+   * - Enable settling (%)
+     - 0.79
+     - 2.59
+     - 0.09
+     - 20 %
+
+The cards and figures above are from the CI run on a clean clone of
+26 December 2026, and model/cards holds the same three cards. The model's
+1 dB point is -11.81, -12.15 and -11.16 dBm against the transistors' own
+static -11.82, -12.19 and -11.16 dBm, and its IIP3 is -2.93, -3.25 and
+-2.28 dBm. In that run one 55 ns transient of the model took 19 to 44 times
+less time than the same on the extracted transistors, timed under CI's load.
+
+The model leaves out:
+
+- Mismatch. vos is the nominal offset of the drawn leaves, so the model
+  gives no untrimmed offset spread, no trim code and no DAC nonlinearity.
+- Compression and IIP3 against the LO amplitude. The transconductor and the
+  switch are separate factors, so both stay where they are at every LO
+  amplitude, and the gain under 0.2 V of LO reads 0.5 to 0.9 dB high
+  (doc/records.rst).
+- Noise beyond the white estimate with the quad held: no flicker noise and
+  no noise folded by the switching.
+- The feedthrough of a real part. cft reproduces the nominal feedthrough of
+  about -100 dB, while mismatch takes the transistors' to -46 dB in the
+  feedthrough row.
+- The enable's own shape and the currents with EN low. EN acts through one
+  time constant, which reaches the measured settling, and the loads hold
+  the IF at VDD with EN low.
+- Temperature and supply within a corner. Each card holds at its own
+  corner, and the supply current does not follow VDD.
+- The quad's gate capacitance on the LO port. vs is fitted against the LO
+  at the pins through the 100 ohm source, so a different LO source will
+  change the swing at the gates more than the model shows.
 
 Crossings
 ---------
@@ -507,13 +720,104 @@ by 32.6 mV. Both stay listed as open.
 Layout
 ------
 
-Every leaf of the macro is drawn from the kit's PCells by a short KLayout
-script and signed off in a configuration of its own, with zero DRC errors, an
-LVS match and its locked row on the extracted netlist. The leaves meet edge
-to edge: the bias block's right edge faces the core's left edge, and the DAC
-is placed above the core. The wiring between the leaves is not drawn yet, so
-every extracted figure in this datasheet has the three leaves drawn and
-extracted and the nets between them as the schematic gives them.
+The macro is the cell ``henmo``, 110.01 by 164.60 um (18108 um2), which
+layout/henmo_macro.py assembles from the three drawn leaves. The bias block
+sits at the origin, the core abuts its right edge, and the DAC sits above
+the core at (33.43, 89.60), so that its CS pins drop straight onto the
+core's. The area above the bias block and left of the DAC is left empty,
+because the DAC's place is fixed by its CS pins. layout/lef.py writes the
+abstract, build/lef/henmo.lef, from the top cell's pin shapes, with
+obstructions over the rest of the metal on each layer. signoff/henmo_macro.toml
+passes DRC, LVS and its LEF check, and its gain rows on the flat extracted
+macro.
+
+.. image:: henmo.png
+
+The pins are on the macro's edges, in um from its lower left corner. RF
+enters on one side, LO on another, and the IF leaves on the side away from
+both, with TRIM, EN and IREF grouped above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Position (um)
+     - Layer
+   * - RFP, RFN
+     - bottom
+     - x 13.6 to 15.6, x 63.8 to 65.8
+     - TopMetal1
+   * - LOP, LON
+     - left
+     - y 42.7 to 44.7, y 70.7 to 72.7
+     - TopMetal1
+   * - IFN, IFP
+     - right
+     - y 61.9 to 62.5, y 62.9 to 63.5
+     - Metal4
+   * - TRIM5 to TRIM0
+     - right
+     - y 67.75, 70.96, 74.17, 77.38, 79.59 and 81.695, each 0.8 high
+     - Metal2
+   * - EN, IREF
+     - right
+     - y 88.0 to 88.4, y 88.8 to 89.2
+     - Metal2
+   * - VDD
+     - top and right
+     - x 33.43 to 34.63 and x 108.81 to 110.01 from y 89.6 to the top
+       (Metal3); y 43.9 to 85.155 on the right (Metal5)
+     - Metal3, Metal5
+   * - VSS
+     - bottom and right
+     - x 35.7 to 43.7 (Metal4) and x 79.4 to 110.01 (Metal3) on the
+       bottom; y 39.3 to 61.55 on the right (Metal4)
+     - Metal3, Metal4
+
+Inside the macro the bias block's and the core's Metal4 tracks meet at the
+abutment, so RFPG, RFNG, LOPG, LONG, VBN, VBP and DREF need no wiring of
+their own, and each gate pair stays between its grounded tracks. The CS
+lines are 5.9 um straight Metal4 lines at 1.2 um pitch. VBD climbs from the
+bias block's top on Metal3, then runs left along the channel above it and
+up over the DAC's left column on 0.4 um Metal4 to the DAC's own VBD riser. EN and IREF run right along the same
+channel on 0.4 um Metal2 to the right edge, crossing the CS lines on other
+metal. VDD joins the bias block and the core on a 2 um Metal4 rail and a
+Metal3 plate with 144 cuts, and reaches the DAC's two bars on Metal3. VSS
+joins them on a 1.2 um Metal4 strap along the bottom edge with 144 cuts
+onto the core's bottom rail. Each TRIM and EN gate keeps the antenna diode
+beside it in its leaf.
+
+What each figure in this datasheet has drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Drawn and extracted
+     - Wiring between the leaves
+   * - signoff/henmo.toml (models)
+     - each leaf extracted alone with capacitance, parallel fingers merged
+     - schematic (ideal nets)
+   * - signoff/henmo_macro.toml
+     - the whole macro extracted flat with capacitance, fingers merged
+     - extracted
+   * - signoff/henmo_rc.toml
+     - each leaf extracted alone with resistance and capacitance
+     - schematic (ideal nets)
+   * - ``make macro-rc``
+     - the whole macro extracted flat with resistance and capacitance
+     - extracted
+   * - signoff/henmo_core.toml, henmo_bias.toml, henmo_dac.toml
+     - their own leaf, the other two as schematics
+     - schematic (ideal nets)
+
+The swing, steer and noise benches build the stack from the block files with
+wire loads, because they probe devices that extraction renumbers. Every
+extracted netlist carries more junction on SP, SN and TAIL than the silicon
+will have (the end of this section).
+
+The leaves, one by one:
 
 .. list-table::
    :header-rows: 1
@@ -600,10 +904,13 @@ offsets below. The capacitance-only figures are the offset_systematic row of
 the models configuration, and the figures with resistance its row in
 signoff/henmo_rc.toml, both from the last CI run on a clean clone (26
 December 2026). The earlier drawing's figures are from the review of the
-landed leaves. An earlier CI run, whose drawn geometry was the same shape for
-shape with the bias block's shapes written in another order, read -0.021,
--0.027 and -0.021 mV with resistance, so take the resistance figures as good
-to about 0.015 mV.
+landed leaves. Three CI runs of the same drawn geometry read -0.021, -0.009
+and -0.021 mV at tt with resistance (the shapes are written in another order
+from one build to the next, and Magic splits the wires differently), so take
+the resistance figures as good to about 0.015 mV. The whole macro with
+resistance (``make macro-rc``, run once before the CI run) reads +0.026,
++0.029 and +0.019 mV, so the wiring between the leaves moves the offset by
+less than 0.05 mV.
 
 .. list-table::
    :header-rows: 1
@@ -625,32 +932,38 @@ to about 0.015 mV.
      - +0.116
      - +0.083
    * - This drawing, all three leaves with resistance
-     - -0.009
-     - -0.011
-     - -0.010
+     - -0.021
+     - -0.027
+     - -0.021
+   * - This drawing, the whole macro with resistance (make macro-rc)
+     - +0.026
+     - +0.029
+     - +0.019
 
 The supply current at code 63 holds within 1% of its capacitance-only figure
-at every corner (``make supply-rc``, run once here before the CI run).
+at every corner, with the three leaves on resistance (``make supply-rc``,
+run once in an earlier session on the same leaves) and with the whole macro
+on resistance (``make macro-rc``, run once before the CI run).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Capacitance (mA)
-     - Resistance (mA)
-     - Difference
+     - Leaves, resistance (mA)
+     - Macro, resistance (mA)
    * - tt
      - 1.190
-     - 1.191
-     - +0.08%
+     - 1.191 (+0.08%)
+     - 1.195 (+0.42%)
    * - ss_cold
      - 1.165
-     - 1.166
-     - +0.08%
+     - 1.166 (+0.08%)
+     - 1.171 (+0.50%)
    * - ff_hot
      - 1.253
-     - 1.254
-     - +0.11%
+     - 1.254 (+0.11%)
+     - 1.258 (+0.38%)
 
 Before the reference moved into the core, the same bench at tt read 1.128 mA
 on capacitance, 1.102 mA with the core on resistance and 1.177 mA with the
@@ -744,7 +1057,7 @@ place right of the centre and a dummy mirrors it. Every unit is its own
 device, so that each has its own mismatch draw in simulation.
 
 The project's rule script (``make rules``) measures two of the kit's rules on
-each leaf.
+each leaf and on the macro (CI run of 26 December 2026).
 
 .. list-table::
    :header-rows: 1
@@ -761,6 +1074,9 @@ each leaf.
    * - henmo_dac
      - none, PMOS only in one well
      - 0.400 um on Metal3 (0.240 um needed)
+   * - henmo (the macro)
+     - 12.66 um
+     - 0.250 um on Metal2 (0.240 um needed)
 
 Magic gives a dummy finger whose source and drain are one net the whole
 junction area of that net on both terminals. On the drawn core SP and SN

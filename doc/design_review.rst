@@ -476,8 +476,9 @@ plan and a description of the change.
        resistance). The VSS between the leaves is the macro's.
      - The dac bench with the bias block on resistance against
        capacitance, run once at tt outside CI (figures here); the macro's
-       configuration, which extracts the wiring between the leaves, once it
-       is built.
+       configuration, which extracts the wiring between the leaves, and
+       ``make macro-rc`` on the whole macro with resistance (datasheet,
+       Layout).
    * - With DREF open or misnamed, IREF has no path and lifts VBN toward VDD,
        and a bench that holds the bias block without the core has no DC
        path for IREF.
@@ -533,9 +534,16 @@ plan and a description of the change.
        side feeds them moves the bias block's mirrors against the core's
        reference.
      - medium
-     - This belongs to the macro, which is not drawn yet.
-     - The macro's configuration on the flat extracted macro (listed as
-       not built in the pending list).
+     - The macro joins VSS on a 1.2 um Metal4 strap along its bottom edge
+       from the bias block's VSS pin to the core's end, with 144 cuts onto
+       the core's bottom rail, and VDD through a
+       2 um Metal4 rail and a Metal3 plate with 144 cuts. The tail's
+       reference returns on DREF, so no mirror of the tail spans the
+       joins.
+     - signoff/henmo_macro.toml (gain at every corner and over the band on
+       the flat extracted macro); ``make macro-rc`` (offset and supply on
+       the whole macro with resistance, figures in the datasheet's Layout
+       section).
    * - The plan's text says that there is no self-biased loop, and groups
        EN with TRIM on the macro's edge although EN's gate is in the bias
        block.
@@ -545,3 +553,61 @@ plan and a description of the change.
        core, EN in the bias block), and the macro's pin grouping belongs to
        the macro.
      - The leaves' DRC and LVS.
+
+The macro and its model
+-----------------------
+
+The plan's review of the first model (its row 23) found that the model read
+high against the extracted transistors wherever an integrator would use it.
+The model was fitted again as the plan's Model table gives it, and the
+macro was assembled with its pins and LEF. The second row below is the
+switch law that the refit needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - The model reads 0.36 to 0.82 dB high at tt (fit point, band edges,
+       LO 0.2 and 0.5 V, -20 and -14 dBm), its trim step 7% high and its
+       offset 2.2 mV low, because RL, the step and the offset are taken
+       with the quad held (1020 ohm a side against 953 ohm with the LO
+       running). It counts IREF twice in the supply, follows no reference
+       current (10% on IREF moves the gain 0.7 dB), and has no noise, no
+       feedthrough and no enable delay.
+     - medium
+     - RL and CL come from 20 and 100 MHz test currents at the IF with the
+       LO running, the step, the offset, the IF common mode and the supply
+       from transients at codes 0, 32 and 63 with the LO running, vs from
+       the transient gains at LO 0.2, 0.35 and 0.5 V. Im, the DC currents
+       and the step scale with I(IREF) / 20 uA, and gm with its power xgm
+       fitted from held-quad .ac runs at 18 and 22 uA. The supply no
+       longer counts IREF. The loads make thermal noise and an input noise
+       current is fitted to the noise estimate, a capacitance from the LO
+       gates to the IF is fitted to the nominal feedthrough, and EN acts
+       through a first-order state with the transistors' settling.
+     - The model rows of signoff/henmo.toml at every corner (model_gain_fit
+       to model_settle, printed by the model bench), the locked model_gain
+       and model_p1db rows, and the bleed fault, which still fails
+       model_p1db. tests/test_model.py and tests/test_modelcompare.py hold
+       the fit and the comparison code to known records.
+   * - With the load taken with the LO running, the switch s = tanh(vLO /
+       vs) still left 0.33 dB at LO 0.5 V at tt for the best vs, because
+       the transistors' gain rises 2.1 dB from 0.2 to 0.35 V and only
+       0.1 dB from 0.35 to 0.5 V.
+     - medium
+     - The switch is the steering of a square-law pair, s = x sqrt(1 -
+       x^2 / 4) with x = vLO / vs, whole from abs(x) = sqrt(2). It is
+       continuous in value and slope and needs no event.
+     - model_gain_lo020 and model_gain_lo050 at every corner.
+   * - Most of the model's rows compare a figure with the run that it was
+       fitted to: the offset, the step, the supply (iq is the mean over
+       codes 0, 32 and 63, so only its slope against the code is
+       predicted), the noise estimate, the feedthrough, the settling, and
+       the three LO gains from which vs is chosen. Those rows show that one
+       card carries all of them at once, not that the model predicts them.
+     - low
+     - The datasheet's Model section says which rows are fitted and which
+       are predicted. The gains at the band edges, at -20 and -14 dBm and
+       at 18 and 22 uA of IREF are not fitted to the transients that judge
+       them (xgm comes from held-quad .ac runs).
+     - The model rows.

@@ -375,3 +375,40 @@ between the RF and LO capacitors 1.1 um away, and LONG's sat at the top edge
 with nothing beside it. The same grounded strip now sits 1.1 um beyond LON's
 capacitor, fed from the upper LO guard track, and the leaf grew from 85.0 to
 87.6 um in height. LOPG and LONG now differ by 0.11 fF in total.
+
+The model's load with the quad held
+-----------------------------------
+
+The first model took its load, its trim step and its offset with the quad
+held in one state. Each IF side then presents 1020 ohm, against 953 ohm with
+the LO running (a 20 MHz test current), so the model read 0.55 dB high at the
+fit point and 0.36 to 0.82 dB high at the RF band edges, at LO 0.2 and
+0.5 V and at -20 and -14 dBm (tt, model bench against the extracted
+leaves). Its step was 7% high and its offset 0.00 mV. The load, the step,
+the offset and the IF common mode are now taken with the LO running.
+
+The model's switch law
+----------------------
+
+With the load taken with the LO running and the switch still s =
+tanh(vLO / vs), the best vs from the transient gains at LO 0.2, 0.35 and
+0.5 V left 0.33 dB at LO 0.5 V at tt. The transistors' gain rises 2.1 dB
+from 0.2 to 0.35 V and only 0.1 dB from 0.35 to 0.5 V, and tanh reaches its
+plateau too slowly for both. The switch is now the steering of a square-law
+pair, s = x sqrt(1 - x^2 / 4) with x = vLO / vs, whole from |x| = sqrt(2),
+which is continuous in value and slope. The worst LO row then read 0.158 dB
+(ff_hot, LO 0.5 V) in the model bench run before CI.
+
+The next stage in the load fit
+------------------------------
+
+The deck that takes the IF impedance with the LO running first kept the
+bench's 1 pF next-stage capacitors, and the fitted CL read 1.29 pF. They are
+left out of that deck, since the model's wrapper has none.
+
+Two load noise sources of one name
+----------------------------------
+
+Both loads of the model first made their thermal noise under one name, and the
+comparison's reader kept only one load's noise. Each load's source now has a name of its own, and the reader fails
+on a name given twice with different values.

@@ -50,7 +50,33 @@ schematic in LVS and is signed off in its own configuration.
 | henmo_bias | 79.4 x 87.6 | signoff/henmo_bias.toml | gain at every corner |
 | henmo_dac | 76.6 x 75.0 | signoff/henmo_dac.toml | DNL on ten samples at every corner |
 
-![Drawn core](doc/henmo_core.png)
+The macro, the cell `henmo` (110.0 x 164.6 um), is assembled from the
+three leaves by `layout/henmo_macro.py`: the core abuts the bias block's
+right edge, whose gate tracks meet the core's end to end, and the DAC sits
+above the core with its CS pins straight over the core's. RF enters on the
+bottom edge, LO on the left, and IF, TRIM, EN and IREF leave on the right.
+`layout/lef.py` writes its LEF abstract. The macro passes DRC, LVS and the
+LEF check, and its gain rows on the flat extracted macro, in
+signoff/henmo_macro.toml.
+
+![Drawn macro](doc/henmo.png)
+
+## Views
+
+| View | File | How you get it |
+|---|---|---|
+| Schematic | circuit/henmo.spice, with circuit/henmo_bias.spice, henmo_core.spice and henmo_dac.spice (and the core's blocks) | committed |
+| Layout | build/gds/henmo.gds, and each leaf's build/gds/CELL.gds | `make layout` |
+| Abstract | build/lef/henmo.lef (size, each pin on its metal, obstructions) | `make layout` |
+| Extracted netlist | build/extracted/henmo.spice (flat macro, Magic, wiring capacitance) and henmo.reduced.spice (parallel fingers merged), and each leaf's | `make extract` |
+| Behavioural model | model/henmo_mixer.va (Verilog-A) and its wrapper model/henmo_model.spice, with the pins of `henmo`; build/model/henmo_mixer.osdi | committed; `make osdi` |
+| Model cards | model/cards/henmo_fit_CORNER.inc, fitted by the model bench to the extracted leaves at tt, ss_cold and ff_hot | committed from the last sign-off run with `make cards` |
+| Datasheet | doc/datasheet.rst | committed |
+
+The GDS, LEF and netlists are built and never committed. To simulate the
+mixer without the transistors, include a card and the wrapper, load the
+OSDI file with `osdi` in your .spiceinit, and swap `henmo` for
+`henmo_model`.
 
 ## Results
 
@@ -61,13 +87,15 @@ line is SIGNOFF PASS. Source gives what was simulated:
 - extracted: all three drawn leaves (core, bias block and DAC sources)
   extracted by Magic with their wiring capacitance, the core's parallel
   fingers merged by `layout/reduce.py` and every DAC unit kept as its own
-  device. The wiring between the leaves is not drawn yet, so it stays
-  schematic until the macro is assembled.
+  device. In these figures the wiring between the leaves is schematic,
+  because it is extracted only in the macro's configuration,
+  signoff/henmo_macro.toml, and in `make macro-rc` (below).
 - schematic: the swing, steer and noise benches, which probe devices by name
   and so build the stack from the block files, with wire loads taken from the
-  extracted core (bench/stack.inc), and the extracted bias block.
+  extracted core (bench/stack.inc), the DAC as one device of its units for
+  each bit, and the extracted bias block.
 - model: the Verilog-A model (model/henmo_mixer.va) with the card that the
-  model bench fitted to the extracted core at the same corner.
+  model bench fitted to the extracted leaves at the same corner.
 
 A figure on ten samples is the worst of the ten fixed mismatch seeds. Rows
 marked own are the project's own rows in signoff/henmo.toml.
@@ -87,12 +115,12 @@ marked own are the project's own rows in signoff/henmo.toml.
 | LO-to-IF feedthrough, 10 samples (dB) | -35 or less | -45.9 | -45.6 | -46.1 | extracted | met |
 | Supply current at 1.2 V, code 63 (mA) | 1.3 or less | 1.190 |  |  | extracted | met |
 | Stack headroom at -16 dBm (mV) | 0 or more | 55.6 | 25.8 | 83.9 | schematic | met |
-| Stack headroom at -16 dBm, 10 samples (mV), own | 0 or more | 36.0 | 7.0 | 66.4 | schematic | met |
+| Stack headroom at -16 dBm, 10 samples (mV), own | 0 or more | 38.9 | 6.3 | 74.9 | schematic | met |
 | Least quad current at -16 dBm (uA), own | 0 or more | 77.9 | 79.1 | 86.7 | schematic | met |
 | Input 1 dB compression point (dBm), own | -16 or more | -12.54 | -12.88 | -11.97 | extracted | met |
-| Model gain against the transistors (dB) | 1 or less | 0.575 | 0.554 | 0.595 | model and extracted | met |
-| Model input 1 dB compression point (dBm) | -16 or more | -11.81 | -12.16 | -11.17 | model | met |
-| Model IIP3 (dBm) | -5 or more (stretch) | -2.91 | -3.20 | -2.28 | model | met |
+| Model gain against the transistors (dB) | 1 or less | 0.004 | 0.016 | 0.046 | model and extracted | met |
+| Model input 1 dB compression point (dBm) | -16 or more | -11.81 | -12.15 | -11.16 | model | met |
+| Model IIP3 (dBm) | -5 or more (stretch) | -2.93 | -3.25 | -2.28 | model | met |
 | Supply current with EN low (uA), own | 10 or less | 0.20 | 0.052 | 2.64 | extracted | met |
 | IF common mode within 1 mV after EN rises (ns), own | 500 or less | 240 | 266 | 225 | extracted | met |
 | DSB noise figure, an estimate from .noise (dB) | 14 or less (stretch) | 11.8 | 11.5 | 12.2 | schematic | met |
@@ -110,7 +138,7 @@ as capacitance:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Systematic offset, nominal, code 32 (mV), own | 0.3 or less | 0.009 | 0.011 | 0.010 | extracted with resistance | met |
+| Systematic offset, nominal, code 32 (mV), own | 0.3 or less | 0.021 | 0.027 | 0.021 | extracted with resistance | met |
 | Supply current at 1.2 V, code 63 (mA), own | 1.3 or less | 1.191 |  |  | extracted with resistance | met |
 
 Each drawn leaf's own configuration passes DRC, LVS, the extraction and its
@@ -122,17 +150,48 @@ extracted and the other two as schematics:
 | henmo_core | gain (dB), 6 or more | 10.63 | 12.66 | 9.15 |
 | henmo_bias | gain (dB), 6 or more | 11.21 | 13.22 | 9.74 |
 | henmo_dac | DNL on ten samples (LSB), 0.5 or less | 0.164 | 0.190 | 0.142 |
+| henmo_macro | gain (dB), 6 or more | 10.60 | 12.65 | 9.11 |
+| henmo_macro | gain at tt, 2.30 to 2.50 GHz (dB), 8 or more | 8.59 (least of six, at 2.50 GHz) |  |  |
+
+The macro's configuration simulates the whole macro extracted flat with its
+wiring capacitance (1061 fF of wiring), the wiring between the leaves
+included, and passes DRC, LVS and its LEF check. `make macro-rc`, run once
+before the CI run, gives the systematic offset on the whole macro extracted
+with resistance as +0.026, +0.029 and +0.019 mV at tt, ss_cold and ff_hot,
+and its supply current at tt as 1.195 mA.
 
 The core's configuration also catches its planted layout fault, a quad drain
 strapped to the wrong IF net, in LVS.
+
+The model bench holds the model to the extracted transistors at every
+corner with rows of its own, each the magnitude of the difference between
+the same deck run on both. The largest difference at any corner is given:
+
+| Row | Bound | Largest | Where |
+|---|---|---|---|
+| Gain at 2.42 GHz, LO 0.35 V, -50 dBm | 0.2 dB | 0.046 dB | ff_hot |
+| Gain at 2.30 and 2.50 GHz | 0.2 dB | 0.071 dB | ff_hot, 2.50 GHz |
+| Gain at LO 0.2 and 0.5 V | 0.2 dB | 0.158 dB | ff_hot, 0.5 V |
+| Gain at -20 and -14 dBm | 0.2 dB | 0.101 dB | ff_hot, -14 dBm |
+| Gain at 18 and 22 uA into IREF | 0.2 dB | 0.096 dB | ff_hot, 22 uA |
+| Trim step | 2% | 0.0003% | ff_hot |
+| Offset at code 32 | 0.1 mV | 0.000003 mV | ff_hot |
+| Supply at codes 0, 32 and 63 | 2% | 0.22% | ss_cold, code 0 |
+| Noise figure estimate | 1 dB | 0.000002 dB | ss_cold |
+| LO feedthrough | 3 dB | 0.68 dB | ss_cold |
+| Enable settling | 20% | 2.6% | ss_cold |
+
+The step, offset, supply, noise, feedthrough and settling are fitted to the
+same transistor runs, so those rows show that one card holds all of them.
+The gains at the band edges, at the two power levels and at the two
+reference currents are predicted (doc/datasheet.rst, Model).
 
 Items stay open in `signoff/pending`. At the crossing of ff, 85 C and 1.08 V
 with wcs passives the stack misses its margin by 39.8 mV on the drawn leaves,
 and at ss_cold and code 63 one of ten mismatch samples misses by 32.6 mV
 (doc/crossings.rst). The TRIM and EN gates carry the kit's P+ antenna diode,
-because Magic's resistance extraction crashes on the N+ one. The whole macro
-drawn as one cell, and the I/Q pair, are not built yet. The release bars were
-not run on these leaves.
+because Magic's resistance extraction crashes on the N+ one. The I/Q pair is
+not built yet. The release bars were not run.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the noise bench runs .noise with the quad gates held in each state. The RF
@@ -178,15 +237,19 @@ so no logic bench, reset test or OpenROAD flow applies.
 
 ## Model
 
-`model/henmo_mixer.va` is a tanh transconductor with one pole, times a switch
-of finite slope, into RL and CL, with an output offset and the trim step.
+`model/henmo_mixer.va` is a tanh transconductor with one pole, times the
+steering of a square-law switch, into loads that hold the IF common mode and
+difference, with the trim DAC as currents, the reference current's scaling,
+the loads' and an input noise, an LO leakage and a first-order enable.
 `model/henmo_model.spice` wraps it in the kit's coupling capacitors and
 terminations with the pins of the macro. `make osdi` compiles it with
 OpenVAF into build/model/henmo_mixer.osdi, which is never committed. The
 model bench (`henmo.modelbench`) fits the card at each corner to the
-extracted leaves, runs the model and one transistor transient, and writes the
-card to henmo_fit.inc in its run folder. The datasheet gives the fitted
-parameters and what the model leaves out.
+extracted leaves with the LO running, then runs the same comparison decks
+(`henmo.modelcompare`) on the transistors and on the model and prints each
+difference as a row. `make cards` copies the three cards into model/cards.
+The datasheet gives the cards, every comparison and what the model leaves
+out.
 
 ## Running it
 
@@ -213,11 +276,12 @@ Run the tests:
 
 `make signoff` builds the leaves, extracts the core, compiles the model and
 runs every configuration in signoff/ at every corner, as `.ci/run` does.
-`.ci/run` prints its wall time and core-minutes last. A clean clone took
-1676 s (28 minutes) of wall time and 161.8 core-minutes here on 8 cores, with
-no other simulation running (an earlier clone of the same leaves took 1768 s
-and 178.9 core-minutes). The models configuration's benches take about 16.5
-minutes of it, and the configuration on resistance about 5.5 minutes.
+`.ci/run` prints its wall time and core-minutes last. It runs the models
+configuration beside the others, because its last benches leave cores idle.
+A clean clone took 1627 s (27 minutes) of wall time and 200.3 core-minutes
+here on 8 cores, with no other simulation running. The models
+configuration's benches and faults take all of that, and the other five
+configurations run beside them in about 24 minutes.
 `make rules` measures two of the kit's rules on each drawn leaf with the
 project's own script (LU.b, and the space beside a wide line), and `make
 pictures` redraws the layout pictures in doc/. `make plots` redraws the
@@ -225,8 +289,10 @@ datasheet plots from the models run, and
 `make crossings` runs the shortest benches at the crossings that the sign-off
 corners leave out (doc/crossings.rst). `make gain-rc` and `make supply-rc`
 run the gain at 2.42 and 2.50 GHz and the supply with all three leaves
-extracted with resistance, and `make coupling` prints the bias block's mirror
-coupling. `make records` runs the longer model
+extracted with resistance, `make macro-rc` runs the offset and the supply on
+the whole macro extracted with resistance, and `make coupling` prints the
+bias block's mirror coupling. `make cards` copies the model cards of the last
+sign-off run into model/cards. `make records` runs the longer model
 records from the last sign-off run (doc/records.rst).
 
 ## Layout of the project
@@ -235,9 +301,9 @@ records from the last sign-off run (doc/records.rst).
 |---|---|
 | circuit/ | One SPICE subcircuit a block, and the script that types out the DAC's units |
 | bench/ | ngspice testbenches, the shared stimulus, and the configurations of the crossings and of the runs on resistance |
-| layout/ | The scripts of the three drawn leaves and their groups, the edges where they meet, the finger reduction, the rule script, the mirror coupling check, the pictures |
-| henmo/ | Measurements, the trim search, the trim and model benches, the model fit and records |
-| model/ | The Verilog-A model and its wrapper with the input network |
-| signoff/ | The locked limits, the models configuration, one configuration for each drawn leaf, the configuration on resistance, and the pending list |
+| layout/ | The scripts of the three drawn leaves and their groups, the macro's script and its LEF writer, the edges where the leaves meet, the finger reduction, the rule script, the mirror coupling check, the pictures |
+| henmo/ | Measurements, the trim search, the trim and model benches, the model fit, the model's comparison with the transistors, and records |
+| model/ | The Verilog-A model, its wrapper with the input network, and the fitted cards |
+| signoff/ | The locked limits, the models configuration, one configuration for each drawn leaf and for the macro, the configuration on resistance, and the pending list |
 | tests/ | Unit tests, and the planted faults under tests/faults |
 | doc/ | Datasheet, design review, design failures, crossings, model records and plots |
