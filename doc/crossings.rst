@@ -9,9 +9,10 @@ own, bench/crossings.toml, and the swing bench at DAC codes 0 and 63 at the
 sign-off corners. It writes build/crossings.log. Nothing here runs in CI.
 
 The figures below are from ``make crossings`` on the three drawn leaves,
-extracted as in CI, and run once here on 26 December 2026. It took 23
-minutes of wall time and 114 core-minutes, with the gain runs on resistance
-going at the same time.
+extracted as in CI, and run once here on 26 December 2026 with the stack
+benches' DAC of one device a bit. It took 9 minutes of wall time with nothing
+else running. The earlier run, with a device a unit in the stack DAC, gave the
+same figures at code 32 and at the four crossings.
 
 .. list-table::
    :header-rows: 1
@@ -104,10 +105,12 @@ The code 32 figures at the sign-off corners are the headroom row of the CI
 run, and the codes 0 and 63 figures are from ``make crossings``.
 
 At the sign-off corners the codes also run on the ten mismatch samples of the
-headroom_samples row. At codes 0 and 63 the worst sample keeps 35.9 mV at tt
-and 63.9 mV at ff_hot. At ss_cold the worst sample keeps 7.0 mV at code 0,
-and at code 63 one of the ten samples misses, by 32.6 mV (sample 4), where the
-first drawing had three samples miss by up to 16.6 mV. Every sample is forced
+headroom_samples row. At codes 0 and 63 the worst sample keeps 38.8 mV at tt
+and 72.4 mV at ff_hot. At ss_cold the worst sample keeps 9.4 mV at code 0,
+and at code 63 three of the ten samples miss, the worst by 42.9 mV (sample
+4). The stack DAC's one device a bit draws other mismatch values than the
+device a unit did, where one sample missed by 32.6 mV, and the first drawing
+had three samples miss by up to 16.6 mV. Every sample is forced
 to code 63 there, whereas a real part only uses that code when its own offset
 is near the end of the trim range.
 

@@ -714,8 +714,8 @@ allow. doc/crossings.rst gives the shortest benches at those crossings, run
 on the three drawn leaves. At ff, 85 C and 1.08 V with wcs passives the stack
 misses its margin by 39.8 mV at code 32 (the pair) and 45.0 mV at code 63
 (the quad on IFN), while the gain (10.21 dB) and the 1 dB point (-13.49 dBm)
-are met there. At ss_cold and code 63 one of the ten mismatch samples misses
-by 32.6 mV. Both stay listed as open.
+are met there. At ss_cold and code 63 three of the ten mismatch samples
+miss, by up to 42.9 mV. Both stay listed as open.
 
 Layout
 ------

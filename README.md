@@ -188,7 +188,7 @@ reference currents are predicted (doc/datasheet.rst, Model).
 
 Items stay open in `signoff/pending`. At the crossing of ff, 85 C and 1.08 V
 with wcs passives the stack misses its margin by 39.8 mV on the drawn leaves,
-and at ss_cold and code 63 one of ten mismatch samples misses by 32.6 mV
+and at ss_cold and code 63 three of ten mismatch samples miss, by up to 42.9 mV
 (doc/crossings.rst). The TRIM and EN gates carry the kit's P+ antenna diode,
 because Magic's resistance extraction crashes on the N+ one. The I/Q pair is
 not built yet. The release bars were not run.
