@@ -681,7 +681,7 @@ The cards and figures above are from the CI run on a clean clone of
 26 December 2026, and model/cards holds the same three cards. The model's
 1 dB point is -11.81, -12.15 and -11.16 dBm against the transistors' own
 static -11.82, -12.19 and -11.16 dBm, and its IIP3 is -2.93, -3.25 and
--2.28 dBm. In that run one 55 ns transient of the model took 19 to 44 times
+-2.28 dBm. In that run one 55 ns transient of the model took 32 to 42 times
 less time than the same on the extracted transistors, timed under CI's load.
 
 The model leaves out:

@@ -278,10 +278,10 @@ Run the tests:
 runs every configuration in signoff/ at every corner, as `.ci/run` does.
 `.ci/run` prints its wall time and core-minutes last. It runs the models
 configuration beside the others, because its last benches leave cores idle.
-A clean clone took 1627 s (27 minutes) of wall time and 200.3 core-minutes
+A clean clone took 1309 s (22 minutes) of wall time and 157.3 core-minutes
 here on 8 cores, with no other simulation running. The models
-configuration's benches and faults take all of that, and the other five
-configurations run beside them in about 24 minutes.
+configuration's benches and faults take nearly all of that, and the other
+five configurations run beside them in about 20 minutes.
 `make rules` measures two of the kit's rules on each drawn leaf with the
 project's own script (LU.b, and the space beside a wide line), and `make
 pictures` redraws the layout pictures in doc/. `make plots` redraws the
