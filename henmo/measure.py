@@ -12,6 +12,8 @@ MIN_SAMPLES = 8
 # averaging window, in LO periods: how late a record may begin or early end, its widest step
 WINDOW_SLACK = 0.01
 MAX_GAP = 0.1
+EDGE_LOW = 0.1
+EDGE_HIGH = 0.9
 DAC_CODES = 64
 
 
@@ -130,7 +132,8 @@ def _whole_periods(time, frequency):
     return use_closed, round(cycles)
 
 
-def tone_amplitude(time, values, frequency):
+def tone_phasor(time, values, frequency):
+    # Return the tone as c in Re(c exp(j 2 pi f t)), its phase taken at t = 0
     frequency = _positive("frequency", frequency)
     time, values = _record(time, values, MIN_SAMPLES)
     use_closed, _ = _whole_periods(time, frequency)
@@ -141,7 +144,11 @@ def tone_amplitude(time, values, frequency):
         mean = (np.sum(product) - 0.5 * (product[0] + product[-1])) / (time.size - 1)
     else:
         mean = np.mean(product)
-    return float(2.0 * abs(mean))
+    return complex(2.0 * mean)
+
+
+def tone_amplitude(time, values, frequency):
+    return float(abs(tone_phasor(time, values, frequency)))
 
 
 def largest_line(time, values, frequency, span):
@@ -161,6 +168,74 @@ def largest_line(time, values, frequency, span):
     amplitudes = [tone_amplitude(time, values, line) for line in lines]
     largest = int(np.argmax(amplitudes))
     return lines[largest], amplitudes[largest]
+
+
+def crossings(time, values, level, rising):
+    # A sample at the level counts as above it
+    time, values = _record(time, values, 2)
+    above = values >= level
+    if rising:
+        found = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        found = np.flatnonzero(above[:-1] & ~above[1:])
+    share = (level - values[found]) / (values[found + 1] - values[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def period_extremes(time, values, period):
+    # Average the per-period minima and maxima over the whole periods from the first sample
+    # A period that lacks only the sample on its closing boundary still counts.
+    period = _positive("period", period)
+    time, values = _record(time, values, MIN_SAMPLES)
+    count = math.floor((time[-1] - time[0] + time[-1] - time[-2]) / period + 1e-9)
+    if count < 1:
+        raise ValueError(f"record of {time[-1] - time[0]:g} s is shorter than "
+                         f"a period of {period:g} s")
+    index = np.floor((time - time[0]) / period).astype(int)
+    lows, highs = [], []
+    for number in range(count):
+        inside = values[index == number]
+        if inside.size < MIN_SAMPLES:
+            raise ValueError(f"period {number} holds {inside.size} samples, "
+                             f"at least {MIN_SAMPLES} needed")
+        lows.append(np.min(inside))
+        highs.append(np.max(inside))
+    return float(np.mean(lows)), float(np.mean(highs))
+
+
+def edge_times(time, values, bottom, top):
+    # Average the 10 to 90% rise and fall times between the given low and high levels
+    time, values = _record(time, values, MIN_SAMPLES)
+    if not (math.isfinite(bottom) and math.isfinite(top) and top > bottom):
+        raise ValueError(f"levels {bottom!r} to {top!r} span no swing")
+    low = bottom + EDGE_LOW * (top - bottom)
+    high = bottom + EDGE_HIGH * (top - bottom)
+    events = sorted(
+        [(moment, "low_up") for moment in crossings(time, values, low, True)]
+        + [(moment, "high_up") for moment in crossings(time, values, high, True)]
+        + [(moment, "high_down") for moment in crossings(time, values, high, False)]
+        + [(moment, "low_down") for moment in crossings(time, values, low, False)]
+    )
+
+    # Time each edge from its last crossing of the first level
+    # An edge already under way at the first sample has no start, so it is left out.
+    rises, falls = [], []
+    rise_start = fall_start = None
+    for moment, event in events:
+        if event == "low_up":
+            rise_start = moment
+        elif event == "high_down":
+            fall_start = moment
+        elif event == "high_up" and rise_start is not None:
+            rises.append(moment - rise_start)
+            rise_start = None
+        elif event == "low_down" and fall_start is not None:
+            falls.append(moment - fall_start)
+            fall_start = None
+    if not rises or not falls:
+        raise ValueError(f"{len(rises)} rising and {len(falls)} falling edges, "
+                         "at least one of each needed")
+    return float(np.mean(rises)), float(np.mean(falls))
 
 
 def conversion_gain_db(time, if_diff, rf_diff, f_if, f_rf):

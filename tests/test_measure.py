@@ -8,11 +8,15 @@ import pytest
 from henmo import measure
 from henmo.measure import (
     conversion_gain_db,
+    crossings,
     dac_linearity,
+    edge_times,
     largest_line,
     period_average,
+    period_extremes,
     read_wrdata,
     tone_amplitude,
+    tone_phasor,
     window,
 )
 
@@ -160,6 +164,34 @@ def test_tone_amplitude_rejects_short_record():
         tone_amplitude(np.arange(5.0), np.zeros(5), 0.25)
 
 
+# tone_phasor
+
+def test_tone_phasor_of_cosine():
+    time = np.linspace(0.0, 10 / FREQUENCY, 401)
+    values = 0.37 * np.cos(2 * np.pi * FREQUENCY * time + 0.3)
+    phasor = tone_phasor(time, values, FREQUENCY)
+    assert abs(phasor - 0.37 * np.exp(0.3j)) < 1e-9
+
+
+def test_tone_phasor_of_sine_lags_90_degrees():
+    time, values = sine_record(0.37)
+    phasor = tone_phasor(time[:-1], values[:-1], FREQUENCY)
+    assert abs(phasor - 0.37 * np.exp(1j * (0.3 - np.pi / 2))) < 1e-9
+
+
+def test_tone_phasor_follows_delay():
+    time, values = sine_record(0.37)
+    delayed = 0.37 * np.sin(2 * np.pi * FREQUENCY * (time - 0.25 / FREQUENCY) + 0.3)
+    ratio = tone_phasor(time, delayed, FREQUENCY) / tone_phasor(time, values, FREQUENCY)
+    assert abs(ratio - (-1j)) < 1e-9
+
+
+def test_tone_phasor_rejects_partial_period():
+    time, values = sine_record(0.37)
+    with pytest.raises(ValueError, match="whole"):
+        tone_phasor(time[:-15], values[:-15], FREQUENCY)
+
+
 # largest_line
 
 def lines_record(*lines, periods=10):
@@ -219,6 +251,119 @@ def test_largest_line_rejects_nan():
     values[7] = math.nan
     with pytest.raises(ValueError):
         largest_line(time, values, FREQUENCY, 0.2 * FREQUENCY)
+
+
+# crossings
+
+def test_crossings_of_sine():
+    time, values = sine_record(0.37)
+    rising = crossings(time, values, 0.0, True)
+    falling = crossings(time, values, 0.0, False)
+    shift = 0.3 / (2 * np.pi)
+    assert rising == pytest.approx((np.arange(1, 11) - shift) / FREQUENCY, abs=1e-4 / FREQUENCY)
+    assert falling == pytest.approx((np.arange(10) + 0.5 - shift) / FREQUENCY,
+                                    abs=1e-4 / FREQUENCY)
+
+
+def test_crossings_interpolate_level():
+    time = np.arange(6.0)
+    values = np.array([0.0, 2.0, 4.0, 4.0, 1.0, 0.0])
+    assert crossings(time, values, 3.0, True).tolist() == [1.5]
+    assert crossings(time, values, 3.0, False) == pytest.approx([3 + 1 / 3])
+
+
+def test_crossings_count_sample_at_level_once():
+    time = np.arange(4.0)
+    values = np.array([0.0, 1.0, 1.0, 0.0])
+    assert crossings(time, values, 1.0, True).tolist() == [1.0]
+    assert crossings(time, values, 1.0, False).tolist() == [2.0]
+
+
+def test_crossings_none_on_flat_record():
+    assert crossings(np.arange(10.0), np.zeros(10), 0.0, True).size == 0
+
+
+def test_crossings_reject_garbled_record():
+    with pytest.raises(ValueError):
+        crossings(np.arange(10.0), np.zeros(9), 0.0, True)
+
+
+# period_extremes
+
+def square_periods(amplitudes, points=40):
+    # Hold one level a period, positive in its first half
+    values = np.concatenate([amplitude * np.where(np.arange(points) < points / 2, 1.0, -1.0)
+                             for amplitude in amplitudes])
+    time = np.arange(values.size) / (points * FREQUENCY)
+    return time, values
+
+
+def test_period_extremes_average_each_period():
+    time, values = square_periods([1.0, 3.0, 1.0, 3.0])
+    assert period_extremes(time, values + 0.5, 1 / FREQUENCY) == pytest.approx((-1.5, 2.5))
+
+
+def test_period_extremes_ignore_partial_period():
+    time, values = square_periods([1.0, 3.0, 10.0])
+    keep = time < 2.5 / FREQUENCY
+    assert period_extremes(time[keep], values[keep], 1 / FREQUENCY) == pytest.approx((-2.0, 2.0))
+
+
+def test_period_extremes_reject_short_record():
+    time, values = square_periods([1.0])
+    with pytest.raises(ValueError, match="shorter"):
+        period_extremes(time[:30], values[:30], 1 / FREQUENCY)
+
+
+def test_period_extremes_reject_sparse_period():
+    time, values = square_periods([1.0, 1.0], points=6)
+    with pytest.raises(ValueError, match="samples"):
+        period_extremes(time, values, 1 / FREQUENCY)
+
+
+# edge_times
+
+def trapezoid_record(rise, fall, periods=10, step=1e-9):
+    # Swing from -1 to 1, rising from the start of each period
+    time = np.arange(round(periods / FREQUENCY / step) + 1) * step
+    phase = (time * FREQUENCY) % 1.0
+    values = np.interp(phase, [0.0, rise * FREQUENCY, 0.5, 0.5 + fall * FREQUENCY, 1.0],
+                       [-1.0, 1.0, 1.0, -1.0, -1.0])
+    return time, values
+
+
+@pytest.mark.parametrize("rise, fall", [(30e-9, 50e-9), (50e-9, 30e-9)])
+def test_edge_times_are_80_percent_of_linear_edges(rise, fall):
+    time, values = trapezoid_record(rise, fall)
+    assert edge_times(time, values, -1.0, 1.0) == pytest.approx((0.8 * rise, 0.8 * fall),
+                                                                  abs=1e-12)
+
+
+def test_edge_times_follow_levels():
+    time, values = trapezoid_record(30e-9, 30e-9)
+    rise, fall = edge_times(time, values, -1.0, 0.0)
+    assert rise == pytest.approx(0.4 * 30e-9, abs=1e-12)
+    assert fall == pytest.approx(0.4 * 30e-9, abs=1e-12)
+
+
+def test_edge_times_skip_edge_under_way_at_start():
+    time, values = trapezoid_record(30e-9, 50e-9)
+    late = time >= 15e-9
+    assert edge_times(time[late], values[late], -1.0, 1.0) == pytest.approx((24e-9, 40e-9),
+                                                                            abs=1e-12)
+
+
+def test_edge_times_reject_record_without_edges():
+    time, values = trapezoid_record(30e-9, 30e-9)
+    with pytest.raises(ValueError, match="edges"):
+        edge_times(time, 0.1 * values, -1.0, 1.0)
+
+
+@pytest.mark.parametrize("bottom, top", [(1.0, -1.0), (0.5, 0.5), (math.nan, 1.0)])
+def test_edge_times_reject_levels_without_swing(bottom, top):
+    time, values = trapezoid_record(30e-9, 30e-9)
+    with pytest.raises(ValueError, match="no swing"):
+        edge_times(time, values, bottom, top)
 
 
 # conversion_gain_db
