@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/henmo.toml
 BENCHES := gain p1db supply dac feedthrough offset steer swing noise enable trim model
 
-.PHONY: setup typical test layout extract rules pictures osdi signoff plots records cards crossings gain-rc supply-rc macro-rc coupling clean $(BENCHES)
+.PHONY: setup typical test layout extract rules pictures osdi signoff plots records cards crossings gain-rc supply-rc macro-rc iq-seeds coupling clean $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -120,6 +120,16 @@ macro-rc: layout
 		signoff sim bench/macro_rc.toml $$bench 2>&1 | tee -a build/macro_rc.log || exit 1; \
 	done; \
 	echo "macro-rc wall time: $$(( $$(date +%s) - start )) s" | tee -a build/macro_rc.log
+
+# the I/Q pair's rows on ten mismatch samples, outside CI
+iq-seeds: extract
+	mkdir -p build
+	rm -f build/iq_seeds.log
+	start=$$(date +%s); \
+	for bench in iq_gain iq_feedthrough iq_trim; do \
+		signoff sim bench/iq_seeds.toml $$bench 2>&1 | tee -a build/iq_seeds.log || exit 1; \
+	done; \
+	echo "iq-seeds wall time: $$(( $$(date +%s) - start )) s" | tee -a build/iq_seeds.log
 
 # supply at code 63 at every corner, on resistance and on the reduced capacitance netlists, outside CI
 supply-rc: extract

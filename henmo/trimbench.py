@@ -18,12 +18,12 @@ STOP = 13e-9
 PERIODS = 12
 
 
-def typical_corner():
-    corners = tomllib.loads(LIMITS.read_text())["corner"]
+def typical_corner(limits=LIMITS):
+    corners = tomllib.loads(Path(limits).read_text())["corner"]
     for corner in corners:
         if corner["name"] == "tt":
             return corner
-    raise ValueError(f"{LIMITS}: no corner named tt")
+    raise ValueError(f"{limits}: no corner named tt")
 
 
 def typical_header(header, corner):
