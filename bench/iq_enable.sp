@@ -1,10 +1,10 @@
-HENMO I/Q start-up from EN
+HENMO I/Q divider start from EN
 .include circuit/henmo_iq.spice
 
 XDUT vdd 0 rfp rfn lo2p lo2n ifip ifin ifqp ifqn iref en
 + ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 henmo_iq
 
-.param flo=2.4e9 vlo2=0.4 ton=60n
+.param flo=2.4e9 vlo2=0.4 ton=10n
 .param flo2={2*flo}
 
 * supply
@@ -30,14 +30,44 @@ RLO2P lo2p_s lo2p 50
 RLO2N lo2n_s lo2n 50
 
 * divider start
-* ngspice adds no noise, so a nominal divider can stay at its balanced point. From EN on, a
-* charge of cpush times dstart / 2 is put on each master output every 10 ns, in 20 ps and in
-* opposite signs, which stands in for the noise that starts a real part. The sign of dstart
-* picks the start state.
+* ngspice adds no noise, so a nominal divider can stay at its balanced point. For 150 ns from
+* EN, which covers the bias's rise at every corner, a charge of cpush times dstart / 2 is put on
+* each master output every 10 ns, in 20 ps and in opposite signs. It stands in for the noise that
+* starts a real part, and its sign picks the start state.
 .param dstart=0.05 cpush=50f
 .param ipush={cpush*dstart/2/20p}
-IPUSHP 0 xdut.xdiv.mp PULSE(0 {ipush} {ton} 5p 5p 15p 10n)
-IPUSHN xdut.xdiv.mn 0 PULSE(0 {ipush} {ton} 5p 5p 15p 10n)
+IPUSHP 0 xdut.xdiv.mp PWL(0 0
++ {ton} 0 {ton+5p} {ipush} {ton+20p} {ipush} {ton+25p} 0
++ {ton+10n} 0 {ton+10n+5p} {ipush} {ton+10n+20p} {ipush} {ton+10n+25p} 0
++ {ton+20n} 0 {ton+20n+5p} {ipush} {ton+20n+20p} {ipush} {ton+20n+25p} 0
++ {ton+30n} 0 {ton+30n+5p} {ipush} {ton+30n+20p} {ipush} {ton+30n+25p} 0
++ {ton+40n} 0 {ton+40n+5p} {ipush} {ton+40n+20p} {ipush} {ton+40n+25p} 0
++ {ton+50n} 0 {ton+50n+5p} {ipush} {ton+50n+20p} {ipush} {ton+50n+25p} 0
++ {ton+60n} 0 {ton+60n+5p} {ipush} {ton+60n+20p} {ipush} {ton+60n+25p} 0
++ {ton+70n} 0 {ton+70n+5p} {ipush} {ton+70n+20p} {ipush} {ton+70n+25p} 0
++ {ton+80n} 0 {ton+80n+5p} {ipush} {ton+80n+20p} {ipush} {ton+80n+25p} 0
++ {ton+90n} 0 {ton+90n+5p} {ipush} {ton+90n+20p} {ipush} {ton+90n+25p} 0
++ {ton+100n} 0 {ton+100n+5p} {ipush} {ton+100n+20p} {ipush} {ton+100n+25p} 0
++ {ton+110n} 0 {ton+110n+5p} {ipush} {ton+110n+20p} {ipush} {ton+110n+25p} 0
++ {ton+120n} 0 {ton+120n+5p} {ipush} {ton+120n+20p} {ipush} {ton+120n+25p} 0
++ {ton+130n} 0 {ton+130n+5p} {ipush} {ton+130n+20p} {ipush} {ton+130n+25p} 0
++ {ton+140n} 0 {ton+140n+5p} {ipush} {ton+140n+20p} {ipush} {ton+140n+25p} 0
+IPUSHN xdut.xdiv.mn 0 PWL(0 0
++ {ton} 0 {ton+5p} {ipush} {ton+20p} {ipush} {ton+25p} 0
++ {ton+10n} 0 {ton+10n+5p} {ipush} {ton+10n+20p} {ipush} {ton+10n+25p} 0
++ {ton+20n} 0 {ton+20n+5p} {ipush} {ton+20n+20p} {ipush} {ton+20n+25p} 0
++ {ton+30n} 0 {ton+30n+5p} {ipush} {ton+30n+20p} {ipush} {ton+30n+25p} 0
++ {ton+40n} 0 {ton+40n+5p} {ipush} {ton+40n+20p} {ipush} {ton+40n+25p} 0
++ {ton+50n} 0 {ton+50n+5p} {ipush} {ton+50n+20p} {ipush} {ton+50n+25p} 0
++ {ton+60n} 0 {ton+60n+5p} {ipush} {ton+60n+20p} {ipush} {ton+60n+25p} 0
++ {ton+70n} 0 {ton+70n+5p} {ipush} {ton+70n+20p} {ipush} {ton+70n+25p} 0
++ {ton+80n} 0 {ton+80n+5p} {ipush} {ton+80n+20p} {ipush} {ton+80n+25p} 0
++ {ton+90n} 0 {ton+90n+5p} {ipush} {ton+90n+20p} {ipush} {ton+90n+25p} 0
++ {ton+100n} 0 {ton+100n+5p} {ipush} {ton+100n+20p} {ipush} {ton+100n+25p} 0
++ {ton+110n} 0 {ton+110n+5p} {ipush} {ton+110n+20p} {ipush} {ton+110n+25p} 0
++ {ton+120n} 0 {ton+120n+5p} {ipush} {ton+120n+20p} {ipush} {ton+120n+25p} 0
++ {ton+130n} 0 {ton+130n+5p} {ipush} {ton+130n+20p} {ipush} {ton+130n+25p} 0
++ {ton+140n} 0 {ton+140n+5p} {ipush} {ton+140n+20p} {ipush} {ton+140n+25p} 0
 
 * rf terminated by the source, 50 ohm a side
 RRFP rfp 0 50
@@ -67,20 +97,20 @@ XCQN ifqn 0 cap_cmim w=25.8u l=25.8u
 .csparam flo={flo}
 .csparam ton={ton}
 .control
-save i(vdd) i(vpin) v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xdiv.mp) v(xdut.xdiv.mn)
-tran 5p 760n 0 5p
+save i(vdd) i(vpin) v(xdut.xdiv.mp) v(xdut.xdiv.mn)
+tran 10p 210n 0 10p
 
 * supply and reference currents with EN low, after the start
-meas tran idd_low avg i(vdd) from=20n to=55n
-meas tran iref_low avg i(vpin) from=20n to=55n
+meas tran idd_low avg i(vdd) from=3n to=9n
+meas tran iref_low avg i(vpin) from=3n to=9n
 let off_supply_ua = -1e6*idd_low
 let off_reference_ua = 1e6*iref_low
 print off_supply_ua off_reference_ua
 
-* common modes and the master's output after EN rises, for the post
-linearize v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xdiv.mp) v(xdut.xdiv.mn)
+* master's output after EN rises, for the post
+linearize v(xdut.xdiv.mp) v(xdut.xdiv.mn)
 set wr_singlescale
-wrdata iq_enable.dat (v(ifip)+v(ifin))/2 (v(ifqp)+v(ifqn))/2 v(xdut.xdiv.mp)-v(xdut.xdiv.mn)
+wrdata iq_enable.dat v(xdut.xdiv.mp)-v(xdut.xdiv.mn)
 echo "flo = $&flo" > iq_enable.txt
 echo "ton = $&ton" >> iq_enable.txt
 .endc

@@ -21,7 +21,8 @@ XCOREQ VDD VSS RFPG RFNG LOQP LOQN IFQP IFQN VBN VBP VSS TRIMQ5 TRIMQ4 TRIMQ3 TR
 XDACQ VDD VBD CSQ5 CSQ4 CSQ3 CSQ2 CSQ1 CSQ0 CSQR henmo_dac
 
 * wire loads between the blocks, estimated until the pair is drawn
-* The RF gate lines run to both cores, about 150 um each.
+* The RF gate lines run to both cores, about 150 um each. The divider sits between the cores,
+* so each LO line runs about 60 um, and VBD runs to both DACs.
 CWRFP RFPG VSS 30f
 CWRFN RFNG VSS 30f
 CWLOIP LOIP VSS 8f
@@ -30,4 +31,8 @@ CWLOQP LOQP VSS 8f
 CWLOQN LOQN VSS 8f
 CWVBN VBN VSS 30f
 CWVBP VBP VSS 20f
+CWVBD VBD VSS 30f
+CWEN EN VSS 20f
+CWLO2P LO2P VSS 15f
+CWLO2N LO2N VSS 15f
 .ends henmo_iq

@@ -1,6 +1,9 @@
 * HENMO LO divider and quad drivers
 .subckt henmo_lodiv VDD VSS EN VBN LO2P LO2N LOIP LOIN LOQP LOQN
 
+* antenna diode, EN reaches gates only in this block too
+XDAEN EN VDD dpantenna w=0.78u l=0.78u
+
 * clock level, 10 uA through a clock device replica over a tail margin
 XNCB PCB VBN VSS VSS sg13_lv_nmos w=6u l=0.5u
 XPCB PCB PCB VDD VDD sg13_lv_pmos w=2u l=0.5u

@@ -412,3 +412,64 @@ Two load noise sources of one name
 Both loads of the model first made their thermal noise under one name, and the
 comparison's reader kept only one load's noise. Each load's source now has a name of its own, and the reader fails
 on a name given twice with different values.
+
+The I/Q pair's LO lines, first stages
+-------------------------------------
+
+The first LO line was a plain self-biased inverter AC-coupled from a latch
+output, feeding DC-coupled inverters. A footer on the first stage moved its
+threshold away from the others', so the chain rested at a rail and the quad
+gates saw 20 to 70 mV. The same plain self-biased stage carries about 4 uA at
+ss_cold, has no gain at 2.4 GHz there, and its current spreads about 40
+times from ss_cold to ff_hot. An AC-coupled self-biased driver swung only
+about 0.3 V either way at its input, with slow edges and crossbar current.
+Each line now has a fixed-current input stage (its PMOS gate on a mirror
+level, its NMOS self-biased through 100 kohm), an AC-coupled self-biased
+predriver gated by EN, and a DC-coupled driver of the predriver's own
+fingers, so the line rests at mid-rail.
+
+The I/Q pair's LO coupling and latch loads
+------------------------------------------
+
+A 33 fF coupling capacitor gave 414 mV at the quad gates at tt, because the
+quad gate and its wiring come to about 63 fF and not 80. It is 26 fF. With
+0.9 kohm latch loads the master swung only 130 to 200 mV once the lines
+loaded it, and the lines failed at ss_cold, so the loads are 1.5 kohm, which
+still divides from 4.6 to 5.0 GHz at ss_cold with 0.2 V of LO2. With EN low
+the 384 um of latch tail leaked 1.19 uA at tt with VBN at 0 V, so an EN
+switch now opens each tail's drain.
+
+The I/Q pair's lines against their budget
+-----------------------------------------
+
+The first cut's four lines draw 1.29 mA at tt against the plan's 0.7 mA,
+almost all of it C V f, and their 10 to 90% edges at the quad gates are 47 to
+49 ps at tt and 103 to 118 ps at ss_cold against 40 ps. A second attempt
+shrank the chain (a 30 uA input stage, a one-unit predriver, a two-unit
+driver, the divider at 15 tail units): the lines drew 0.79 mA at tt, but the
+LO at the gates fell to 227 mV at ss_cold (120 and 80 mV with 0.2 V of LO2
+at 4.8 and 5.0 GHz) and the edges slowed to 64 ps at tt. The self-biased
+predriver has a gain under 1 at ss_cold. A weak cross-coupled pair on the
+predriver or input-stage outputs did not lift it (43 to 74 mV at 5.0 GHz
+and 0.2 V). A third attempt biased the predriver from the mirror level and
+made the driver AC-coupled and self-biased: 223 to 275 mV at ss_cold, 0.85
+mA at tt, and 80 ps edges at tt. Neither was kept. A one-unit inverter
+(1 um NMOS, 2.5 um PMOS) driving its own copy has 49 to 57 ps edges at
+ss_cold, so 40 ps into the 24 fF that the gate presents through its
+capacitor needs a chain of about 150 fF a line, about 0.43 mA a line at tt
+or 2 mA for the four: the edge bound and the current budget cannot both
+hold with CMOS lines on a 1.2 V rail. The first cut stands, and the misses
+are in the pending list.
+
+The I/Q measurement code
+------------------------
+
+Averaging the wrapped quadrature error of each edge pair gave 117 degrees for
+a swapped LO pair instead of 180, because the values fell on both sides of
+the wrap; the delays are now averaged on the circle and wrapped once. The
+per-period extremes dropped the last period of a record that ends one sample
+short of a period boundary, because the slack for a late end (0.01 period)
+was under one step at 40 samples a period; the last step is now added to the
+span. A check for an IF line of exactly zero never fired on a dead channel,
+whose offset and LO leak still correlate to about 1e-18 V, so a line under
+1e-9 of the record's peak now counts as none.

@@ -19,7 +19,7 @@ GATE_LO_MAX = 0.7
 # enable timing
 EDGE_MIDDLE = 0.5e-9
 SETTLE_TOLERANCE = 1e-3
-FINAL_SPAN = 100e-9
+FINAL_SPAN = 50e-9
 PERIOD_TOLERANCE = 0.05
 # A line below this share of its record's peak is taken as numerical residue. A channel with
 # an offset and an LO line but no tone still correlates to about 1e-18 V, never to zero.
@@ -134,10 +134,17 @@ def divider(folder):
     print(f"master: {1e-9 / period:.4g} GHz, {1e3 * (top - bottom) / 2:.4g} mV peak",
           file=sys.stderr)
 
+    # Take the LO at each channel's quad gates over the master's periods
+    amplitudes = []
+    for values in (gate_i, gate_q):
+        low, high = measure.period_extremes(time, values, period)
+        amplitudes.append((high - low) / 2)
+
     error = lo_quadrature_deg(time, gate_i, gate_q, period)
     return {
         "div_ratio": flo2 * period,
         "div_swing_mv": 1e3 * (top - bottom) / 2,
+        "lo_amp_min_mv": 1e3 * min(amplitudes),
         "lo_quadrature_deg": error,
         "lo_quadrature_error_deg": abs(error),
     }
@@ -215,26 +222,36 @@ def divide_time(time, master, start, period):
 
 def enable(folder):
     settings = post.read_values(folder / "iq_enable.txt", ["flo", "ton"])
-    time, (common_i, common_q, master) = measure.read_wrdata(folder / "iq_enable.dat", 3)
+    time, (master,) = measure.read_wrdata(folder / "iq_enable.dat", 1)
     period = 1.0 / measure._positive("flo", settings["flo"])
     start = settings["ton"] + EDGE_MIDDLE
 
     # The master runs at flo2 / 2, which is the record's flo
+    divide = divide_time(time, master, start, period)
+    print(f"dividing {1e9 * divide:.4g} ns after EN", file=sys.stderr)
+    return {"divide_ns": 1e9 * divide}
+
+
+def settle(folder):
+    settings = post.read_values(folder / "iq_settle.txt", ["flo", "ton"])
+    time, (common_i, common_q) = measure.read_wrdata(folder / "iq_settle.dat", 2)
+    period = 1.0 / measure._positive("flo", settings["flo"])
+    start = settings["ton"] + EDGE_MIDDLE
+
+    # Average each IF common mode over one LO period, then take the last time outside 1 mV
     settle_i, _ = post.settling_time(time, common_i, start, period, SETTLE_TOLERANCE, FINAL_SPAN)
     settle_q, _ = post.settling_time(time, common_q, start, period, SETTLE_TOLERANCE, FINAL_SPAN)
-    divide = divide_time(time, master, start, period)
-    print(f"settled I {1e9 * settle_i:.4g} ns, Q {1e9 * settle_q:.4g} ns, "
-          f"dividing {1e9 * divide:.4g} ns", file=sys.stderr)
+    print(f"settled I {1e9 * settle_i:.4g} ns, Q {1e9 * settle_q:.4g} ns after EN",
+          file=sys.stderr)
     return {
         "settle_i_ns": 1e9 * settle_i,
         "settle_q_ns": 1e9 * settle_q,
-        "divide_ns": 1e9 * divide,
-        "start_ns": 1e9 * max(settle_i, settle_q, divide),
+        "settle_ns": 1e9 * max(settle_i, settle_q),
     }
 
 
 BENCHES = {"iq_gain": gain, "iq_div": divider, "iq_swing": swing,
-           "iq_feedthrough": feedthrough, "iq_enable": enable}
+           "iq_feedthrough": feedthrough, "iq_enable": enable, "iq_settle": settle}
 
 
 def main(argv):

@@ -165,7 +165,7 @@ def test_gain_rejects_dead_channel(tmp_path, channel):
 # iq_div
 
 def write_divider(folder, ratio=2, error_deg=0.0, order=1, master_peak=0.25, stop=15e-9,
-                  master=None):
+                  master=None, peaks=(LO_PEAK, 0.36)):
     (folder / "iq_div.txt").write_text(f"flo2 = {FLO2:g}\nvlo2 = {VLO2:g}\nstart = {START:g}\n")
     time = sample_times(stop, 1e-12)
     frequency = FLO2 / ratio
@@ -174,8 +174,8 @@ def write_divider(folder, ratio=2, error_deg=0.0, order=1, master_peak=0.25, sto
     # Q's slower fall and offset move its falling and zero crossings, not its rising
     # mid-level ones
     delay = order * (0.25 + error_deg / 360) / frequency
-    gate_i = trapezoid(time, frequency, LO_PEAK, delay=0.1e-9)
-    gate_q = trapezoid(time, frequency, 0.36, fall=60e-12, delay=0.1e-9 + delay, offset=0.02)
+    gate_i = trapezoid(time, frequency, peaks[0], delay=0.1e-9)
+    gate_q = trapezoid(time, frequency, peaks[1], fall=60e-12, delay=0.1e-9 + delay, offset=0.02)
     write_record(folder / "iq_div.dat", time, master, gate_i, gate_q)
 
 
@@ -185,6 +185,12 @@ def test_divider_ratio_and_swing(tmp_path, ratio):
     figures = iq.divider(tmp_path)
     assert figures["div_ratio"] == pytest.approx(ratio, rel=1e-5)
     assert figures["div_swing_mv"] == pytest.approx(250.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("peaks", [(0.30, 0.36), (0.36, 0.15)])
+def test_divider_least_lo_at_the_gates(tmp_path, peaks):
+    write_divider(tmp_path, peaks=peaks)
+    assert iq.divider(tmp_path)["lo_amp_min_mv"] == pytest.approx(1e3 * min(peaks), rel=1e-3)
 
 
 @pytest.mark.parametrize("ratio", [2, 3])
@@ -361,36 +367,44 @@ def master_wave(time, wake, lock, stop=None, wrong=0.7 * FLO):
     return np.where(running, 0.2 * np.sin(2 * np.pi * phase), 0.0)
 
 
-def write_enable(folder, taus=(8e-9, 15e-9), lock=40.1e-9, master=None):
+def write_enable(folder, lock=40.1e-9, master=None):
     (folder / "iq_enable.txt").write_text(f"flo = {FLO:g}\nton = {TON:g}\n")
     time = sample_times(300e-9, ENABLE_STEP)
     if master is None:
         master = master_wave(time, 12e-9, lock)
-    write_record(folder / "iq_enable.dat", time, common_mode(time, taus[0]),
-                 common_mode(time, taus[1]), master)
+    write_record(folder / "iq_enable.dat", time, master)
 
 
-def test_enable_known_settling(tmp_path):
-    write_enable(tmp_path)
+def write_settle(folder, taus=(8e-9, 15e-9)):
+    (folder / "iq_settle.txt").write_text(f"flo = {FLO:g}\nton = {TON:g}\n")
+    time = sample_times(300e-9, ENABLE_STEP)
+    write_record(folder / "iq_settle.dat", time, common_mode(time, taus[0]),
+                 common_mode(time, taus[1]))
+
+
+@pytest.mark.parametrize("lock", [40.1e-9, 120.3e-9])
+def test_enable_known_divide_time(tmp_path, lock):
+    write_enable(tmp_path, lock=lock)
     figures = iq.enable(tmp_path)
+    assert figures["divide_ns"] == pytest.approx(1e9 * (lock - EDGE_MIDDLE), abs=0.005)
+
+
+def test_settle_known_times(tmp_path):
+    write_settle(tmp_path)
+    figures = iq.settle(tmp_path)
     # The last sample outside the band may come up to one step before the crossing
     for name, tau in (("settle_i_ns", 8e-9), ("settle_q_ns", 15e-9)):
         expected = 1e9 * settle_expected(tau)
         assert expected - 0.03 < figures[name] < expected + 0.005
-    assert figures["divide_ns"] == pytest.approx(1e9 * (40.1e-9 - EDGE_MIDDLE), abs=0.005)
-    assert figures["start_ns"] == pytest.approx(figures["settle_q_ns"], abs=1e-9)
 
 
 @pytest.mark.parametrize("taus", [(8e-9, 15e-9), (15e-9, 8e-9)])
-def test_enable_start_is_latest_of_three(tmp_path, taus):
-    write_enable(tmp_path, taus=taus)
-    settled = iq.enable(tmp_path)
-    assert settled["start_ns"] == pytest.approx(max(settled["settle_i_ns"],
-                                                    settled["settle_q_ns"]), abs=1e-9)
-    assert settled["start_ns"] == pytest.approx(1e9 * settle_expected(15e-9), abs=0.03)
-    write_enable(tmp_path, taus=taus, lock=120.3e-9)
-    late = iq.enable(tmp_path)
-    assert late["start_ns"] == pytest.approx(1e9 * (120.3e-9 - EDGE_MIDDLE), abs=0.005)
+def test_settle_is_later_channel(tmp_path, taus):
+    write_settle(tmp_path, taus=taus)
+    settled = iq.settle(tmp_path)
+    assert settled["settle_ns"] == pytest.approx(max(settled["settle_i_ns"],
+                                                     settled["settle_q_ns"]), abs=1e-9)
+    assert settled["settle_ns"] == pytest.approx(1e9 * settle_expected(15e-9), abs=0.03)
 
 
 def test_enable_rejects_idle_divider(tmp_path):
@@ -415,10 +429,10 @@ def test_enable_rejects_divider_that_stops(tmp_path):
         iq.enable(tmp_path)
 
 
-def test_enable_rejects_unsettled_channel(tmp_path):
-    write_enable(tmp_path, taus=(8e-9, 60e-9))
+def test_settle_rejects_unsettled_channel(tmp_path):
+    write_settle(tmp_path, taus=(8e-9, 80e-9))
     with pytest.raises(ValueError, match="not settled"):
-        iq.enable(tmp_path)
+        iq.settle(tmp_path)
 
 
 # every bench: missing and garbled files
@@ -429,6 +443,7 @@ WRITERS = {
     "iq_swing": (write_swing, "iq_lo"),
     "iq_feedthrough": (write_feedthrough, "iq_feedthrough"),
     "iq_enable": (write_enable, "iq_enable"),
+    "iq_settle": (write_settle, "iq_settle"),
 }
 
 
