@@ -30,11 +30,12 @@ RLO2P lo2p_s lo2p 50
 RLO2N lo2n_s lo2n 50
 
 * divider start
-* ngspice adds no noise, so a nominal divider can stay at its balanced point. For 150 ns from
+* ngspice adds no noise, so a nominal divider can stay at its balanced point. For 100 ns from
 * EN, which covers the bias's rise at every corner, a charge of cpush times dstart / 2 is put on
 * each master output every 10 ns, in 20 ps and in opposite signs. It stands in for the noise that
-* starts a real part, and its sign picks the start state.
-.param dstart=0.05 cpush=50f
+* starts a real part, and its sign picks the start state. This bench runs the second state,
+* and the settling bench the first.
+.param dstart=-0.05 cpush=50f
 .param ipush={cpush*dstart/2/20p}
 IPUSHP 0 xdut.xdiv.mp PWL(0 0
 + {ton} 0 {ton+5p} {ipush} {ton+20p} {ipush} {ton+25p} 0
@@ -47,11 +48,6 @@ IPUSHP 0 xdut.xdiv.mp PWL(0 0
 + {ton+70n} 0 {ton+70n+5p} {ipush} {ton+70n+20p} {ipush} {ton+70n+25p} 0
 + {ton+80n} 0 {ton+80n+5p} {ipush} {ton+80n+20p} {ipush} {ton+80n+25p} 0
 + {ton+90n} 0 {ton+90n+5p} {ipush} {ton+90n+20p} {ipush} {ton+90n+25p} 0
-+ {ton+100n} 0 {ton+100n+5p} {ipush} {ton+100n+20p} {ipush} {ton+100n+25p} 0
-+ {ton+110n} 0 {ton+110n+5p} {ipush} {ton+110n+20p} {ipush} {ton+110n+25p} 0
-+ {ton+120n} 0 {ton+120n+5p} {ipush} {ton+120n+20p} {ipush} {ton+120n+25p} 0
-+ {ton+130n} 0 {ton+130n+5p} {ipush} {ton+130n+20p} {ipush} {ton+130n+25p} 0
-+ {ton+140n} 0 {ton+140n+5p} {ipush} {ton+140n+20p} {ipush} {ton+140n+25p} 0
 IPUSHN xdut.xdiv.mn 0 PWL(0 0
 + {ton} 0 {ton+5p} {ipush} {ton+20p} {ipush} {ton+25p} 0
 + {ton+10n} 0 {ton+10n+5p} {ipush} {ton+10n+20p} {ipush} {ton+10n+25p} 0
@@ -63,11 +59,6 @@ IPUSHN xdut.xdiv.mn 0 PWL(0 0
 + {ton+70n} 0 {ton+70n+5p} {ipush} {ton+70n+20p} {ipush} {ton+70n+25p} 0
 + {ton+80n} 0 {ton+80n+5p} {ipush} {ton+80n+20p} {ipush} {ton+80n+25p} 0
 + {ton+90n} 0 {ton+90n+5p} {ipush} {ton+90n+20p} {ipush} {ton+90n+25p} 0
-+ {ton+100n} 0 {ton+100n+5p} {ipush} {ton+100n+20p} {ipush} {ton+100n+25p} 0
-+ {ton+110n} 0 {ton+110n+5p} {ipush} {ton+110n+20p} {ipush} {ton+110n+25p} 0
-+ {ton+120n} 0 {ton+120n+5p} {ipush} {ton+120n+20p} {ipush} {ton+120n+25p} 0
-+ {ton+130n} 0 {ton+130n+5p} {ipush} {ton+130n+20p} {ipush} {ton+130n+25p} 0
-+ {ton+140n} 0 {ton+140n+5p} {ipush} {ton+140n+20p} {ipush} {ton+140n+25p} 0
 
 * rf terminated by the source, 50 ohm a side
 RRFP rfp 0 50
@@ -98,7 +89,7 @@ XCQN ifqn 0 cap_cmim w=25.8u l=25.8u
 .csparam ton={ton}
 .control
 save i(vdd) i(vpin) v(xdut.xdiv.mp) v(xdut.xdiv.mn)
-tran 10p 210n 0 10p
+tran 10p 160n 0 10p
 
 * supply and reference currents with EN low, after the start
 meas tran idd_low avg i(vdd) from=3n to=9n

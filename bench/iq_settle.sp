@@ -4,7 +4,7 @@ HENMO I/Q IF common-mode settling from EN
 XDUT vdd 0 rfp rfn lo2p lo2n ifip ifin ifqp ifqn iref en
 + ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 henmo_iq
 
-.param flo=2.4e9 vlo2=0.4 ton=10n
+.param flo=2.4e9 vlo2=0.4 ton=5n
 .param flo2={2*flo}
 
 * supply
@@ -34,7 +34,8 @@ RLO2N lo2n_s lo2n 50
 * EN, which covers the bias's rise at every corner, a charge of cpush times dstart / 2 is put on
 * each master output every 10 ns, in 20 ps and in opposite signs. It stands in for the noise that
 * starts a real part, and its sign picks the start state. Both states are the same waveforms
-* one LO2 period apart, so the IF common modes settle alike, and this bench runs the first.
+* one LO2 period apart, so the IF common modes settle alike: this bench runs the first, and the
+* enable bench the second.
 .param dstart=0.05 cpush=50f
 .param ipush={cpush*dstart/2/20p}
 IPUSHP 0 xdut.xdiv.mp PWL(0 0
@@ -98,13 +99,13 @@ XCQN ifqn 0 cap_cmim w=25.8u l=25.8u
 .csparam flo={flo}
 .csparam ton={ton}
 .control
-save v(ifip) v(ifin) v(ifqp) v(ifqn)
-tran 10p 660n 0 10p
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xdiv.mp) v(xdut.xdiv.mn)
+tran 10p 625n 0 10p
 
-* common modes after EN rises, for the post
-linearize v(ifip) v(ifin) v(ifqp) v(ifqn)
+* common modes and the master's output after EN rises, for the post
+linearize v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xdiv.mp) v(xdut.xdiv.mn)
 set wr_singlescale
-wrdata iq_settle.dat (v(ifip)+v(ifin))/2 (v(ifqp)+v(ifqn))/2
+wrdata iq_settle.dat (v(ifip)+v(ifin))/2 (v(ifqp)+v(ifqn))/2 v(xdut.xdiv.mp)-v(xdut.xdiv.mn)
 echo "flo = $&flo" > iq_settle.txt
 echo "ton = $&ton" >> iq_settle.txt
 .endc

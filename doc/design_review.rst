@@ -611,3 +611,115 @@ switch law that the refit needed.
        at 18 and 22 uA of IREF are not fitted to the transients that judge
        them (xgm comes from held-quad .ac runs).
      - The model rows.
+
+The I/Q pair as built
+---------------------
+
+The plan's last section, "Beyond the specification: the I/Q pair", changed
+the pair before any of it was drawn (its rows 24 to 28). The pair was then
+built on transistors as a first cut: the drawn core and DAC twice, a shared
+bias block, and a CML divider with four CMOS LO lines, all three new blocks
+as schematics. A reviewer who had only the specification, the plan and the
+pair's circuits and benches then ran small decks of their own (iq_supply,
+iq_swing, iq_div, iq_gain with three seeds and iq_enable at the corners
+named below, a split-supply copy of the supply deck, and a waveform reader).
+The findings are below, with what was changed and the run that covers each.
+The figures are from the reviewer's runs unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - The LO at the quad gates collapses at ss_cold with 0.2 V of LO2 at
+       5.0 GHz (115 mV, beating between about 0.27 V and nothing), while
+       the master divides and iq_divide reads met, because that row looks
+       only at the master's frequency.
+     - high
+     - The LO at the gates is now judged over the divider's whole range by
+       the row iq_lo_range (least differential peak of either channel, 300
+       mV or more). Two further line designs did not lift it to 300 mV
+       (design failures, the I/Q pair's lines against their budget), so it
+       stays in the pending list.
+     - iq_lo_range at every corner, LO2 at 4.6, 4.8 and 5.0 GHz and 0.2
+       and 0.6 V.
+   * - The LO edges at the gates are 49.5, 108.4 and 44.3 ps (tt, ss_cold,
+       ff_hot) against 40 ps, and the slow edges take the stack margin at
+       ss_cold to -3.07 mV (I) and -2.24 mV (Q) at code 63, where the
+       single macro keeps 19 mV with 20 ps edges.
+     - high
+     - Not mended. A chain that makes 40 ps at ss_cold into the gate costs
+       about 2 mA for the four lines against the plan's 0.7 mA (design
+       failures). iq_lo_edge and the ss_cold margins stay in the pending
+       list with their attempts.
+     - iq_lo_edge, iq_margin_i and iq_margin_q at codes 0, 32 and 63 at
+       every corner.
+   * - The LO at the gates is the rail divided by the coupling capacitor
+       and the gate, so it follows VDD: 415 mV at ss, 1.32 V and -40 C
+       (over 380 mV), and 278 mV with -34.5 mV of stack margin at ff,
+       1.08 V and 85 C (bcs passives, since signoff sim keeps the corner's).
+     - high
+     - Not mended. A line swing set by a current in an rppd, or drivers on
+       a regulated rail, would track as VLO does. The pair's crossings stay
+       in the pending list.
+     - The pair's crossings (not built).
+   * - Quadrature under mismatch at ss_cold: 2.30 to 3.93 degrees on three
+       seeds, image rejection down to 29.3 dB, against 2 degrees and 30 dB
+       worst of ten; at tt 1.06 to 1.53 degrees and 36.2 to 40.2 dB.
+     - high
+     - Recorded. CI runs three seeds at tt as the plan's row 28 sets, and
+       make iq-seeds runs ten seeds at every corner (doc/iq_seeds.rst).
+     - iq_image_samples in CI; the ten-seed rows of bench/iq_seeds.toml.
+   * - The pair draws 4.349 mA at tt with both codes at 63 against 4.0 mA.
+       The four lines take 1.271 mA (0.7 mA budgeted) and the divider 0.749
+       mA (0.7 mA), each core 0.960 mA, each DAC 0.153 mA, the bias 0.083
+       mA.
+     - medium
+     - Not mended: the attempts that cut the lines to 0.79 and 0.85 mA lost
+       the LO level at ss_cold. iq_supply stays in the pending list.
+     - iq_supply at tt.
+   * - The start-up post found no figure at ss_cold: the IF common mode
+       never stayed within 1 mV, and dips to 360 mV 136 ns after EN before
+       it settles near 765 mV. The enable bench then put its start pushes
+       on the master every 10 ns for the whole run.
+     - medium
+     - The pushes now stop 150 ns after EN. The start-up is judged as two
+       rows: the divider's start in both states on a short run, and the IF
+       settling on a long run in one state, since both states are the same
+       waveforms one LO2 period apart. A run of the earlier long deck with
+       pushes for 200 ns read the IF settling at 462.3, 492.2 and 434.5 ns
+       at tt, ss_cold and ff_hot, the two states within 0.3 ns, and the
+       divider's start within 0.4 ns of each other. The VBN overshoot is
+       the single macro's, from the cascode's late gate.
+     - iq_start_divide in both states and iq_start_settle at every corner.
+   * - The Q core's reference unit is a dummy, so the Q tail mirrors the I
+       core's reference across the VSS wiring between the two cores.
+     - medium
+     - Not mended in the schematic pair: the estimate (about 1.5% of Q tail
+       current a mV of VSS drop) needs the drawn pair. The pair's layout
+       stays in the pending list.
+     - The drawn pair with parasitics = "rc" (not built).
+   * - Benches: only the enable bench ran the second start state, the LO
+       rows ran only at 4.8 GHz and 0.4 V, the feedthrough is nominal only,
+       the configuration had no fault, and the swing bench does not probe
+       the DAC sources.
+     - medium
+     - The LO range row and the divider fault (one latch load drawn short
+       on one side, which takes the image rejection to 30.0 dB at tt) were
+       added. The gain and the image rejection are the same in both start
+       states by the plan's argument, so the gain bench runs one. The
+       feedthrough on ten seeds is in make iq-seeds. The quad current's
+       floor of 0 uA is the single macro's own row, and the DAC headroom is
+       the single macro's row.
+     - iq_lo_range, the [[fault]] of signoff/henmo_iq.toml, make iq-seeds.
+   * - Each LO net carries 8 fF of estimated wiring, where about 7 fF more
+       would take ss_cold under 300 mV, and VBD, EN and the LO2 pin lines
+       had none.
+     - low
+     - VBD, EN and the LO2 lines now carry estimates, and the LO nets' 8
+       fF states its floorplan (the divider between the cores, about 60
+       um a line).
+     - The drawn pair (not built).
+   * - EN had no antenna diode in the divider block.
+     - low
+     - The divider block has its own dpantenna on EN.
+     - The antenna rules once the divider is drawn.

@@ -19,7 +19,7 @@ GATE_LO_MAX = 0.7
 # enable timing
 EDGE_MIDDLE = 0.5e-9
 SETTLE_TOLERANCE = 1e-3
-FINAL_SPAN = 50e-9
+FINAL_SPAN = 20e-9
 PERIOD_TOLERANCE = 0.05
 # A line below this share of its record's peak is taken as numerical residue. A channel with
 # an offset and an LO line but no tone still correlates to about 1e-18 V, never to zero.
@@ -234,19 +234,22 @@ def enable(folder):
 
 def settle(folder):
     settings = post.read_values(folder / "iq_settle.txt", ["flo", "ton"])
-    time, (common_i, common_q) = measure.read_wrdata(folder / "iq_settle.dat", 2)
+    time, (common_i, common_q, master) = measure.read_wrdata(folder / "iq_settle.dat", 3)
     period = 1.0 / measure._positive("flo", settings["flo"])
     start = settings["ton"] + EDGE_MIDDLE
 
     # Average each IF common mode over one LO period, then take the last time outside 1 mV
     settle_i, _ = post.settling_time(time, common_i, start, period, SETTLE_TOLERANCE, FINAL_SPAN)
     settle_q, _ = post.settling_time(time, common_q, start, period, SETTLE_TOLERANCE, FINAL_SPAN)
-    print(f"settled I {1e9 * settle_i:.4g} ns, Q {1e9 * settle_q:.4g} ns after EN",
-          file=sys.stderr)
+    divide = divide_time(time, master, start, period)
+    print(f"settled I {1e9 * settle_i:.4g} ns, Q {1e9 * settle_q:.4g} ns, dividing "
+          f"{1e9 * divide:.4g} ns after EN", file=sys.stderr)
     return {
         "settle_i_ns": 1e9 * settle_i,
         "settle_q_ns": 1e9 * settle_q,
         "settle_ns": 1e9 * max(settle_i, settle_q),
+        "divide_ns": 1e9 * divide,
+        "start_ns": 1e9 * max(settle_i, settle_q, divide),
     }
 
 

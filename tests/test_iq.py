@@ -375,11 +375,13 @@ def write_enable(folder, lock=40.1e-9, master=None):
     write_record(folder / "iq_enable.dat", time, master)
 
 
-def write_settle(folder, taus=(8e-9, 15e-9)):
+def write_settle(folder, taus=(8e-9, 15e-9), lock=40.1e-9, master=None):
     (folder / "iq_settle.txt").write_text(f"flo = {FLO:g}\nton = {TON:g}\n")
     time = sample_times(300e-9, ENABLE_STEP)
+    if master is None:
+        master = master_wave(time, 12e-9, lock)
     write_record(folder / "iq_settle.dat", time, common_mode(time, taus[0]),
-                 common_mode(time, taus[1]))
+                 common_mode(time, taus[1]), master)
 
 
 @pytest.mark.parametrize("lock", [40.1e-9, 120.3e-9])
@@ -405,6 +407,20 @@ def test_settle_is_later_channel(tmp_path, taus):
     assert settled["settle_ns"] == pytest.approx(max(settled["settle_i_ns"],
                                                      settled["settle_q_ns"]), abs=1e-9)
     assert settled["settle_ns"] == pytest.approx(1e9 * settle_expected(15e-9), abs=0.03)
+    assert settled["divide_ns"] == pytest.approx(1e9 * (40.1e-9 - EDGE_MIDDLE), abs=0.005)
+    assert settled["start_ns"] == pytest.approx(settled["settle_ns"], abs=1e-9)
+
+
+def test_settle_start_is_late_divider(tmp_path):
+    write_settle(tmp_path, lock=120.3e-9)
+    assert iq.settle(tmp_path)["start_ns"] == pytest.approx(1e9 * (120.3e-9 - EDGE_MIDDLE),
+                                                             abs=0.005)
+
+
+def test_settle_rejects_idle_divider(tmp_path):
+    write_settle(tmp_path, master=np.zeros(15001))
+    with pytest.raises(ValueError, match="does not divide"):
+        iq.settle(tmp_path)
 
 
 def test_enable_rejects_idle_divider(tmp_path):
@@ -430,7 +446,11 @@ def test_enable_rejects_divider_that_stops(tmp_path):
 
 
 def test_settle_rejects_unsettled_channel(tmp_path):
-    write_settle(tmp_path, taus=(8e-9, 80e-9))
+    # A 3 mV wander at 50 MHz on Q never stays within 1 mV
+    write_settle(tmp_path)
+    time, common_i, common_q, master = np.loadtxt(tmp_path / "iq_settle.dat", unpack=True)
+    common_q = common_q + 3e-3 * np.sin(2 * np.pi * 50e6 * time)
+    write_record(tmp_path / "iq_settle.dat", time, common_i, common_q, master)
     with pytest.raises(ValueError, match="not settled"):
         iq.settle(tmp_path)
 
