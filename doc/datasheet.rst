@@ -9,7 +9,8 @@ the pair current off the quad and the loads. A 6-bit trim DAC of PMOS current
 sources injects into the loads and cancels the offset that mismatch leaves.
 The whole macro is drawn, with its pins and LEF abstract, and a Verilog-A
 model fitted at each corner can stand in for the transistors in a system
-simulation.
+simulation. An I/Q pair of two such mixers on one LO divider is built on
+transistors as a first cut (I/Q pair, at the end).
 
 Every figure in this datasheet names its source:
 
@@ -716,6 +717,60 @@ misses its margin by 39.8 mV at code 32 (the pair) and 45.0 mV at code 63
 (the quad on IFN), while the gain (10.21 dB) and the 1 dB point (-13.49 dBm)
 are met there. At ss_cold and code 63 three of the ten mismatch samples
 miss, by up to 42.9 mV. Both stay listed as open.
+
+I/Q pair
+--------
+
+The I/Q pair, ``henmo_iq``, puts two drawn cores and DACs on one RF input
+and drives their quads in quadrature from one LO divider, so that a complex
+IF filter can reject the image at 2.38 GHz that a 20 MHz IF puts on the
+wanted 2.42 GHz. Its pins and blocks are in the README. The shared bias
+block and the divider are schematics with estimated wire loads, and the
+cores and DACs are their extracted netlists, so no figure of the pair holds
+the wiring between its blocks. All figures below are from the CI run on a
+clean clone of DATE (signoff/henmo_iq.toml), with LO2 at 4.8 GHz and 0.4 V
+differential peak from 100 ohm and the RF at 2.42 GHz and -50 dBm, unless a
+row says otherwise.
+
+.. list-table:: I/Q pair (rows of signoff/henmo_iq.toml)
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - tt
+     - ss_cold
+     - ff_hot
+TABLE
+
+MISSES
+
+The image rejection is taken from one transient: the complex IF I + jQ holds
+the wanted line at -20 MHz and the image at +20 MHz, since the Q LO lags the
+I LO by a quarter period. The quadrature error is the phase of the Q IF
+against the I IF less 90 degrees, and the gain match their amplitude ratio.
+The divider fault of the configuration (one master load drawn at 1.0 kohm
+for 1.5 kohm) takes the image rejection to FAULT dB at tt in a patched copy
+of the project, and the CI run's fault check reads it failing the image
+rejection row.
+
+The start-up is judged in both start states. The settling bench runs 620 ns
+from EN in the first state and reads when both IF common modes, averaged
+over one LO period, stay within 1 mV of their level over the last 20 ns, and
+when the divider divides from then to the end. The enable bench runs the
+divider alone for 150 ns from EN in the second state. Both states are the
+same waveforms one LO2 period apart: an earlier run of one long deck in both
+states (pushes for 200 ns) read the IF settling at 462.3, 492.2 and 434.5 ns
+at tt, ss_cold and ff_hot, the two states within 0.3 ns of each other, and
+the divider's start at 65.0 and 65.2, 82.7 and 82.9, and 47.3 and 47.7 ns.
+
+With the LO2 pins held at 0 V, the IF common mode carried about 63 mV peak
+to peak at tt in a settling run that was not kept, which a still LO would
+not give. Both latches are then half transparent, and a loop of two such
+stages with one inversion can run on its own, but the master's output was
+not probed in that run.
+
+The rows on ten mismatch samples are outside CI (``make iq-seeds``) and are
+recorded in doc/iq_seeds.rst.
 
 Layout
 ------

@@ -682,15 +682,15 @@ The figures are from the reviewer's runs unless a row names another.
        it settles near 765 mV. The enable bench then put its start pushes
        on the master every 10 ns for the whole run.
      - medium
-     - The pushes now stop 150 ns after EN. The start-up is judged as two
-       rows: the divider's start in both states on a short run, and the IF
-       settling on a long run in one state, since both states are the same
-       waveforms one LO2 period apart. A run of the earlier long deck with
+     - The pushes now stop 100 to 150 ns after EN. The start-up is judged
+       on a long run in the first start state (both IF common modes and
+       the divider), and on a short run of the divider alone in the second,
+       since both states are the same waveforms one LO2 period apart. A run of the earlier long deck with
        pushes for 200 ns read the IF settling at 462.3, 492.2 and 434.5 ns
        at tt, ss_cold and ff_hot, the two states within 0.3 ns, and the
        divider's start within 0.4 ns of each other. The VBN overshoot is
        the single macro's, from the cascode's late gate.
-     - iq_start_divide in both states and iq_start_settle at every corner.
+     - iq_start and iq_start_other at every corner.
    * - The Q core's reference unit is a dummy, so the Q tail mirrors the I
        core's reference across the VSS wiring between the two cores.
      - medium

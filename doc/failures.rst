@@ -473,3 +473,32 @@ was under one step at 40 samples a period; the last step is now added to the
 span. A check for an IF line of exactly zero never fired on a dead channel,
 whose offset and LO leak still correlate to about 1e-18 V, so a line under
 1e-9 of the record's peak now counts as none.
+
+The I/Q pair's quadrature on mismatch samples
+---------------------------------------------
+
+On ten mismatch samples (``make iq-seeds``) the first cut's quadrature error
+reaches 6.82 degrees and its image rejection 24.5 dB at ss_cold (sample 8),
+against 2 degrees and 30 dB; the signed quadrature error spreads with a
+sigma of 2.96 degrees there, 1.09 at tt and 1.18 at ff_hot. Two runs of the
+ten ss_cold samples with one block's mismatch switched off in a scratch copy
+(the kit's mm_ok=0 on each device) gave a sigma of 1.73 degrees without the
+lines' mismatch and 2.36 without the latches' and the clock bias's. Switching
+devices off moves the kit's draws of every later device, so these are other
+samples, and the split is a statistical one: about 2.4 degrees from the lines
+and 1.8 from the latches, the cores' share too small to read. Near the
+threshold at ss_cold each line stage's current moves by some 10% for one
+sigma of threshold, so each stage's delay does too.
+
+A second attempt doubled every device of the four lines (the input stage
+at 100 uA): at ss_cold on the same ten seeds the worst quadrature error fell
+to 3.03 degrees and the worst image rejection rose to 30.6 dB, but the gain
+match worsened to 0.386 dB, and nominally the LO at the gates fell to 245 mV,
+its edges slowed to 120 ps and the stack margins fell to -67.7 and -70.4 mV,
+because the doubled input stage loads the latch outputs. A third attempt
+doubled the predriver and the driver only, with the predriver's coupling
+capacitor doubled too: the 50 uA input stage cannot drive it at ss_cold, the
+LO fell to 202 mV with 235 ps edges, and the worst image rejection was 24.2 dB.
+Neither was kept. Halving the lines' share needs four times their area and,
+to keep the edges, four times their current and a latch that drives it; the
+first cut stands and the three rows stay in the pending list.

@@ -190,8 +190,8 @@ Items stay open in `signoff/pending`. At the crossing of ff, 85 C and 1.08 V
 with wcs passives the stack misses its margin by 39.8 mV on the drawn leaves,
 and at ss_cold and code 63 three of ten mismatch samples miss, by up to 42.9 mV
 (doc/crossings.rst). The TRIM and EN gates carry the kit's P+ antenna diode,
-because Magic's resistance extraction crashes on the N+ one. The I/Q pair is
-not built yet. The release bars were not run.
+because Magic's resistance extraction crashes on the N+ one. The I/Q pair
+misses some of its own rows (below). The release bars were not run.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the noise bench runs .noise with the quad gates held in each state. The RF
@@ -251,6 +251,78 @@ difference as a row. `make cards` copies the three cards into model/cards.
 The datasheet gives the cards, every comparison and what the model leaves
 out.
 
+## The I/Q pair
+
+A receiver with a 20 MHz IF sees the image at 2.38 GHz on the same IF as the
+wanted 2.42 GHz, so a single mixer cannot serve it alone. The I/Q pair,
+`henmo_iq` in circuit/henmo_iq.spice, puts two of the drawn cores and DACs
+on one RF input and drives their quads in quadrature from one LO divider, so
+that a complex IF filter after it can reject the image by the pair's
+balance. Its three new blocks are schematics with estimated wire loads:
+
+- `henmo_iqbias` is the bias block's groups for two channels. One reference
+  sets VBN for both tails, the divider's tails and the bleed and DAC
+  mirrors. The Q core's reference unit takes no current and stays a dummy in
+  its tail rows. One RF network (1 pF and 74 ohm to VRF a side) feeds both
+  pairs' gates, and one VLO feeds the four quad gate nodes through 46 kohm
+  of rhigh each.
+- `henmo_lodiv` takes LO2 through 0.5 pF coupling capacitors onto the clock
+  pairs of two CML latches in a master-slave loop (16 tail units each, 1.5
+  kohm loads). The master gives the I LO and the slave the Q LO, a quarter
+  LO period later. Each of the four LO lines is a fixed-current input stage
+  AC-coupled from a latch output, a self-biased predriver and a driver that
+  rests at mid-rail, coupled to its quad gate node through 26 fF, which with
+  about 63 fF of quad gate and wiring gives 0.32 to 0.35 V differential peak
+  at the gates about VLO.
+- EN turns off the bias, the divider tails (through a switch in each tail's
+  drain) and the lines.
+
+```
+                      LO2P  LO2N
+                        │     │  0.5 pF
+                  ┌─────┴─────┴─────┐
+                  │ master ──► slave│  CML latches, clocked in opposite phases
+                  │   ▲    crossed  │  the slave's output back into the master
+                  │   └─────────────┘
+                  │  MP MN     SLP SLN
+                  │  4 CMOS LO lines, 26 fF each
+                  └──┬───┬──────┬───┬──┘
+               LOIP LOIN      LOQP LOQN   46 kohm each to VLO
+                     │            │
+   RFP ─┤├─┬─ RFPG ──┼──────┬─────┼────── both pairs' gates, 74 ohm to VRF
+   RFN ─┤├─┼─ RFNG ──┼──────┼─────┼──
+           │   ┌─────┴────┐ │ ┌───┴──────┐
+           │   │ core I   │ │ │ core Q   │  drawn henmo_core
+           │   │ + DAC I  │ │ │ + DAC Q  │  drawn henmo_dac
+           │   └──┬────┬──┘ │ └──┬────┬──┘
+           │    IFIP  IFIN  │  IFQP  IFQN
+     henmo_iqbias: IREF reference, VBN for both tails, VBP, VBD, VRF, VLO, EN
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| RFP, RFN | input | RF from a 100 ohm differential source, shared by both channels |
+| LO2P, LO2N | input | LO at twice the mixing frequency, 4.6 to 5.0 GHz, 0.2 to 0.6 V differential peak from a 100 ohm source, AC-coupled on chip |
+| IFIP, IFIN, IFQP, IFQN | output | I and Q IF, 1 pF load on each side |
+| IREF | input | 20 uA, as in the single macro |
+| EN | input | Enable for both channels and the divider |
+| TRIMI5 to TRIMI0, TRIMQ5 to TRIMQ0 | input | One trim code per channel, offset binary |
+
+signoff/henmo_iq.toml (kind models) includes the locked
+signoff/henmo_iq.limits.toml and simulates the extracted core and DAC, each
+used twice, with the bias and divider from their schematics. It runs in CI.
+`make iq-seeds` runs the pair's rows on ten mismatch samples outside CI
+(doc/iq_seeds.rst). A symmetric divider does not start in ngspice without a
+push, since ngspice adds no noise. Each bench leaves the operating point at
+the balanced point, where the LO lines rest at mid-rail, and puts 1.25 fC on
+each master output in opposite signs 50 ps in, 25 mV on 50 fF
+(bench/iq_start.inc). The enable bench repeats that push every 10 ns for
+100 ns from EN and the settling bench for 150 ns, and the sign picks the
+start state.
+
+RESULTS_TABLE
+
 ## Running it
 
 You need the `signoff` command, which is the project's sign-off tool and is
@@ -277,7 +349,8 @@ Run the tests:
 `make signoff` builds the leaves, extracts the core, compiles the model and
 runs every configuration in signoff/ at every corner, as `.ci/run` does.
 `.ci/run` prints its wall time and core-minutes last. It runs the models
-configuration beside the others, because its last benches leave cores idle.
+configurations of the macro and of the I/Q pair beside the others, because
+their last benches leave cores idle.
 A clean clone took 1309 s (22 minutes) of wall time and 157.3 core-minutes
 here on 8 cores, with no other simulation running. The models
 configuration's benches and faults take nearly all of that, and the other
@@ -293,17 +366,18 @@ extracted with resistance, `make macro-rc` runs the offset and the supply on
 the whole macro extracted with resistance, and `make coupling` prints the
 bias block's mirror coupling. `make cards` copies the model cards of the last
 sign-off run into model/cards. `make records` runs the longer model
-records from the last sign-off run (doc/records.rst).
+records from the last sign-off run (doc/records.rst). `make iq-seeds` runs
+the I/Q pair's rows on ten mismatch samples (doc/iq_seeds.rst).
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| circuit/ | One SPICE subcircuit a block, and the script that types out the DAC's units |
-| bench/ | ngspice testbenches, the shared stimulus, and the configurations of the crossings and of the runs on resistance |
+| circuit/ | One SPICE subcircuit a block, the I/Q pair's top, bias and divider among them, and the script that types out the DAC's units |
+| bench/ | ngspice testbenches, the shared stimuli of the macro and of the I/Q pair, and the configurations of the crossings, of the runs on resistance and of the pair's ten samples |
 | layout/ | The scripts of the three drawn leaves and their groups, the macro's script and its LEF writer, the edges where the leaves meet, the finger reduction, the rule script, the mirror coupling check, the pictures |
-| henmo/ | Measurements, the trim search, the trim and model benches, the model fit, the model's comparison with the transistors, and records |
+| henmo/ | Measurements, the I/Q pair's measurements, the trim search, the trim benches of the macro and of the pair, the model bench and fit, the model's comparison with the transistors, and records |
 | model/ | The Verilog-A model, its wrapper with the input network, and the fitted cards |
-| signoff/ | The locked limits, the models configuration, one configuration for each drawn leaf and for the macro, the configuration on resistance, and the pending list |
+| signoff/ | The locked limits, the models configurations of the macro and of the I/Q pair, one configuration for each drawn leaf and for the macro, the configuration on resistance, and the pending list |
 | tests/ | Unit tests, and the planted faults under tests/faults |
-| doc/ | Datasheet, design review, design failures, crossings, model records and plots |
+| doc/ | Datasheet, design review, design failures, crossings, the I/Q pair's ten-sample records, model records and plots |
