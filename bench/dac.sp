@@ -17,7 +17,32 @@ VFLN long 0 0.9
 * takes up to a fifth of each injected step, which no LO-on state does.
 .csparam supply={vdd}
 .csparam hold={vlo}
+
+* the code as a swept voltage, its six bits through the pins' own 1 kohm
+* A DC sweep starts each code from the last code's solution, where one op a code starts
+* from nothing and takes about eight times as long. The stimulus's bit sources are cut off
+* in the control section, and each bit is floor((code + 0.25) / 2^k) mod 2, the 0.25 keeping
+* a swept value a hair under an integer on its own code.
+VCODE code 0 0
+BT5 t5_c 0 V = {vdd}*(floor((v(code)+0.25)/32)-2*floor((v(code)+0.25)/64))
+BT4 t4_c 0 V = {vdd}*(floor((v(code)+0.25)/16)-2*floor((v(code)+0.25)/32))
+BT3 t3_c 0 V = {vdd}*(floor((v(code)+0.25)/8)-2*floor((v(code)+0.25)/16))
+BT2 t2_c 0 V = {vdd}*(floor((v(code)+0.25)/4)-2*floor((v(code)+0.25)/8))
+BT1 t1_c 0 V = {vdd}*(floor((v(code)+0.25)/2)-2*floor((v(code)+0.25)/4))
+BT0 t0_c 0 V = {vdd}*(floor(v(code)+0.25)-2*floor((v(code)+0.25)/2))
+RTC5 t5_c t5 1k
+RTC4 t4_c t4 1k
+RTC3 t3_c t3 1k
+RTC2 t2_c t2 1k
+RTC1 t1_c t1 1k
+RTC0 t0_c t0 1k
+
 .control
+
+* cut the stimulus's bit sources off the pins
+foreach bit 0 1 2 3 4 5
+  alter rt$bit = 1e15
+end
 
 * read VLO from the bias block
 op
@@ -28,33 +53,28 @@ set high = "$&high"
 set low = "$&low"
 destroy
 
+* every code in each held state, then their average
+alter vflp dc = $high
+alter vfln dc = $low
+dc vcode 0 63 1
+let offset_high = v(ifp) - v(ifn)
+alter vflp dc = $low
+alter vfln dc = $high
+dc vcode 0 63 1
+let offset = (v(ifp) - v(ifn) + dc1.offset_high)/2
+let codes = length(offset)
+if codes <> 64
+  echo "dac: the sweep gave $&codes codes, 64 needed"
+  quit 1
+end
 let code = 0
 while code < 64
-
-  * set the six pins from the code
-  foreach bit 0 1 2 3 4 5
-    let weight = 2^$bit
-    let level = supply*(floor(code/weight) - 2*floor(code/(2*weight)))
-    alter vt$bit dc = $&level
-  end
-
-  * average the two held states
-  alter vflp dc = $high
-  alter vfln dc = $low
-  op
-  let offset_high = v(ifp) - v(ifn)
-  set offset_high = "$&offset_high"
-  destroy
-  alter vflp dc = $low
-  alter vfln dc = $high
-  op
-  let offset = (v(ifp) - v(ifn) + $offset_high)/2
+  let level = offset[code]
   if code = 0
-    echo "$&code $&offset" > dac.txt
+    echo "$&code $&level" > dac.txt
   else
-    echo "$&code $&offset" >> dac.txt
+    echo "$&code $&level" >> dac.txt
   end
-  destroy
   let code = code + 1
 end
 .endc
