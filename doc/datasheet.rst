@@ -763,6 +763,14 @@ states (pushes for 200 ns) read the IF settling at 462.3, 492.2 and 434.5 ns
 at tt, ss_cold and ff_hot, the two states within 0.3 ns of each other, and
 the divider's start at 65.0 and 65.2, 82.7 and 82.9, and 47.3 and 47.7 ns.
 
+What sets the settling was read from one run of the settling deck at tt with
+the bias nodes saved, before the LO gate resistors were lengthened: the bias
+starts about 100 ns after EN, when IREF has charged VBN, and the last node to
+settle is VBD, the DAC bias shared by both DACs, with a time constant of
+about 70 ns, since its diode's 20 uA drives the gates of both DACs' current
+sources. The IF common modes follow VBD, 32 mV off their final level at
+200 ns and 1 mV off at about 460 ns.
+
 With the LO2 pins held at 0 V, the IF common mode carried about 63 mV peak
 to peak at tt in a settling run that was not kept, which a still LO would
 not give. Both latches are then half transparent, and a loop of two such

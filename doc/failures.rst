@@ -502,3 +502,17 @@ LO fell to 202 mV with 235 ps edges, and the worst image rejection was 24.2 dB.
 Neither was kept. Halving the lines' share needs four times their area and,
 to keep the edges, four times their current and a latch that drives it; the
 first cut stands and the three rows stay in the pending list.
+
+The I/Q pair's LO gate resistors
+--------------------------------
+
+The LO gate resistors were 16.5 um of rhigh, 54 kohm at tt but 35 kohm at
+ff_hot, where with the divider's 26 fF and about 63 fF of quad gate their
+time constant was seven LO periods, under the plan's ten. At 25 um (81, 53
+and 118 kohm at tt, ff_hot and ss_cold) it is ten periods at 2.3 GHz or more
+at every corner. Nominally the rows moved by little (image rejection 48.9 dB
+at tt as before, the LO at the gates 344 to 345 mV at ff_hot), but on the
+ten mismatch samples the worst quadrature error at ss_cold rose from 6.82 to
+8.14 degrees and the worst image rejection fell from 24.5 to 22.9 dB on the
+same seeds. The longer resistors were kept for the plan's rule, and the
+cause of the move was not analysed.

@@ -9,13 +9,19 @@ search on each channel at tt. It writes build/iq_seeds.log. Nothing here runs
 in CI, which runs the image rejection on the first three samples at tt only.
 
 The figures below are from one run of ``make iq-seeds`` here on 26 December
-2026, on commit 08e9d69 with the circuits as committed after it, which took
-910 s of wall time on 8 cores with a one-core run of the settling bench
-beside it. The cores and DACs are their extracted netlists (capacitance
-only), and the shared bias block and the divider are schematics with
-estimated wire loads. The samples are the kit's mismatch models with
+2026 on commit c29676a, which took 994 s of wall time on 8 cores with
+nothing else running. The cores and DACs are their extracted netlists
+(capacitance only), and the shared bias block and the divider are schematics
+with estimated wire loads. The samples are the kit's mismatch models with
 ngspice seeds 1 to 10, the same at every corner. Bold figures miss their
 bound.
+
+An earlier run on commit 0a2213d, with LO gate resistors of 16.5 um of rhigh
+(54 kohm at tt, 35 kohm at ff_hot) where they are now 25 um, gave the same
+rows missed with somewhat smaller worst figures at ss_cold: 24.5 dB, 6.82
+degrees and 0.368 dB, and 33.6, 2.19 and 0.163 at tt. The resistors were
+lengthened so that their time constant is ten LO periods at every corner;
+why the longer time constant moves the mismatch samples was not analysed.
 
 Image rejection, quadrature and feedthrough
 -------------------------------------------
@@ -37,230 +43,233 @@ gates, and at 4.8 GHz against the LO2 at the pins.
      - LO2 feedthrough (dB, at most -35)
    * - tt
      - 1
-     - 40.2
-     - 1.07
-     - 0.054
-     - -48.6
-     - -75.4
+     - 40.6
+     - 1.01
+     - 0.050
+     - -48.5
+     - -75.5
    * -
      - 2
-     - 36.2
-     - 1.47
-     - 0.151
-     - -61.7
-     - -81.3
+     - 35.8
+     - 1.49
+     - 0.165
+     - -61.6
+     - -81.2
    * -
      - 3
-     - 37.2
-     - 1.54
-     - 0.057
-     - -52.9
-     - -82.1
+     - 36.9
+     - 1.61
+     - 0.053
+     - -52.8
+     - -82.2
    * -
      - 4
-     - 46.3
-     - 0.03
-     - 0.084
+     - 42.8
+     - 0.16
+     - 0.123
      - -47.5
-     - -72.7
+     - -72.9
    * -
      - 5
-     - 40.6
-     - 0.02
-     - 0.163
+     - 41.2
+     - 0.11
+     - 0.151
      - -46.4
-     - -80.6
+     - -80.7
    * -
      - 6
-     - 47.6
-     - 0.37
-     - 0.046
+     - 45.0
+     - 0.64
+     - 0.018
      - -42.4
-     - -69.7
+     - -69.8
    * -
      - 7
-     - 37.0
-     - 1.62
-     - 0.008
+     - 37.3
+     - 1.56
+     - 0.019
      - -50.6
-     - -78.8
+     - -78.6
    * -
      - 8
-     - 33.6
-     - **2.19**
-     - 0.143
+     - 32.9
+     - **2.06**
+     - **0.236**
      - -40.0
-     - -69.5
+     - -69.6
    * -
      - 9
-     - 41.1
-     - 0.11
-     - 0.152
+     - 40.5
+     - 0.14
+     - 0.163
      - -57.8
      - -71.2
    * -
      - 10
-     - 41.7
-     - 0.89
-     - 0.045
-     - -47.4
-     - -76.1
+     - 42.9
+     - 0.69
+     - 0.068
+     - -47.3
+     - -76.4
    * - ss_cold
      - 1
-     - 33.9
-     - **2.30**
-     - 0.026
+     - 31.9
+     - **2.89**
+     - 0.063
      - -46.0
-     - -74.9
+     - -75.0
    * -
      - 2
-     - 31.8
-     - **2.94**
-     - 0.030
-     - -59.1
+     - 31.3
+     - **3.12**
+     - 0.007
+     - -59.0
      - -79.9
    * -
      - 3
-     - **29.3**
-     - **3.94**
-     - 0.005
-     - -50.8
-     - -80.7
+     - **29.2**
+     - **3.96**
+     - 0.038
+     - -50.7
+     - -80.8
    * -
      - 4
-     - 32.9
-     - 0.91
-     - **0.368**
-     - -45.2
-     - -71.3
+     - 30.6
+     - 1.52
+     - **0.455**
+     - -45.1
+     - -71.6
    * -
      - 5
-     - 39.3
-     - 1.24
-     - 0.009
+     - 35.4
+     - 1.92
+     - 0.048
      - -44.3
-     - -80.0
+     - -79.3
    * -
      - 6
-     - 46.2
-     - 0.47
-     - 0.047
-     - -40.9
-     - -69.3
+     - 41.2
+     - 0.99
+     - 0.022
+     - -40.8
+     - -69.0
    * -
      - 7
-     - 30.3
-     - **3.20**
-     - **0.216**
+     - **28.9**
+     - **3.65**
+     - **0.289**
      - -49.2
-     - -78.8
+     - -78.4
    * -
      - 8
-     - **24.5**
-     - **6.82**
-     - 0.081
-     - -37.9
+     - **22.9**
+     - **8.14**
+     - 0.186
+     - -37.8
      - -69.1
    * -
      - 9
-     - 46.3
-     - 0.55
-     - 0.004
+     - 45.0
+     - 0.65
+     - 0.005
      - -55.1
      - -70.1
    * -
      - 10
-     - 37.2
-     - 1.54
-     - 0.046
+     - 36.4
+     - 1.71
+     - 0.051
      - -45.6
-     - -73.2
+     - -73.3
    * - ff_hot
      - 1
-     - 39.0
-     - 1.27
-     - 0.027
+     - 38.9
+     - 1.30
+     - 0.023
      - -49.1
      - -74.8
    * -
      - 2
-     - 39.3
-     - 0.52
-     - 0.172
+     - 39.2
+     - 0.48
+     - 0.177
      - -62.9
      - -82.3
    * -
      - 3
-     - 43.3
-     - 0.73
-     - 0.042
+     - 42.8
+     - 0.78
+     - 0.041
      - -53.7
-     - -83.3
+     - -83.5
    * -
      - 4
-     - 54.9
-     - 0.07
-     - 0.029
-     - -48.0
+     - 50.6
+     - 0.10
+     - 0.049
+     - -47.9
      - -72.0
    * -
      - 5
-     - 38.0
-     - 0.34
-     - **0.212**
+     - 37.7
+     - 0.24
+     - **0.225**
      - -47.0
-     - -81.5
+     - -81.7
    * -
      - 6
-     - 42.3
-     - 0.84
-     - 0.036
+     - 45.2
+     - 0.58
+     - 0.037
      - -42.9
-     - -69.6
+     - -69.8
    * -
      - 7
-     - 34.7
-     - **2.08**
-     - 0.044
+     - 35.0
+     - **2.02**
+     - 0.042
      - -51.0
      - -80.6
    * -
      - 8
-     - 34.1
-     - **2.10**
-     - 0.132
+     - 33.5
+     - **2.30**
+     - 0.111
      - -40.4
-     - -70.0
+     - -70.1
    * -
      - 9
-     - 39.7
-     - 0.53
-     - 0.162
+     - 39.4
+     - 0.57
+     - 0.166
      - -57.7
-     - -71.4
+     - -71.5
    * -
      - 10
-     - 42.3
-     - 0.83
-     - 0.042
+     - 43.9
+     - 0.69
+     - 0.033
      - -47.9
-     - -75.4
-Rows: iq_image_samples misses at ss_cold (24.5 dB at sample 8, 29.3 dB at
-sample 3); iq_quadrature_samples misses at every corner, eight of thirty
-values over 2 degrees, the worst 6.82 degrees at ss_cold sample 8;
-iq_gain_match_samples misses at ss_cold and ff_hot, three of thirty values
-over 0.2 dB, the worst 0.368 dB at ss_cold sample 4. Both feedthrough rows
-are met, the worst -37.9 dB (LO) and -69.1 dB (LO2) at ss_cold sample 8.
-The three missed rows stay in signoff/pending.
+     - -75.6
+
+Rows: iq_image_samples misses at ss_cold, three of thirty values under
+30 dB (samples 3, 7 and 8), the worst 22.9 dB at sample 8;
+iq_quadrature_samples misses at every corner, eight of thirty values over
+2 degrees, the worst 8.14 degrees at ss_cold sample 8;
+iq_gain_match_samples misses at every corner, four of thirty values over
+0.2 dB, the worst 0.455 dB at ss_cold sample 4. Both feedthrough rows are
+met, the worst -37.8 dB (LO, ss_cold sample 8) and -69.0 dB (LO2, ss_cold
+sample 6). The three missed rows stay in signoff/pending.
 
 The misses come from the timing of the LO edges, which mismatch moves most
 at ss_cold, where the lines' 10 to 90% edges at the quad gates are 108 ps
-nominally: the signed quadrature error has a sigma of 1.09, 2.96 and 1.18
-degrees at tt, ss_cold and ff_hot. Two runs of the ten ss_cold samples in a
-scratch copy with one block's mismatch switched off put about 2.4 degrees of
-that sigma on the four lines and 1.8 on the latches. Two further attempts on
-the lines, each run on the ten ss_cold samples and on the swing bench at
-ss_cold, are in the design failures under "The I/Q pair's quadrature on
+nominally: the signed quadrature error has a sigma of 1.06, 3.52 and 1.18
+degrees at tt, ss_cold and ff_hot (1.09, 2.96 and 1.18 in the earlier run).
+Two runs of the ten ss_cold samples of the earlier circuits in a scratch
+copy with one block's mismatch switched off put about 2.4 degrees of the
+earlier 2.96 on the four lines and 1.8 on the latches. Two further attempts
+on the lines, each run on the ten ss_cold samples and on the swing bench at
+ss_cold with the earlier gate resistors, are in the design failures under "The I/Q pair's quadrature on
 mismatch samples"; neither was kept.
 
 Trim
@@ -285,85 +294,85 @@ in mV.
      - Residual Q
      - Worse (at most 1)
    * - 1
-     - 2.73
-     - 2.08
+     - 2.72
+     - 2.06
      - 30
      - 31
-     - 0.419
-     - 0.439
-     - 0.439
+     - 0.428
+     - 0.425
+     - 0.428
    * - 2
-     - 2.76
-     - 1.90
+     - 2.78
+     - 1.91
      - 34
      - 31
-     - 0.233
-     - 0.272
-     - 0.272
+     - 0.215
+     - 0.288
+     - 0.288
    * - 3
-     - 2.67
-     - 2.53
+     - 2.66
+     - 2.52
      - 34
      - 34
-     - 0.482
-     - 0.560
-     - 0.560
+     - 0.491
+     - 0.568
+     - 0.568
    * - 4
-     - 3.77
-     - 0.93
+     - 3.74
+     - 0.99
      - 29
      - 31
-     - 0.365
-     - 0.372
-     - 0.372
+     - 0.394
+     - 0.314
+     - 0.394
    * - 5
-     - 1.35
+     - 1.37
      - 1.36
      - 31
      - 33
-     - 0.042
-     - 0.081
-     - 0.081
+     - 0.023
+     - 0.087
+     - 0.087
    * - 6
-     - 5.32
-     - 0.28
+     - 5.24
+     - 0.31
      - 28
      - 32
-     - 0.633
-     - 0.282
-     - 0.633
+     - 0.706
+     - 0.311
+     - 0.706
    * - 7
-     - 4.29
-     - 2.20
+     - 4.34
+     - 2.19
      - 35
      - 33
-     - 0.231
-     - 0.704
-     - 0.704
+     - 0.183
+     - 0.697
+     - 0.697
    * - 8
-     - 3.68
-     - 7.26
+     - 3.55
+     - 7.24
      - 29
      - 37
-     - 0.544
-     - 0.027
-     - 0.544
+     - 0.676
+     - 0.005
+     - 0.676
    * - 9
-     - 2.66
-     - 6.93
+     - 2.68
+     - 6.94
      - 30
      - 37
-     - 0.293
-     - 0.437
-     - 0.437
+     - 0.274
+     - 0.432
+     - 0.432
    * - 10
-     - 2.12
-     - 2.83
+     - 2.06
+     - 2.86
      - 31
      - 34
-     - 0.515
-     - 0.264
-     - 0.515
+     - 0.461
+     - 0.233
+     - 0.461
 
-Row iq_trimmed is met: the worst residual is 0.704 mV, on the Q channel of
-sample 7.
+Row iq_trimmed is met: the worst residual is 0.706 mV, on the I channel of
+sample 6 (0.704 mV, on the Q channel of sample 7, in the earlier run).
