@@ -53,14 +53,16 @@ XNS DS VBN VSS VSS sg13_lv_nmos w=1.2u l=0.5u
 XCS SR VRF DS VSS sg13_lv_nmos w=0.4u l=0.13u
 XCVLO VLO VSS cap_cmim w=10u l=10u
 
-* lo gate resistors, rhigh of 81 kohm at tt, 53 kohm at ff_hot and 118 kohm at ss_cold
+* lo gate resistors, rhigh of 54 kohm at tt, 35 kohm at ff_hot and 78 kohm at ss_cold
 * With the divider's 26 fF coupling capacitor and about 63 fF of quad gate and wiring, the
-* time constant is 7.2 ns at tt and 4.5 ns at ff_hot, ten LO periods at 2.3 GHz or more at
-* every corner, so the square wave at the gate does not droop.
-XRLIP VLO LOIP VSS rhigh w=0.5u l=25u
-XRLIN VLO LOIN VSS rhigh w=0.5u l=25u
-XRLQP VLO LOQP VSS rhigh w=0.5u l=25u
-XRLQN VLO LOQN VSS rhigh w=0.5u l=25u
+* time constant is 4.8 ns at tt, eleven LO periods, so the square wave at the gate does not
+* droop; at ff_hot it is 3.0 ns, seven periods. A longer resistor returns less of the charge
+* that the gate's nonlinear capacitance pumps through the coupling capacitor, so the gate's
+* mean falls: at 25 um the stack margins at ss_cold and code 63 fell by 3 and 8 mV.
+XRLIP VLO LOIP VSS rhigh w=0.5u l=16.5u
+XRLIN VLO LOIN VSS rhigh w=0.5u l=16.5u
+XRLQP VLO LOQP VSS rhigh w=0.5u l=16.5u
+XRLQN VLO LOQN VSS rhigh w=0.5u l=16.5u
 
 * rf coupling capacitors, 1 pF is 66 ohm at 2.4 GHz
 XCRP RFP RFPG cap_cmim w=25.8u l=25.8u

@@ -764,7 +764,7 @@ at tt, ss_cold and ff_hot, the two states within 0.3 ns of each other, and
 the divider's start at 65.0 and 65.2, 82.7 and 82.9, and 47.3 and 47.7 ns.
 
 What sets the settling was read from one run of the settling deck at tt with
-the bias nodes saved, before the LO gate resistors were lengthened: the bias
+the bias nodes saved: the bias
 starts about 100 ns after EN, when IREF has charged VBN, and the last node to
 settle is VBD, the DAC bias shared by both DACs, with a time constant of
 about 70 ns, since its diode's 20 uA drives the gates of both DACs' current

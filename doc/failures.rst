@@ -506,13 +506,18 @@ first cut stands and the three rows stay in the pending list.
 The I/Q pair's LO gate resistors
 --------------------------------
 
-The LO gate resistors were 16.5 um of rhigh, 54 kohm at tt but 35 kohm at
-ff_hot, where with the divider's 26 fF and about 63 fF of quad gate their
-time constant was seven LO periods, under the plan's ten. At 25 um (81, 53
-and 118 kohm at tt, ff_hot and ss_cold) it is ten periods at 2.3 GHz or more
-at every corner. Nominally the rows moved by little (image rejection 48.9 dB
-at tt as before, the LO at the gates 344 to 345 mV at ff_hot), but on the
-ten mismatch samples the worst quadrature error at ss_cold rose from 6.82 to
-8.14 degrees and the worst image rejection fell from 24.5 to 22.9 dB on the
-same seeds. The longer resistors were kept for the plan's rule, and the
-cause of the move was not analysed.
+The LO gate resistors are 16.5 um of rhigh, 54 kohm at tt but 35 kohm at
+ff_hot (bcs, 85 C), where with the divider's 26 fF and about 63 fF of quad
+gate their time constant is 3.0 ns, seven LO periods, under the plan's ten.
+Lengthened to 25 um (81, 53 and 118 kohm at tt, ff_hot and ss_cold) it was
+ten periods at 2.3 GHz or more at every corner, but in the CI run on a
+clean clone of a594a73 the stack margins at ss_cold fell from -3.07 to
+-6.01 mV (I) and from -2.24 to -10.54 mV (Q) at code 63, and code 0 missed
+too (-1.91 and -7.68 mV where it had met by 0.98 and 0.60 mV). On the ten
+mismatch samples the worst quadrature error at ss_cold rose from 6.82 to
+8.14 degrees and the worst image rejection fell from 24.5 to 22.9 dB, on
+the same seeds. The likely cause is the charge that the quad gate's
+nonlinear capacitance pumps through the 26 fF coupling capacitor: a larger
+resistor returns less of it, so the gate's mean falls; the gate's mean was
+not probed. The 16.5 um resistors were put back, and the time constant at
+ff_hot stays in the pending list.

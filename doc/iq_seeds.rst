@@ -9,19 +9,13 @@ search on each channel at tt. It writes build/iq_seeds.log. Nothing here runs
 in CI, which runs the image rejection on the first three samples at tt only.
 
 The figures below are from one run of ``make iq-seeds`` here on 26 December
-2026 on commit c29676a, which took 994 s of wall time on 8 cores with
-nothing else running. The cores and DACs are their extracted netlists
-(capacitance only), and the shared bias block and the divider are schematics
-with estimated wire loads. The samples are the kit's mismatch models with
+2026, on commit 08e9d69, whose circuits are the ones committed now, which took
+910 s of wall time on 8 cores with a one-core run of the settling bench
+beside it. The cores and DACs are their extracted netlists (capacitance
+only), and the shared bias block and the divider are schematics with
+estimated wire loads. The samples are the kit's mismatch models with
 ngspice seeds 1 to 10, the same at every corner. Bold figures miss their
 bound.
-
-An earlier run on commit 0a2213d, with LO gate resistors of 16.5 um of rhigh
-(54 kohm at tt, 35 kohm at ff_hot) where they are now 25 um, gave the same
-rows missed with somewhat smaller worst figures at ss_cold: 24.5 dB, 6.82
-degrees and 0.368 dB, and 33.6, 2.19 and 0.163 at tt. The resistors were
-lengthened so that their time constant is ten LO periods at every corner;
-why the longer time constant moves the mismatch samples was not analysed.
 
 Image rejection, quadrature and feedthrough
 -------------------------------------------
@@ -43,233 +37,238 @@ gates, and at 4.8 GHz against the LO2 at the pins.
      - LO2 feedthrough (dB, at most -35)
    * - tt
      - 1
-     - 40.6
-     - 1.01
-     - 0.050
-     - -48.5
-     - -75.5
+     - 40.2
+     - 1.07
+     - 0.054
+     - -48.6
+     - -75.4
    * -
      - 2
-     - 35.8
-     - 1.49
-     - 0.165
-     - -61.6
-     - -81.2
+     - 36.2
+     - 1.47
+     - 0.151
+     - -61.7
+     - -81.3
    * -
      - 3
-     - 36.9
-     - 1.61
-     - 0.053
-     - -52.8
-     - -82.2
+     - 37.2
+     - 1.54
+     - 0.057
+     - -52.9
+     - -82.1
    * -
      - 4
-     - 42.8
-     - 0.16
-     - 0.123
+     - 46.3
+     - 0.03
+     - 0.084
      - -47.5
-     - -72.9
+     - -72.7
    * -
      - 5
-     - 41.2
-     - 0.11
-     - 0.151
+     - 40.6
+     - 0.02
+     - 0.163
      - -46.4
-     - -80.7
+     - -80.6
    * -
      - 6
-     - 45.0
-     - 0.64
-     - 0.018
+     - 47.6
+     - 0.37
+     - 0.046
      - -42.4
-     - -69.8
+     - -69.7
    * -
      - 7
-     - 37.3
-     - 1.56
-     - 0.019
+     - 37.0
+     - 1.62
+     - 0.008
      - -50.6
-     - -78.6
+     - -78.8
    * -
      - 8
-     - 32.9
-     - **2.06**
-     - **0.236**
+     - 33.6
+     - **2.19**
+     - 0.143
      - -40.0
-     - -69.6
+     - -69.5
    * -
      - 9
-     - 40.5
-     - 0.14
-     - 0.163
+     - 41.1
+     - 0.11
+     - 0.152
      - -57.8
      - -71.2
    * -
      - 10
-     - 42.9
-     - 0.69
-     - 0.068
-     - -47.3
-     - -76.4
+     - 41.7
+     - 0.89
+     - 0.045
+     - -47.4
+     - -76.1
    * - ss_cold
      - 1
-     - 31.9
-     - **2.89**
-     - 0.063
+     - 33.9
+     - **2.30**
+     - 0.026
      - -46.0
-     - -75.0
+     - -74.9
    * -
      - 2
-     - 31.3
-     - **3.12**
-     - 0.007
-     - -59.0
+     - 31.8
+     - **2.94**
+     - 0.030
+     - -59.1
      - -79.9
    * -
      - 3
-     - **29.2**
-     - **3.96**
-     - 0.038
-     - -50.7
-     - -80.8
+     - **29.3**
+     - **3.94**
+     - 0.005
+     - -50.8
+     - -80.7
    * -
      - 4
-     - 30.6
-     - 1.52
-     - **0.455**
-     - -45.1
-     - -71.6
+     - 32.9
+     - 0.91
+     - **0.368**
+     - -45.2
+     - -71.3
    * -
      - 5
-     - 35.4
-     - 1.92
-     - 0.048
+     - 39.3
+     - 1.24
+     - 0.009
      - -44.3
-     - -79.3
+     - -80.0
    * -
      - 6
-     - 41.2
-     - 0.99
-     - 0.022
-     - -40.8
-     - -69.0
+     - 46.2
+     - 0.47
+     - 0.047
+     - -40.9
+     - -69.3
    * -
      - 7
-     - **28.9**
-     - **3.65**
-     - **0.289**
+     - 30.3
+     - **3.20**
+     - **0.216**
      - -49.2
-     - -78.4
+     - -78.8
    * -
      - 8
-     - **22.9**
-     - **8.14**
-     - 0.186
-     - -37.8
+     - **24.5**
+     - **6.82**
+     - 0.081
+     - -37.9
      - -69.1
    * -
      - 9
-     - 45.0
-     - 0.65
-     - 0.005
+     - 46.3
+     - 0.55
+     - 0.004
      - -55.1
      - -70.1
    * -
      - 10
-     - 36.4
-     - 1.71
-     - 0.051
+     - 37.2
+     - 1.54
+     - 0.046
      - -45.6
-     - -73.3
+     - -73.2
    * - ff_hot
      - 1
-     - 38.9
-     - 1.30
-     - 0.023
+     - 39.0
+     - 1.27
+     - 0.027
      - -49.1
      - -74.8
    * -
      - 2
-     - 39.2
-     - 0.48
-     - 0.177
+     - 39.3
+     - 0.52
+     - 0.172
      - -62.9
      - -82.3
    * -
      - 3
-     - 42.8
-     - 0.78
-     - 0.041
+     - 43.3
+     - 0.73
+     - 0.042
      - -53.7
-     - -83.5
+     - -83.3
    * -
      - 4
-     - 50.6
-     - 0.10
-     - 0.049
-     - -47.9
+     - 54.9
+     - 0.07
+     - 0.029
+     - -48.0
      - -72.0
    * -
      - 5
-     - 37.7
-     - 0.24
-     - **0.225**
+     - 38.0
+     - 0.34
+     - **0.212**
      - -47.0
-     - -81.7
+     - -81.5
    * -
      - 6
-     - 45.2
-     - 0.58
-     - 0.037
+     - 42.3
+     - 0.84
+     - 0.036
      - -42.9
-     - -69.8
+     - -69.6
    * -
      - 7
-     - 35.0
-     - **2.02**
-     - 0.042
+     - 34.7
+     - **2.08**
+     - 0.044
      - -51.0
      - -80.6
    * -
      - 8
-     - 33.5
-     - **2.30**
-     - 0.111
+     - 34.1
+     - **2.10**
+     - 0.132
      - -40.4
-     - -70.1
+     - -70.0
    * -
      - 9
-     - 39.4
-     - 0.57
-     - 0.166
+     - 39.7
+     - 0.53
+     - 0.162
      - -57.7
-     - -71.5
+     - -71.4
    * -
      - 10
-     - 43.9
-     - 0.69
-     - 0.033
+     - 42.3
+     - 0.83
+     - 0.042
      - -47.9
-     - -75.6
+     - -75.4
+Rows: iq_image_samples misses at ss_cold (24.5 dB at sample 8, 29.3 dB at
+sample 3); iq_quadrature_samples misses at every corner, eight of thirty
+values over 2 degrees, the worst 6.82 degrees at ss_cold sample 8;
+iq_gain_match_samples misses at ss_cold and ff_hot, three of thirty values
+over 0.2 dB, the worst 0.368 dB at ss_cold sample 4. Both feedthrough rows
+are met, the worst -37.9 dB (LO) and -69.1 dB (LO2) at ss_cold sample 8.
+The three missed rows stay in signoff/pending.
 
-Rows: iq_image_samples misses at ss_cold, three of thirty values under
-30 dB (samples 3, 7 and 8), the worst 22.9 dB at sample 8;
-iq_quadrature_samples misses at every corner, eight of thirty values over
-2 degrees, the worst 8.14 degrees at ss_cold sample 8;
-iq_gain_match_samples misses at every corner, four of thirty values over
-0.2 dB, the worst 0.455 dB at ss_cold sample 4. Both feedthrough rows are
-met, the worst -37.8 dB (LO, ss_cold sample 8) and -69.0 dB (LO2, ss_cold
-sample 6). The three missed rows stay in signoff/pending.
+A second run of ``make iq-seeds`` on commit c29676a, whose LO gate
+resistors were 25 um of rhigh instead of 16.5 um, took 994 s and missed the
+same three rows by more: 32.9, 22.9 and 33.5 dB, 2.06, 8.14 and 2.30
+degrees, and 0.236, 0.455 and 0.225 dB at tt, ss_cold and ff_hot, with the
+trim met (0.706 mV). Those resistors were not kept (design failures, "The
+I/Q pair's LO gate resistors"), so the tables are from the first run, whose
+circuits are the ones committed now.
 
 The misses come from the timing of the LO edges, which mismatch moves most
 at ss_cold, where the lines' 10 to 90% edges at the quad gates are 108 ps
-nominally: the signed quadrature error has a sigma of 1.06, 3.52 and 1.18
-degrees at tt, ss_cold and ff_hot (1.09, 2.96 and 1.18 in the earlier run).
-Two runs of the ten ss_cold samples of the earlier circuits in a scratch
-copy with one block's mismatch switched off put about 2.4 degrees of the
-earlier 2.96 on the four lines and 1.8 on the latches. Two further attempts
-on the lines, each run on the ten ss_cold samples and on the swing bench at
-ss_cold with the earlier gate resistors, are in the design failures under "The I/Q pair's quadrature on
+nominally: the signed quadrature error has a sigma of 1.09, 2.96 and 1.18
+degrees at tt, ss_cold and ff_hot. Two runs of the ten ss_cold samples in a
+scratch copy with one block's mismatch switched off put about 2.4 degrees of
+that sigma on the four lines and 1.8 on the latches. Two further attempts on
+the lines, each run on the ten ss_cold samples and on the swing bench at
+ss_cold, are in the design failures under "The I/Q pair's quadrature on
 mismatch samples"; neither was kept.
 
 Trim
@@ -294,85 +293,85 @@ in mV.
      - Residual Q
      - Worse (at most 1)
    * - 1
-     - 2.72
-     - 2.06
+     - 2.73
+     - 2.08
      - 30
      - 31
-     - 0.428
-     - 0.425
-     - 0.428
+     - 0.419
+     - 0.439
+     - 0.439
    * - 2
-     - 2.78
-     - 1.91
+     - 2.76
+     - 1.90
      - 34
      - 31
-     - 0.215
-     - 0.288
-     - 0.288
+     - 0.233
+     - 0.272
+     - 0.272
    * - 3
-     - 2.66
-     - 2.52
+     - 2.67
+     - 2.53
      - 34
      - 34
-     - 0.491
-     - 0.568
-     - 0.568
+     - 0.482
+     - 0.560
+     - 0.560
    * - 4
-     - 3.74
-     - 0.99
+     - 3.77
+     - 0.93
      - 29
      - 31
-     - 0.394
-     - 0.314
-     - 0.394
+     - 0.365
+     - 0.372
+     - 0.372
    * - 5
-     - 1.37
+     - 1.35
      - 1.36
      - 31
      - 33
-     - 0.023
-     - 0.087
-     - 0.087
+     - 0.042
+     - 0.081
+     - 0.081
    * - 6
-     - 5.24
-     - 0.31
+     - 5.32
+     - 0.28
      - 28
      - 32
-     - 0.706
-     - 0.311
-     - 0.706
+     - 0.633
+     - 0.282
+     - 0.633
    * - 7
-     - 4.34
-     - 2.19
+     - 4.29
+     - 2.20
      - 35
      - 33
-     - 0.183
-     - 0.697
-     - 0.697
+     - 0.231
+     - 0.704
+     - 0.704
    * - 8
-     - 3.55
-     - 7.24
+     - 3.68
+     - 7.26
      - 29
      - 37
-     - 0.676
-     - 0.005
-     - 0.676
+     - 0.544
+     - 0.027
+     - 0.544
    * - 9
-     - 2.68
-     - 6.94
+     - 2.66
+     - 6.93
      - 30
      - 37
-     - 0.274
-     - 0.432
-     - 0.432
+     - 0.293
+     - 0.437
+     - 0.437
    * - 10
-     - 2.06
-     - 2.86
+     - 2.12
+     - 2.83
      - 31
      - 34
-     - 0.461
-     - 0.233
-     - 0.461
+     - 0.515
+     - 0.264
+     - 0.515
 
-Row iq_trimmed is met: the worst residual is 0.706 mV, on the I channel of
-sample 6 (0.704 mV, on the Q channel of sample 7, in the earlier run).
+Row iq_trimmed is met: the worst residual is 0.704 mV, on the Q channel of
+sample 7.

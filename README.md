@@ -264,7 +264,7 @@ balance. Its three new blocks are schematics with estimated wire loads:
   sets VBN for both tails, the divider's tails and the bleed and DAC
   mirrors. The Q core's reference unit takes no current and stays a dummy in
   its tail rows. One RF network (1 pF and 74 ohm to VRF a side) feeds both
-  pairs' gates, and one VLO feeds the four quad gate nodes through 81 kohm
+  pairs' gates, and one VLO feeds the four quad gate nodes through 54 kohm
   of rhigh each.
 - `henmo_lodiv` takes LO2 through 0.5 pF coupling capacitors onto the clock
   pairs of two CML latches in a master-slave loop (16 tail units each, 1.5
@@ -287,7 +287,7 @@ balance. Its three new blocks are schematics with estimated wire loads:
                   │  MP MN     SLP SLN
                   │  4 CMOS LO lines, 26 fF each
                   └──┬───┬──────┬───┬──┘
-               LOIP LOIN      LOQP LOQN   81 kohm each to VLO
+               LOIP LOIN      LOQP LOQN   54 kohm each to VLO
                      │            │
    RFP ─┤├─┬─ RFPG ──┼──────┬─────┼────── both pairs' gates, 74 ohm to VRF
    RFN ─┤├─┼─ RFNG ──┼──────┼─────┼──
