@@ -728,7 +728,7 @@ wanted 2.42 GHz. Its pins and blocks are in the README. The shared bias
 block and the divider are schematics with estimated wire loads, and the
 cores and DACs are their extracted netlists, so no figure of the pair holds
 the wiring between its blocks. All figures below are from the CI run on a
-clean clone of DATE (signoff/henmo_iq.toml), with LO2 at 4.8 GHz and 0.4 V
+clean clone of commit ce8c810 here on 26 December 2026 (signoff/henmo_iq.toml), with LO2 at 4.8 GHz and 0.4 V
 differential peak from 100 ohm and the RF at 2.42 GHz and -50 dBm, unless a
 row says otherwise.
 
@@ -740,18 +740,139 @@ row says otherwise.
      - tt
      - ss_cold
      - ff_hot
-TABLE
+   * - Gain, I channel, 2.42 GHz (dB)
+     - at least 6
+     - 10.65
+     - 12.23
+     - 9.22
+   * - Gain, Q channel, 2.42 GHz (dB)
+     - at least 6
+     - 10.69
+     - 12.19
+     - 9.28
+   * - Gain, I channel, least over 2.30 to 2.50 GHz (dB)
+     - at least 8
+     - 8.63
+     - --
+     - --
+   * - Gain, Q channel, least over 2.30 to 2.50 GHz (dB)
+     - at least 8
+     - 8.62
+     - --
+     - --
+   * - Image rejection (dB)
+     - at least 35
+     - 48.9
+     - 49.6
+     - 49.1
+   * - Image rejection, worst of three mismatch samples (dB)
+     - at least 30
+     - 36.2
+     - --
+     - --
+   * - Quadrature error (deg)
+     - at most 1
+     - 0.31
+     - 0.28
+     - 0.04
+   * - Gain match (dB)
+     - at most 0.2
+     - 0.041
+     - 0.039
+     - 0.061
+   * - Division ratio, LO2 4.6 to 5.0 GHz at 0.2 and 0.6 V
+     - 1.99 to 2.01
+     - 2.000
+     - 2.000
+     - 2.000
+   * - LO at the quad gates, least over the LO2 range (mV)
+     - at least 300
+     - 364
+     - **147**
+     - 367
+   * - LO at the quad gates, least (codes 0, 32, 63) (mV)
+     - at least 300
+     - 343
+     - 322
+     - 344
+   * - LO at the quad gates, largest (codes 0, 32, 63) (mV)
+     - at most 380
+     - 344
+     - 324
+     - 346
+   * - LO 10 to 90% edge at the quad gates (ps)
+     - at most 40
+     - **49.5**
+     - **108.4**
+     - **44.3**
+   * - Stack margin, I channel, -16 dBm (codes 0, 32, 63) (mV)
+     - at least 0
+     - 54.5
+     - **-3.1**
+     - 77.9
+   * - Stack margin, Q channel, -16 dBm (codes 0, 32, 63) (mV)
+     - at least 0
+     - 55.1
+     - **-2.2**
+     - 77.4
+   * - Least quad current (uA)
+     - at least 0
+     - 89.4
+     - 89.2
+     - 98.3
+   * - Supply, both codes at 63 (mA)
+     - at most 4
+     - **4.348**
+     - --
+     - --
+   * - LO feedthrough at 2.4 GHz (dB)
+     - at most -35
+     - -104.6
+     - -99.4
+     - -103.8
+   * - LO2 feedthrough at 4.8 GHz (dB)
+     - at most -35
+     - -95.2
+     - -86.6
+     - -93.2
+   * - Start-up from EN, first state (IF and divider) (ns)
+     - at most 600
+     - 458.0
+     - 487.0
+     - 431.0
+   * - Divider start from EN, second state (ns)
+     - at most 600
+     - 65.2
+     - 82.9
+     - 50.0
+   * - Supply with EN low (uA)
+     - at most 40
+     - 0.39
+     - 0.00
+     - 12.38
 
-MISSES
+The rows in bold miss their bounds and stand in signoff/pending with their
+attempts: the LO's 10 to 90% edge at the quad gates (49.5, 108.4 and 44.3
+ps against 40 ps), the LO at the quad gates at ss_cold with 0.2 V of LO2
+(147 mV at 5.0 GHz and 284 mV at 4.8 GHz against 300 mV), each channel's
+stack margin at ss_cold (-3.07 and -2.24 mV at code 63, -1.08 and -0.85 mV
+at code 32), and the supply (4.348 mA against 4.0 mA, the lines taking 1.27
+mA against the plan's 0.7). The three come from one cause: CMOS lines held
+near the plan's current budget are slow at ss_cold, and the design failures
+give the three attempts on them. The LO gate resistors' time constant is
+seven LO periods at ff_hot, under the plan's ten; longer resistors cost
+stack margin at ss_cold and were not kept. Gain, image rejection,
+quadrature, gain match, division at every point of the LO2 range,
+feedthrough, start-up and the off current are met at every corner.
 
 The image rejection is taken from one transient: the complex IF I + jQ holds
 the wanted line at -20 MHz and the image at +20 MHz, since the Q LO lags the
 I LO by a quarter period. The quadrature error is the phase of the Q IF
 against the I IF less 90 degrees, and the gain match their amplitude ratio.
 The divider fault of the configuration (one master load drawn at 1.0 kohm
-for 1.5 kohm) takes the image rejection to FAULT dB at tt in a patched copy
-of the project, and the CI run's fault check reads it failing the image
-rejection row.
+for 1.5 kohm) takes the image rejection to 30.0, 18.9 and 41.1 dB at tt, ss_cold and
+ff_hot in the CI run's fault check, which runs the configuration's image
+rejection row on a patched copy of the project and reads it failing.
 
 The start-up is judged in both start states. The settling bench runs 620 ns
 from EN in the first state and reads when both IF common modes, averaged

@@ -321,7 +321,37 @@ each master output in opposite signs 50 ps in, 25 mV on 50 fF
 100 ns from EN and the settling bench for 150 ns, and the sign picks the
 start state.
 
-RESULTS_TABLE
+Results of the CI run on a clean clone of commit ce8c810 here on 26
+December 2026 (signoff/henmo_iq.toml: cores and DACs extracted with
+capacitance, bias block and divider schematic). A row taken at several
+codes or LO2 points gives its worst. Bold misses its bound and stands in
+signoff/pending with its attempts; the datasheet's I/Q pair section says
+why.
+
+| Figure | Bound | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Gain, I channel, 2.42 GHz (dB) | at least 6 | 10.65 | 12.23 | 9.22 |
+| Gain, Q channel, 2.42 GHz (dB) | at least 6 | 10.69 | 12.19 | 9.28 |
+| Gain, I channel, least over 2.30 to 2.50 GHz (dB) | at least 8 | 8.63 | -- | -- |
+| Gain, Q channel, least over 2.30 to 2.50 GHz (dB) | at least 8 | 8.62 | -- | -- |
+| Image rejection (dB) | at least 35 | 48.9 | 49.6 | 49.1 |
+| Image rejection, worst of three mismatch samples (dB) | at least 30 | 36.2 | -- | -- |
+| Quadrature error (deg) | at most 1 | 0.31 | 0.28 | 0.04 |
+| Gain match (dB) | at most 0.2 | 0.041 | 0.039 | 0.061 |
+| Division ratio, LO2 4.6 to 5.0 GHz at 0.2 and 0.6 V | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 |
+| LO at the quad gates, least over the LO2 range (mV) | at least 300 | 364 | **147** | 367 |
+| LO at the quad gates, least (codes 0, 32, 63) (mV) | at least 300 | 343 | 322 | 344 |
+| LO at the quad gates, largest (codes 0, 32, 63) (mV) | at most 380 | 344 | 324 | 346 |
+| LO 10 to 90% edge at the quad gates (ps) | at most 40 | **49.5** | **108.4** | **44.3** |
+| Stack margin, I channel, -16 dBm (codes 0, 32, 63) (mV) | at least 0 | 54.5 | **-3.1** | 77.9 |
+| Stack margin, Q channel, -16 dBm (codes 0, 32, 63) (mV) | at least 0 | 55.1 | **-2.2** | 77.4 |
+| Least quad current (uA) | at least 0 | 89.4 | 89.2 | 98.3 |
+| Supply, both codes at 63 (mA) | at most 4 | **4.348** | -- | -- |
+| LO feedthrough at 2.4 GHz (dB) | at most -35 | -104.6 | -99.4 | -103.8 |
+| LO2 feedthrough at 4.8 GHz (dB) | at most -35 | -95.2 | -86.6 | -93.2 |
+| Start-up from EN, first state (IF and divider) (ns) | at most 600 | 458.0 | 487.0 | 431.0 |
+| Divider start from EN, second state (ns) | at most 600 | 65.2 | 82.9 | 50.0 |
+| Supply with EN low (uA) | at most 40 | 0.39 | 0.00 | 12.38 |
 
 ## Running it
 
@@ -351,10 +381,11 @@ runs every configuration in signoff/ at every corner, as `.ci/run` does.
 `.ci/run` prints its wall time and core-minutes last. It runs the models
 configurations of the macro and of the I/Q pair beside the others, because
 their last benches leave cores idle.
-A clean clone took 1309 s (22 minutes) of wall time and 157.3 core-minutes
-here on 8 cores, with no other simulation running. The models
-configuration's benches and faults take nearly all of that, and the other
-five configurations run beside them in about 20 minutes.
+A clean clone of commit ce8c810 took 1690 s (28 minutes) of wall time and
+208.8 core-minutes here on 8 cores, with no other simulation running. The
+two models configurations' benches and faults take most of that, the I/Q
+pair's start-up bench being the longest single run (about 10 minutes a
+corner), and the other five configurations run beside them.
 `make rules` measures two of the kit's rules on each drawn leaf with the
 project's own script (LU.b, and the space beside a wide line), and `make
 pictures` redraws the layout pictures in doc/. `make plots` redraws the
