@@ -15,7 +15,7 @@ RRFN rfn 0 50
 .control
 save v(xdut.xdiv.mp) v(xdut.xdiv.mn) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn)
 
-* settle 10 ns for the divider and the LO lines, then 12 LO periods at 4.8 GHz
+* settle 10 ns for the divider and the LO lines, then 5 ns, about 12 LO periods
 tran 2.5p 15n 0 2.5p
 linearize v(xdut.xdiv.mp) v(xdut.xdiv.mn) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn)
 set wr_singlescale

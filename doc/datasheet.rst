@@ -876,7 +876,7 @@ rejection row on a patched copy of the project and reads it failing.
 
 The start-up is judged in both start states. The settling bench runs 620 ns
 from EN in the first state and reads when both IF common modes, averaged
-over one LO period, stay within 1 mV of their level over the last 20 ns, and
+over one LO period, stay within 1 mV of their level over the last 50 ns, and
 when the divider divides from then to the end. The enable bench runs the
 divider alone for 150 ns from EN in the second state. Both states are the
 same waveforms one LO2 period apart: an earlier run of one long deck in both

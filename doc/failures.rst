@@ -521,3 +521,15 @@ nonlinear capacitance pumps through the 26 fF coupling capacitor: a larger
 resistor returns less of it, so the gate's mean falls; the gate's mean was
 not probed. The 16.5 um resistors were put back, and the time constant at
 ff_hot stays in the pending list.
+
+The I/Q pair's settling span
+----------------------------
+
+When the settling bench was shortened to end 620 ns after EN, the span
+that gives each IF common mode's final level was cut from 50 to 20 ns, and
+the unit test of a channel that settles with an 80 ns time constant in a
+300 ns record, which must fail as not settled, passed with a settling time
+instead: over 20 ns the still-moving channel looks settled. The test had
+been replaced by one with a 3 mV wander. The span is 50 ns again and both
+tests stand; at every corner the pair settles more than 80 ns before the
+last 50 ns of the run.

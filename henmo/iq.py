@@ -19,7 +19,7 @@ GATE_LO_MAX = 0.7
 # enable timing
 EDGE_MIDDLE = 0.5e-9
 SETTLE_TOLERANCE = 1e-3
-FINAL_SPAN = 20e-9
+FINAL_SPAN = 50e-9
 PERIOD_TOLERANCE = 0.05
 # A line below this share of its record's peak is taken as numerical residue. A channel with
 # an offset and an LO line but no tone still correlates to about 1e-18 V, never to zero.

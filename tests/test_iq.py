@@ -445,6 +445,12 @@ def test_enable_rejects_divider_that_stops(tmp_path):
         iq.enable(tmp_path)
 
 
+def test_settle_rejects_slow_channel(tmp_path):
+    write_settle(tmp_path, taus=(8e-9, 80e-9))
+    with pytest.raises(ValueError, match="not settled"):
+        iq.settle(tmp_path)
+
+
 def test_settle_rejects_unsettled_channel(tmp_path):
     # A 3 mV wander at 50 MHz on Q never stays within 1 mV
     write_settle(tmp_path)
