@@ -15,7 +15,6 @@ VFLN long 0 0.9
 * each code is the average of the two held LO states, as the LO-on IF average is
 * At rest both quad halves conduct, and the short quad's drain conductance then
 * takes up to a fifth of each injected step, which no LO-on state does.
-.csparam supply={vdd}
 .csparam hold={vlo}
 
 * the code as a swept voltage, its six bits through the pins' own 1 kohm
@@ -58,10 +57,11 @@ alter vflp dc = $high
 alter vfln dc = $low
 dc vcode 0 63 1
 let offset_high = v(ifp) - v(ifn)
+set high_plot = $curplot
 alter vflp dc = $low
 alter vfln dc = $high
 dc vcode 0 63 1
-let offset = (v(ifp) - v(ifn) + dc1.offset_high)/2
+let offset = (v(ifp) - v(ifn) + {$high_plot}.offset_high)/2
 let codes = length(offset)
 if codes <> 64
   echo "dac: the sweep gave $&codes codes, 64 needed"
