@@ -728,7 +728,7 @@ wanted 2.42 GHz. Its pins and blocks are in the README. The shared bias
 block and the divider are schematics with estimated wire loads, and the
 cores and DACs are their extracted netlists, so no figure of the pair holds
 the wiring between its blocks. All figures below are from the CI run on a
-clean clone of commit 5fa7a20 here on 26 December 2026 (signoff/henmo_iq.toml), with LO2 at 4.8 GHz and 0.4 V
+clean clone of commit 267728b here on 26 December 2026 (signoff/henmo_iq.toml), with LO2 at 4.8 GHz and 0.4 V
 differential peak from 100 ohm and the RF at 2.42 GHz and -50 dBm, unless a
 row says otherwise.
 

@@ -321,7 +321,7 @@ each master output in opposite signs 50 ps in, 25 mV on 50 fF
 100 ns from EN and the settling bench for 150 ns, and the sign picks the
 start state.
 
-Results of the CI run on a clean clone of commit 5fa7a20 here on 26
+Results of the CI run on a clean clone of commit 267728b here on 26
 December 2026 (signoff/henmo_iq.toml: cores and DACs extracted with
 capacitance, bias block and divider schematic). A row taken at several
 codes or LO2 points gives its worst. Bold misses its bound and stands in
@@ -381,8 +381,8 @@ runs every configuration in signoff/ at every corner, as `.ci/run` does.
 `.ci/run` prints its wall time and core-minutes last. It runs the models
 configurations of the macro and of the I/Q pair beside the others, because
 their last benches leave cores idle.
-A clean clone of commit 5fa7a20 took 1763 s (29 minutes) of wall time and
-219.1 core-minutes here on 8 cores, with no other simulation running. The
+A clean clone of commit 267728b took 1675 s (28 minutes) of wall time and
+209.1 core-minutes here on 8 cores, with no other simulation running. The
 two models configurations' benches and faults take most of that, the I/Q
 pair's start-up bench being the longest single run (about 10 minutes a
 corner), and the other five configurations run beside them.
