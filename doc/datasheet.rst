@@ -44,7 +44,8 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - LO
-     - 2.4 GHz square wave, 20 ps edges, 0.35 V differential from 100 ohm
+     - 2.4 GHz, 0.35 V differential peak, open-circuit, from 100 ohm (0.175 V
+       peak a side), square, 20 ps edges
    * - RF
      - 2.3 to 2.5 GHz from 100 ohm differential
    * - Reference current
@@ -283,7 +284,8 @@ leaves out 2.40 GHz, where the IF falls to DC.
 
 The LO sweep gives the conversion gain (extracted) and the least share of its
 source node's current that a quad device carries with its gate held high
-(schematic). The dotted line marks the chosen LO amplitude of 0.35 V.
+(schematic), against the differential peak of the LO source's open-circuit
+voltage. The dotted line marks the chosen LO of 0.35 V differential peak.
 
 .. image:: p1db.png
 
@@ -716,7 +718,9 @@ on the three drawn leaves. At ff, 85 C and 1.08 V with wcs passives the stack
 misses its margin by 39.8 mV at code 32 (the pair) and 45.0 mV at code 63
 (the quad on IFN), while the gain (10.21 dB) and the 1 dB point (-13.49 dBm)
 are met there. At ss_cold and code 63 three of the ten mismatch samples
-miss, by up to 42.9 mV. Both stay listed as open.
+miss, by up to 42.9 mV. The stack also misses its margin at ss, 85 C and
+1.08 V with wcs passives, a crossing that ``make crossings`` does not run.
+All three stay listed as open.
 
 I/Q pair
 --------
@@ -725,12 +729,17 @@ The I/Q pair, ``henmo_iq``, puts two drawn cores and DACs on one RF input
 and drives their quads in quadrature from one LO divider, so that a complex
 IF filter can reject the image at 2.38 GHz that a 20 MHz IF puts on the
 wanted 2.42 GHz. Its pins and blocks are in the README. The shared bias
-block and the divider are schematics with estimated wire loads, and the
-cores and DACs are their extracted netlists, so no figure of the pair holds
-the wiring between its blocks. All figures below are from the CI run on a
-clean clone of commit 267728b here on 26 December 2026 (signoff/henmo_iq.toml), with LO2 at 4.8 GHz and 0.4 V
-differential peak from 100 ohm and the RF at 2.42 GHz and -50 dBm, unless a
-row says otherwise.
+block and the divider are schematics with estimated wire loads. In the rows
+marked extracted the cores and DACs are their extracted netlists. The rows
+marked schematic come from the swing bench, which builds each channel's
+stack from the block files with the extracted core's wire loads, as the
+single macro's swing bench does. No figure of the pair holds the wiring
+between its blocks. All figures below are from the CI run on a clean clone
+of commit 267728b here on 26 December 2026 (signoff/henmo_iq.toml), with
+LO2 at 4.8 GHz, 0.4 V differential peak, open-circuit, from 100 ohm, square
+with 20 ps edges, and the RF at 2.42 GHz and -50 dBm, unless a row says
+otherwise. A sine LO2 of the same peak gives less LO at the quad gates and
+less gain at ss_cold than these figures.
 
 .. list-table:: I/Q pair (rows of signoff/henmo_iq.toml)
    :header-rows: 1
@@ -740,116 +749,139 @@ row says otherwise.
      - tt
      - ss_cold
      - ff_hot
+     - Source
    * - Gain, I channel, 2.42 GHz (dB)
      - at least 6
      - 10.65
      - 12.23
      - 9.22
+     - extracted
    * - Gain, Q channel, 2.42 GHz (dB)
      - at least 6
      - 10.69
      - 12.19
      - 9.28
+     - extracted
    * - Gain, I channel, least over 2.30 to 2.50 GHz (dB)
      - at least 8
      - 8.63
      - --
      - --
+     - extracted
    * - Gain, Q channel, least over 2.30 to 2.50 GHz (dB)
      - at least 8
      - 8.62
      - --
      - --
+     - extracted
    * - Image rejection (dB)
      - at least 35
      - 48.9
      - 49.6
      - 49.1
+     - extracted
    * - Image rejection, worst of three mismatch samples (dB)
      - at least 30
      - 36.2
      - --
      - --
+     - extracted
    * - Quadrature error (deg)
      - at most 1
      - 0.31
      - 0.28
      - 0.04
+     - extracted
    * - Gain match (dB)
      - at most 0.2
      - 0.041
      - 0.039
      - 0.061
+     - extracted
    * - Division ratio, LO2 4.6 to 5.0 GHz at 0.2 and 0.6 V
      - 1.99 to 2.01
      - 2.000
      - 2.000
      - 2.000
+     - extracted
    * - LO at the quad gates, least over the LO2 range (mV)
      - at least 300
      - 364
      - **147**
      - 367
+     - extracted
    * - LO at the quad gates, least (codes 0, 32, 63) (mV)
      - at least 300
      - 343
      - 322
      - 344
+     - schematic
    * - LO at the quad gates, largest (codes 0, 32, 63) (mV)
      - at most 380
      - 344
      - 324
      - 346
+     - schematic
    * - LO 10 to 90% edge at the quad gates (ps)
      - at most 40
      - **49.5**
      - **108.4**
      - **44.3**
+     - schematic
    * - Stack margin, I channel, -16 dBm (codes 0, 32, 63) (mV)
      - at least 0
      - 54.5
      - **-3.1**
      - 77.9
+     - schematic
    * - Stack margin, Q channel, -16 dBm (codes 0, 32, 63) (mV)
      - at least 0
      - 55.1
      - **-2.2**
      - 77.4
+     - schematic
    * - Least quad current (uA)
      - at least 0
      - 89.4
      - 89.2
      - 98.3
+     - schematic
    * - Supply, both codes at 63 (mA)
      - at most 4
      - **4.348**
      - --
      - --
+     - extracted
    * - LO feedthrough at 2.4 GHz (dB)
      - at most -35
      - -104.6
      - -99.4
      - -103.8
+     - extracted
    * - LO2 feedthrough at 4.8 GHz (dB)
      - at most -35
      - -95.2
      - -86.6
      - -93.2
+     - extracted
    * - Start-up from EN, first state (IF and divider) (ns)
      - at most 600
      - 456.1
      - 484.7
      - 429.5
+     - extracted
    * - Divider start from EN, second state (ns)
      - at most 600
      - 65.2
      - 82.9
      - 50.0
+     - extracted
    * - Supply with EN low (uA)
      - at most 40
      - 0.39
      - 0.00
      - 12.38
+     - extracted
 
 The rows in bold miss their bounds and stand in signoff/pending with their
 attempts: the LO's 10 to 90% edge at the quad gates (49.5, 108.4 and 44.3

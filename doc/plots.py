@@ -58,9 +58,9 @@ def main():
         gain_axis.plot(amplitude, gain, marker="o", label=corner)
         amplitude, share = zip(*sweep(rows, "lo_sweep_steer", corner, "vlo"))
         steer_axis.plot(amplitude, share, marker="o", label=corner)
-    gain_axis.set_xlabel("LO amplitude, differential (V)")
+    gain_axis.set_xlabel("LO, differential peak (V)")
     gain_axis.set_ylabel("Conversion gain (dB)")
-    steer_axis.set_xlabel("LO amplitude, differential (V)")
+    steer_axis.set_xlabel("LO, differential peak (V)")
     steer_axis.set_ylabel("Least on-device share (%)")
     for axis in (gain_axis, steer_axis):
         axis.axvline(0.35, color="grey", linestyle=":")

@@ -189,9 +189,11 @@ reference currents are predicted (doc/datasheet.rst, Model).
 Items stay open in `signoff/pending`. At the crossing of ff, 85 C and 1.08 V
 with wcs passives the stack misses its margin by 39.8 mV on the drawn leaves,
 and at ss_cold and code 63 three of ten mismatch samples miss, by up to 42.9 mV
-(doc/crossings.rst). The TRIM and EN gates carry the kit's P+ antenna diode,
-because Magic's resistance extraction crashes on the N+ one. The I/Q pair
-misses some of its own rows (below). The release bars were not run.
+(doc/crossings.rst). The stack also misses its margin at ss, 85 C and 1.08 V
+with wcs passives, a crossing that `make crossings` does not run. The TRIM and
+EN gates carry the kit's P+ antenna diode, because Magic's resistance
+extraction crashes on the N+ one. The I/Q pair misses some of its own rows
+(below). The release bars were not run.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the noise bench runs .noise with the quad gates held in each state. The RF
@@ -204,12 +206,13 @@ IREF. The only loop is the reference's cascode (VBN, the reference unit in
 the core, DREF, the cascode in the bias block), which the enable bench shows
 settling at every corner (doc/datasheet.rst, Enable).
 
-### LO amplitude sweep
+### LO amplitude sweep, differential peak
 
 Conversion gain (dB) at 2.42 GHz and the least on-device share of the quad
-(%) with its gates held, from the same run (gain extracted, share schematic).
+(%) with its gates held, against the LO source's open-circuit differential
+peak, from the same run (gain extracted, share schematic).
 
-| LO (V) | 0.05 | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 | 0.50 |
+| LO, differential peak (V) | 0.05 | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 | 0.50 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Gain tt | -3.81 | 2.30 | 6.00 | 8.50 | 9.87 | 10.41 | 10.60 | 10.67 | 10.70 | 10.71 |
 | Gain ss_cold | -1.18 | 4.96 | 8.61 | 11.04 | 12.22 | 12.56 | 12.65 | 12.68 | 12.68 | 12.68 |
@@ -226,7 +229,7 @@ Conversion gain (dB) at 2.42 GHz and the least on-device share of the quad
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | RFP, RFN | input | RF from a 100 ohm differential source, AC-coupled and terminated on chip |
-| LOP, LON | input | LO from a 100 ohm differential source, 20 ps edges, AC-coupled on chip |
+| LOP, LON | input | LO at 2.4 GHz, 0.35 V differential peak, open-circuit, from 100 ohm (0.175 V peak a side), square, 20 ps edges, AC-coupled on chip |
 | IFP, IFN | output | IF, 1 pF load on each side |
 | IREF | input | Reference current of 20 uA, sunk into the pin from VDD |
 | EN | input | Enable, active high, CMOS levels |
@@ -303,7 +306,7 @@ balance. Its three new blocks are schematics with estimated wire loads:
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | RFP, RFN | input | RF from a 100 ohm differential source, shared by both channels |
-| LO2P, LO2N | input | LO at twice the mixing frequency, 4.6 to 5.0 GHz, 0.2 to 0.6 V differential peak from a 100 ohm source, AC-coupled on chip |
+| LO2P, LO2N | input | LO at twice the mixing frequency, 4.6 to 5.0 GHz, 0.2 to 0.6 V differential peak, open-circuit, from 100 ohm, square, 20 ps edges, AC-coupled on chip |
 | IFIP, IFIN, IFQP, IFQN | output | I and Q IF, 1 pF load on each side |
 | IREF | input | 20 uA, as in the single macro |
 | EN | input | Enable for both channels and the divider |
@@ -311,7 +314,8 @@ balance. Its three new blocks are schematics with estimated wire loads:
 
 signoff/henmo_iq.toml (kind models) includes the locked
 signoff/henmo_iq.limits.toml and simulates the extracted core and DAC, each
-used twice, with the bias and divider from their schematics. It runs in CI.
+used twice, with the bias and divider from their schematics, in every bench
+but the swing bench (below). It runs in CI.
 `make iq-seeds` runs the pair's rows on ten mismatch samples outside CI
 (doc/iq_seeds.rst). A symmetric divider does not start in ngspice without a
 push, since ngspice adds no noise. Each bench leaves the operating point at
@@ -322,36 +326,40 @@ each master output in opposite signs 50 ps in, 25 mV on 50 fF
 start state.
 
 Results of the CI run on a clean clone of commit 267728b here on 26
-December 2026 (signoff/henmo_iq.toml: cores and DACs extracted with
-capacitance, bias block and divider schematic). A row taken at several
-codes or LO2 points gives its worst. Bold misses its bound and stands in
-signoff/pending with its attempts; the datasheet's I/Q pair section says
-why.
+December 2026 (signoff/henmo_iq.toml). Source gives what was simulated.
+In rows marked extracted the cores and DACs are extracted with capacitance
+and the bias block and divider are schematics. Rows marked schematic come
+from the swing bench, which probes devices by name and so builds each
+channel's stack from the block files with the extracted core's wire loads and
+the DAC as one device of its units for each bit, as the single macro's swing
+bench does. A row taken at several codes or LO2 points gives its worst. Bold
+misses its bound and stands in signoff/pending with its attempts; the
+datasheet's I/Q pair section says why.
 
-| Figure | Bound | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Gain, I channel, 2.42 GHz (dB) | at least 6 | 10.65 | 12.23 | 9.22 |
-| Gain, Q channel, 2.42 GHz (dB) | at least 6 | 10.69 | 12.19 | 9.28 |
-| Gain, I channel, least over 2.30 to 2.50 GHz (dB) | at least 8 | 8.63 | -- | -- |
-| Gain, Q channel, least over 2.30 to 2.50 GHz (dB) | at least 8 | 8.62 | -- | -- |
-| Image rejection (dB) | at least 35 | 48.9 | 49.6 | 49.1 |
-| Image rejection, worst of three mismatch samples (dB) | at least 30 | 36.2 | -- | -- |
-| Quadrature error (deg) | at most 1 | 0.31 | 0.28 | 0.04 |
-| Gain match (dB) | at most 0.2 | 0.041 | 0.039 | 0.061 |
-| Division ratio, LO2 4.6 to 5.0 GHz at 0.2 and 0.6 V | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 |
-| LO at the quad gates, least over the LO2 range (mV) | at least 300 | 364 | **147** | 367 |
-| LO at the quad gates, least (codes 0, 32, 63) (mV) | at least 300 | 343 | 322 | 344 |
-| LO at the quad gates, largest (codes 0, 32, 63) (mV) | at most 380 | 344 | 324 | 346 |
-| LO 10 to 90% edge at the quad gates (ps) | at most 40 | **49.5** | **108.4** | **44.3** |
-| Stack margin, I channel, -16 dBm (codes 0, 32, 63) (mV) | at least 0 | 54.5 | **-3.1** | 77.9 |
-| Stack margin, Q channel, -16 dBm (codes 0, 32, 63) (mV) | at least 0 | 55.1 | **-2.2** | 77.4 |
-| Least quad current (uA) | at least 0 | 89.4 | 89.2 | 98.3 |
-| Supply, both codes at 63 (mA) | at most 4 | **4.348** | -- | -- |
-| LO feedthrough at 2.4 GHz (dB) | at most -35 | -104.6 | -99.4 | -103.8 |
-| LO2 feedthrough at 4.8 GHz (dB) | at most -35 | -95.2 | -86.6 | -93.2 |
-| Start-up from EN, first state (IF and divider) (ns) | at most 600 | 456.1 | 484.7 | 429.5 |
-| Divider start from EN, second state (ns) | at most 600 | 65.2 | 82.9 | 50.0 |
-| Supply with EN low (uA) | at most 40 | 0.39 | 0.00 | 12.38 |
+| Figure | Bound | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Gain, I channel, 2.42 GHz (dB) | at least 6 | 10.65 | 12.23 | 9.22 | extracted |
+| Gain, Q channel, 2.42 GHz (dB) | at least 6 | 10.69 | 12.19 | 9.28 | extracted |
+| Gain, I channel, least over 2.30 to 2.50 GHz (dB) | at least 8 | 8.63 | -- | -- | extracted |
+| Gain, Q channel, least over 2.30 to 2.50 GHz (dB) | at least 8 | 8.62 | -- | -- | extracted |
+| Image rejection (dB) | at least 35 | 48.9 | 49.6 | 49.1 | extracted |
+| Image rejection, worst of three mismatch samples (dB) | at least 30 | 36.2 | -- | -- | extracted |
+| Quadrature error (deg) | at most 1 | 0.31 | 0.28 | 0.04 | extracted |
+| Gain match (dB) | at most 0.2 | 0.041 | 0.039 | 0.061 | extracted |
+| Division ratio, LO2 4.6 to 5.0 GHz at 0.2 and 0.6 V | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | extracted |
+| LO at the quad gates, least over the LO2 range (mV) | at least 300 | 364 | **147** | 367 | extracted |
+| LO at the quad gates, least (codes 0, 32, 63) (mV) | at least 300 | 343 | 322 | 344 | schematic |
+| LO at the quad gates, largest (codes 0, 32, 63) (mV) | at most 380 | 344 | 324 | 346 | schematic |
+| LO 10 to 90% edge at the quad gates (ps) | at most 40 | **49.5** | **108.4** | **44.3** | schematic |
+| Stack margin, I channel, -16 dBm (codes 0, 32, 63) (mV) | at least 0 | 54.5 | **-3.1** | 77.9 | schematic |
+| Stack margin, Q channel, -16 dBm (codes 0, 32, 63) (mV) | at least 0 | 55.1 | **-2.2** | 77.4 | schematic |
+| Least quad current (uA) | at least 0 | 89.4 | 89.2 | 98.3 | schematic |
+| Supply, both codes at 63 (mA) | at most 4 | **4.348** | -- | -- | extracted |
+| LO feedthrough at 2.4 GHz (dB) | at most -35 | -104.6 | -99.4 | -103.8 | extracted |
+| LO2 feedthrough at 4.8 GHz (dB) | at most -35 | -95.2 | -86.6 | -93.2 | extracted |
+| Start-up from EN, first state (IF and divider) (ns) | at most 600 | 456.1 | 484.7 | 429.5 | extracted |
+| Divider start from EN, second state (ns) | at most 600 | 65.2 | 82.9 | 50.0 | extracted |
+| Supply with EN low (uA) | at most 40 | 0.39 | 0.00 | 12.38 | extracted |
 
 ## Running it
 
