@@ -329,12 +329,11 @@ Results of the CI run on a clean clone of commit 267728b here on 26
 December 2026 (signoff/henmo_iq.toml). Source gives what was simulated.
 In rows marked extracted the cores and DACs are extracted with capacitance
 and the bias block and divider are schematics. Rows marked schematic come
-from the swing bench, which probes devices by name and so builds each
-channel's stack from the block files with the extracted core's wire loads and
-the DAC as one device of its units for each bit, as the single macro's swing
-bench does. A row taken at several codes or LO2 points gives its worst. Bold
-misses its bound and stands in signoff/pending with its attempts; the
-datasheet's I/Q pair section says why.
+from the swing bench, which builds each channel's stack from the block files
+as the single macro's swing bench does (Results, above). A row taken at
+several codes or LO2 points gives its worst. Bold misses its bound and stands
+in signoff/pending with its attempts; the datasheet's I/Q pair section says
+why.
 
 | Figure | Bound | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
